@@ -1,0 +1,49 @@
+# Layout and netlist build
+
+from __future__ import annotations
+
+import shutil
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .layout import magic
+
+
+def build_one(generator, out: Path) -> tuple[str, float]:
+    """Write the SPICE subcircuit and the GDS of one instance; return its name and seconds."""
+    start = time.monotonic()
+    out = Path(out)
+    cell = generator.layout()
+    subcircuit = generator.subcircuit()
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{generator.name}.spice").write_text(subcircuit.text())
+    gds = magic.run(cell, out / "magic" / generator.name, port_order=subcircuit.ports)
+    shutil.copyfile(gds, out / "gds" / f"{generator.name}.gds")
+    return generator.name, time.monotonic() - start
+
+
+def build(generators, out: Path, jobs: int = 2) -> dict[str, float]:
+    """Build instances in parallel, each Magic run in its own folder under out/magic."""
+    # check every parameter set before Magic starts
+    for generator in generators:
+        generator.validate()
+
+    times: dict[str, float] = {}
+    failures = []
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(build_one, generator, out): generator.name for generator in generators}
+        for future, name in futures.items():
+            try:
+                done, seconds = future.result()
+            except Exception as error:  # report every failed cell, then stop
+                failures.append(f"{name}: {error}")
+                print(f"build {name}: FAILED", file=sys.stderr, flush=True)
+                continue
+            times[done] = seconds
+            print(f"build {done}: {seconds:.1f} s", flush=True)
+    if failures:
+        raise magic.MagicError("\n".join(failures))
+    return times

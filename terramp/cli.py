@@ -1,0 +1,58 @@
+# terramp command line
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import sweep
+from .layout.tcl import LayoutError
+from .layout.magic import MagicError
+
+
+def _build(args) -> int:
+    from .build import build
+    names = args.cells or [generator.name for generator in sweep.PRIMITIVES]
+    generators = [sweep.by_name(name) for name in names]
+    build(generators, Path(args.out), jobs=args.jobs)
+    return 0
+
+
+def _cells(args) -> int:
+    for generator in sweep.PRIMITIVES:
+        print(generator.name)
+    return 0
+
+
+def _geometry(args) -> int:
+    from . import geometry
+    return geometry.main(args)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="terramp")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="write GDS and SPICE of sweep instances")
+    build.add_argument("cells", nargs="*", help="instance names (default: every instance)")
+    build.add_argument("--out", default="build")
+    build.add_argument("--jobs", type=int, default=2)
+    build.set_defaults(run=_build)
+
+    cells = commands.add_parser("cells", help="list the sweep instances")
+    cells.set_defaults(run=_cells)
+
+    geometry = commands.add_parser("geometry", help="check finger symmetry and guard rings in GDS files")
+    geometry.add_argument("gds", nargs="+")
+    geometry.add_argument("--fingers", action="store_true", help="pair every finger about the common centre")
+    geometry.add_argument("--ring", action="store_true", help="require one closed guard ring")
+    geometry.add_argument("--tolerance-nm", type=float, default=None)
+    geometry.set_defaults(run=_geometry)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (LayoutError, MagicError, KeyError) as error:
+        print(f"terramp: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,276 @@
+# Finger symmetry and guard ring checks on a GDS
+
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+# A partner may sit at most this far from the mirror image of its finger. Magic draws on a
+# 5 nm grid, so a partner one grid step off passes and two steps pass, three fail.
+TOLERANCE_NM = 10.0
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+}
+TEXTS = {"li": [(67, 5), (67, 16)], "m1": [(68, 5), (68, 16)], "m2": [(69, 5), (69, 16)],
+         "m3": [(70, 5), (70, 16)], "m4": [(71, 5), (71, 16)]}
+
+
+class GeometryError(Exception):
+    """The GDS cannot be checked: missing, unreadable or without the structure asked for."""
+
+
+@dataclass
+class FingerRecord:
+    x: float
+    y: float
+    width: float
+    height: float
+    gate: str
+    terminals: tuple[str, str]
+
+    @property
+    def dummy(self) -> bool:
+        return self.terminals[0] == self.terminals[1] == self.gate
+
+
+@dataclass
+class PairResult:
+    device: str
+    finger: tuple[float, float]
+    partner: tuple[float, float]
+    offset_nm: float
+
+
+@dataclass
+class FingerReport:
+    cell: str
+    fingers: int
+    devices: int
+    centre: tuple[float, float]
+    pairs: list[PairResult] = field(default_factory=list)
+    problems: list[str] = field(default_factory=list)
+
+    @property
+    def worst(self) -> PairResult | None:
+        return max(self.pairs, key=lambda pair: pair.offset_nm) if self.pairs else None
+
+
+def load(path: str | Path):
+    """Read a GDS with exactly one top cell."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise GeometryError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:  # klayout raises its own RuntimeError subclasses
+        raise GeometryError(f"{path}: unreadable GDS ({error})") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise GeometryError(f"{path}: expected one top cell, found {len(tops)}")
+    return layout, tops[0]
+
+
+def _region(layout, top, layer):
+    import klayout.db as db
+
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def _extract(layout, top):
+    """Connect the conducting layers from diffusion up to metal4, with net names from labels."""
+    import klayout.db as db
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            index = layout.layer(number, datatype)
+        layers[name] = l2n.make_polygon_layer(index, name)
+    gate = layers["diff"] & layers["poly"]
+    sd = layers["diff"] - layers["poly"]
+    l2n.register(gate, "gate")
+    l2n.register(sd, "sd")
+    stack = [
+        ("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"),
+        ("mcon", "m1"), ("m1", "via1"), ("via1", "m2"), ("m2", "via2"), ("via2", "m3"),
+        ("m3", "via3"), ("via3", "m4"),
+    ]
+    regions = dict(layers, sd=sd)
+    for name, region in regions.items():
+        l2n.connect(region)
+    for lower, upper in stack:
+        l2n.connect(regions[lower], regions[upper])
+    for name, texts in TEXTS.items():
+        for number, datatype in texts:
+            index = layout.find_layer(number, datatype)
+            if index is None:
+                continue
+            label = l2n.make_text_layer(index, f"{name}_{number}_{datatype}")
+            l2n.connect(regions[name], label)
+    l2n.extract_netlist()
+    return l2n, regions, gate
+
+
+def _net_name(net) -> str:
+    return net.expanded_name() if net.name else f"#{net.cluster_id}"
+
+
+def fingers(path: str | Path) -> tuple[str, list[FingerRecord]]:
+    """Every gate (poly over diffusion) with the nets of its gate and of the diffusion on both sides."""
+    import klayout.db as db
+
+    layout, top = load(path)
+    l2n, regions, gate = _extract(layout, top)
+    dbu = layout.dbu * 1000.0
+    records = []
+    for polygon in gate.merged().each():
+        box = polygon.bbox()
+        cx, cy = box.center().x, box.center().y
+        sides = []
+        for point in ((box.left - 1, cy), (box.right + 1, cy)), ((cx, box.bottom - 1), (cx, box.top + 1)):
+            nets = [l2n.probe_net(regions["sd"], db.Point(*p)) for p in point]
+            if all(nets):
+                sides.append(nets)
+        if len(sides) != 1:
+            raise GeometryError(f"{path}: the gate at ({cx * dbu / 1000:.3f}, {cy * dbu / 1000:.3f}) um "
+                                "has no source and drain on exactly two opposite sides")
+        gate_net = l2n.probe_net(regions["poly"], db.Point(cx, cy))
+        if gate_net is None:
+            raise GeometryError(f"{path}: the gate at ({cx}, {cy}) has no poly net")
+        terminals = tuple(sorted(_net_name(net) for net in sides[0]))
+        records.append(FingerRecord(x=box.center().x * dbu, y=box.center().y * dbu,
+                                    width=box.width() * dbu, height=box.height() * dbu,
+                                    gate=_net_name(gate_net), terminals=terminals))
+    return top.name, records
+
+
+def pair_fingers(cell: str, records: list[FingerRecord], tolerance_nm: float = TOLERANCE_NM) -> FingerReport:
+    """Pair every finger with the finger of its device nearest its point reflection
+    through the common centre of all active fingers."""
+    from scipy.optimize import linear_sum_assignment
+
+    active = [record for record in records if not record.dummy]
+    if not active:
+        raise GeometryError(f"{cell}: the cell holds no fingers")
+    groups: dict[tuple, list[FingerRecord]] = {}
+    for record in active:
+        groups.setdefault((record.gate, record.terminals), []).append(record)
+    centre = np.mean([[record.x, record.y] for record in active], axis=0)
+    report = FingerReport(cell, len(active), len(groups), (float(centre[0]), float(centre[1])))
+
+    for (gate, terminals), members in sorted(groups.items()):
+        name = f"gate {gate}, diffusion {'/'.join(terminals)}"
+        points = np.array([[member.x, member.y] for member in members])
+        mirrored = 2 * centre - points
+        cost = np.linalg.norm(points[None, :, :] - mirrored[:, None, :], axis=2)
+        rows, columns = linear_sum_assignment(cost)
+        for row, column in zip(rows, columns):
+            finger, partner = members[row], members[column]
+            if (abs(finger.width - partner.width) > tolerance_nm
+                    or abs(finger.height - partner.height) > tolerance_nm):
+                report.problems.append(
+                    f"{name}: finger at ({finger.x / 1000:.3f}, {finger.y / 1000:.3f}) um is "
+                    f"{finger.width:.0f} x {finger.height:.0f} nm, its partner "
+                    f"{partner.width:.0f} x {partner.height:.0f} nm")
+            report.pairs.append(PairResult(name, (finger.x, finger.y), (partner.x, partner.y),
+                                           float(cost[row, column])))
+    for pair in report.pairs:
+        if pair.offset_nm > tolerance_nm:
+            report.problems.append(
+                f"{pair.device}: the partner of the finger at ({pair.finger[0] / 1000:.3f}, "
+                f"{pair.finger[1] / 1000:.3f}) um lies {pair.offset_nm:.1f} nm from its mirror image "
+                f"(tolerance {tolerance_nm:g} nm)")
+    return report
+
+
+def check_fingers(path: str | Path, tolerance_nm: float = TOLERANCE_NM) -> FingerReport:
+    cell, records = fingers(path)
+    return pair_fingers(cell, records, tolerance_nm)
+
+
+@dataclass
+class RingReport:
+    cell: str
+    rings: int
+    problems: list[str] = field(default_factory=list)
+
+
+def check_ring(path: str | Path) -> RingReport:
+    """The tap ring is one closed loop with one hole that holds every device shape,
+    and metal1 over it is closed too."""
+    layout, top = load(path)
+    tap = _region(layout, top, LAYERS["tap"])
+    rings = [polygon for polygon in tap.each() if polygon.holes() > 0]
+    report = RingReport(top.name, len(rings))
+    if not rings:
+        report.problems.append("no closed tap ring: no tap polygon encloses an area")
+        return report
+    if len(rings) > 1:
+        report.problems.append(f"{len(rings)} tap polygons enclose an area; expected one ring")
+        return report
+    ring = rings[0]
+    if ring.holes() != 1:
+        report.problems.append(f"the tap ring has {ring.holes()} holes; a ring has one")
+        return report
+
+    import klayout.db as db
+
+    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    hull = db.Region(db.Polygon(list(ring.each_point_hull())))
+    for name in ("diff", "poly"):
+        outside = _region(layout, top, LAYERS[name]) - hole
+        if not outside.is_empty():
+            box = outside.bbox()
+            report.problems.append(f"{name} at ({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) um lies "
+                                   "outside the ring's inner edge")
+    for name in ("li", "m1"):
+        cover = (_region(layout, top, LAYERS[name]) & (hull - hole)).merged()
+        if not any(polygon.holes() > 0 for polygon in cover.each()):
+            report.problems.append(f"{name} over the tap ring is not a closed loop")
+    contacts = _region(layout, top, LAYERS["licon"]) & (hull - hole)
+    if contacts.is_empty():
+        report.problems.append("the tap ring has no contacts")
+    return report
+
+
+def main(args) -> int:
+    tolerance = args.tolerance_nm if args.tolerance_nm is not None else TOLERANCE_NM
+    if not (args.fingers or args.ring):
+        print("terramp geometry: give --fingers, --ring or both", file=sys.stderr)
+        return 2
+    failed = False
+    for path in args.gds:
+        try:
+            if args.fingers:
+                report = check_fingers(path, tolerance)
+                worst = report.worst
+                print(f"{report.cell}: {report.fingers} fingers in {report.devices} devices, centre "
+                      f"({report.centre[0] / 1000:.3f}, {report.centre[1] / 1000:.3f}) um, worst partner "
+                      f"offset {worst.offset_nm:.1f} nm (tolerance {tolerance:g} nm)", flush=True)
+                for problem in report.problems:
+                    print(f"  FAIL {problem}")
+                failed |= bool(report.problems)
+            if args.ring:
+                ring = check_ring(path)
+                print(f"{ring.cell}: {ring.rings} closed tap ring" + ("" if ring.rings == 1 else "s"), flush=True)
+                for problem in ring.problems:
+                    print(f"  FAIL {problem}")
+                failed |= bool(ring.problems)
+        except GeometryError as error:
+            print(f"FAIL {error}")
+            failed = True
+    print("geometry: FAIL" if failed else "geometry: PASS")
+    return 1 if failed else 0

@@ -1,0 +1,73 @@
+# Common-centroid current mirror
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..layout import array, centroid
+from ..layout import rules as r
+from ..layout.tcl import Cell, LayoutError
+from ..spice import Subcircuit
+
+
+@dataclass
+class Mirror:
+    """A 1:N or 1:1:1 mirror. Device IN is diode-connected (its drain is the gate net)."""
+
+    name: str
+    device: str
+    w_um: float
+    l_um: float
+    ratio: tuple[int, ...] = (1, 1)
+    unit_fingers: int = 2
+    rows: int = 1
+    _plan: array.ArrayPlan | None = field(default=None, repr=False)
+
+    def outputs(self) -> list[str]:
+        if len(self.ratio) == 2:
+            return ["OUT"]
+        return [f"OUT{index}" for index in range(1, len(self.ratio))]
+
+    def ports(self) -> list[str]:
+        return ["IN", *self.outputs(), "S", "B"]
+
+    def validate(self) -> array.ArrayPlan:
+        if self._plan is not None:
+            return self._plan
+        device = r.mosfet(self.device)
+        w, l = r.nm(self.w_um, "w_um"), r.nm(self.l_um, "l_um")
+        device.check_size(w, l, "finger")
+        if w > array.MAX_FINGER_W:
+            raise LayoutError(f"w_um = {self.w_um} um is wider than the {array.MAX_FINGER_W / 1000:g} um "
+                              "that keeps every diffusion within 15 um of a tap")
+        if isinstance(self.unit_fingers, bool) or not isinstance(self.unit_fingers, int) or self.unit_fingers < 1:
+            raise LayoutError(f"unit_fingers = {self.unit_fingers!r} must be a whole number of at least 1")
+        if len(self.ratio) < 2 or len(self.ratio) > 3:
+            raise LayoutError(f"ratio = {self.ratio} must have two or three entries (1:N or 1:1:1)")
+        if len(self.ratio) == 3 and tuple(self.ratio) != (1, 1, 1):
+            raise LayoutError(f"ratio = {self.ratio}: a three-branch mirror is 1:1:1")
+        if any(not isinstance(part, int) or isinstance(part, bool) or part < 1 for part in self.ratio):
+            raise LayoutError(f"ratio = {self.ratio} must hold whole numbers of at least 1")
+        if self.ratio[0] != 1:
+            raise LayoutError(f"ratio = {self.ratio} must start with 1 for the input device")
+
+        names = ["IN", *self.outputs()]
+        counts = {net: part * self.unit_fingers for net, part in zip(names, self.ratio)}
+        grid = centroid.place(counts, self.rows)
+        nets = {net: array.Terminals(drain=net, gate="IN", source="S") for net in names}
+        self._plan = array.ArrayPlan(device, w, l, grid, nets,
+                                     sd_buses=["S", *names], gate_buses=["IN"])
+        return self._plan
+
+    def layout(self) -> Cell:
+        plan = self.validate()
+        cell = Cell(self.name)
+        array.draw(cell, plan)
+        return cell
+
+    def subcircuit(self) -> Subcircuit:
+        plan = self.validate()
+        ratio = ":".join(str(part) for part in self.ratio)
+        title = (f"{ratio} mirror of {self.device}, {self.unit_fingers} fingers per unit, "
+                 f"w = {self.w_um} um, l = {self.l_um} um")
+        return array.subcircuit(self.name, plan, self.ports(), title)

@@ -1,0 +1,27 @@
+# Primitive instances signed off in CI
+
+from __future__ import annotations
+
+from .primitives.guardring import GuardRing
+from .primitives.mirror import Mirror
+
+PRIMITIVES = [
+    Mirror("mirror_n_1to1", "nfet_01v8", w_um=2.0, l_um=2.0, ratio=(1, 1), unit_fingers=4),
+    Mirror("mirror_p_1to4", "pfet_01v8", w_um=4.0, l_um=4.0, ratio=(1, 4), unit_fingers=2),
+    Mirror("mirror_nlvt_odd", "nfet_01v8_lvt", w_um=3.0, l_um=1.0, ratio=(1, 2), unit_fingers=3, rows=3),
+    Mirror("mirror_plvt_pwll", "pfet_01v8_lvt", w_um=20.0, l_um=8.0, ratio=(1, 1, 1), unit_fingers=10, rows=2),
+    GuardRing("ring_ptap_small", "ptap", width_um=2.0, height_um=2.0),
+    GuardRing("ring_ntap_wide", "ntap", width_um=40.0, height_um=12.0),
+]
+
+# the instance that each bench holds
+BENCH_CELLS = {
+    "mirror": "mirror_plvt_pwll",
+}
+
+
+def by_name(name: str):
+    for generator in PRIMITIVES:
+        if generator.name == name:
+            return generator
+    raise KeyError(f"no primitive instance named {name!r}; see terramp/sweep.py")
