@@ -27,6 +27,22 @@ def _cells(args) -> int:
 
 def _geometry(args) -> int:
     from . import geometry
+    if args.sweep:
+        if args.gds or args.fingers or args.ring:
+            print("terramp geometry: --sweep takes no files or check flags", file=sys.stderr)
+            return 2
+        status = 0
+        for kind in ("fingers", "ring"):
+            paths = [str(Path(args.sweep) / f"{generator.name}.gds")
+                     for generator in sweep.PRIMITIVES if kind in generator.checks]
+            if paths:
+                print(f"== {kind}: {len(paths)} cells", flush=True)
+                status |= geometry.main(argparse.Namespace(
+                    gds=paths, fingers=kind == "fingers", ring=kind == "ring", tolerance_nm=args.tolerance_nm))
+        return status
+    if not args.gds:
+        print("terramp geometry: give GDS files or --sweep FOLDER", file=sys.stderr)
+        return 2
     return geometry.main(args)
 
 
@@ -44,7 +60,8 @@ def main(argv: list[str] | None = None) -> int:
     cells.set_defaults(run=_cells)
 
     geometry = commands.add_parser("geometry", help="check finger symmetry and guard rings in GDS files")
-    geometry.add_argument("gds", nargs="+")
+    geometry.add_argument("gds", nargs="*")
+    geometry.add_argument("--sweep", metavar="FOLDER", help="check every sweep instance in FOLDER as its generator asks")
     geometry.add_argument("--fingers", action="store_true", help="pair every finger about the common centre")
     geometry.add_argument("--ring", action="store_true", help="require one closed guard ring")
     geometry.add_argument("--tolerance-nm", type=float, default=None)

@@ -87,6 +87,8 @@ class GuardRing:
     width_um: float
     height_um: float
 
+    checks = ("ring",)
+
     def validate(self) -> None:
         check_kind(self.kind)
         for what, value in (("width_um", self.width_um), ("height_um", self.height_um)):

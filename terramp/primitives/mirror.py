@@ -23,6 +23,8 @@ class Mirror:
     rows: int = 1
     _plan: array.ArrayPlan | None = field(default=None, repr=False)
 
+    checks = ("fingers", "ring")
+
     def outputs(self) -> list[str]:
         if len(self.ratio) == 2:
             return ["OUT"]
