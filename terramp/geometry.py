@@ -138,20 +138,20 @@ def fingers(path: str | Path) -> tuple[str, list[FingerRecord]]:
     records = []
     for polygon in gate.merged().each():
         box = polygon.bbox()
-        cx, cy = box.center().x, box.center().y
+        cx, cy = (box.left + box.right) / 2, (box.bottom + box.top) / 2
         sides = []
         for point in ((box.left - 1, cy), (box.right + 1, cy)), ((cx, box.bottom - 1), (cx, box.top + 1)):
-            nets = [l2n.probe_net(regions["sd"], db.Point(*p)) for p in point]
+            nets = [l2n.probe_net(regions["sd"], db.DPoint(*p) * layout.dbu) for p in point]
             if all(nets):
                 sides.append(nets)
         if len(sides) != 1:
-            raise GeometryError(f"{path}: the gate at ({cx * dbu / 1000:.3f}, {cy * dbu / 1000:.3f}) um "
+            raise GeometryError(f"{path}: the gate at ({cx * layout.dbu:.3f}, {cy * layout.dbu:.3f}) um "
                                 "has no source and drain on exactly two opposite sides")
-        gate_net = l2n.probe_net(regions["poly"], db.Point(cx, cy))
+        gate_net = l2n.probe_net(regions["poly"], db.DPoint(cx, cy) * layout.dbu)
         if gate_net is None:
-            raise GeometryError(f"{path}: the gate at ({cx}, {cy}) has no poly net")
+            raise GeometryError(f"{path}: the gate at ({cx * layout.dbu:.3f}, {cy * layout.dbu:.3f}) um has no poly net")
         terminals = tuple(sorted(_net_name(net) for net in sides[0]))
-        records.append(FingerRecord(x=box.center().x * dbu, y=box.center().y * dbu,
+        records.append(FingerRecord(x=cx * dbu, y=cy * dbu,
                                     width=box.width() * dbu, height=box.height() * dbu,
                                     gate=_net_name(gate_net), terminals=terminals))
     return top.name, records
@@ -234,15 +234,51 @@ def check_ring(path: str | Path) -> RingReport:
         outside = _region(layout, top, LAYERS[name]) - hole
         if not outside.is_empty():
             box = outside.bbox()
-            report.problems.append(f"{name} at ({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) um lies "
-                                   "outside the ring's inner edge")
+            report.problems.append(f"{name} at ({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) um "
+                                   "lies outside the ring's inner edge")
+
+    # li and metal1 loops must surround the whole inside of the ring
+    band = hull - hole
     for name in ("li", "m1"):
-        cover = (_region(layout, top, LAYERS[name]) & (hull - hole)).merged()
-        if not any(polygon.holes() > 0 for polygon in cover.each()):
-            report.problems.append(f"{name} over the tap ring is not a closed loop")
-    contacts = _region(layout, top, LAYERS["licon"]) & (hull - hole)
-    if contacts.is_empty():
-        report.problems.append("the tap ring has no contacts")
+        cover = (_region(layout, top, LAYERS[name]) & band).merged()
+        closed = False
+        for polygon in cover.each():
+            for index in range(polygon.holes()):
+                inside = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+                if (hole - inside).is_empty():
+                    closed = True
+        if not closed:
+            report.problems.append(f"{name} over the tap ring is not a closed loop around its inside")
+
+    # contacts on each of the four sides
+    inner, outer = hole.bbox(), hull.bbox()
+    sides = {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    }
+    contacts = _region(layout, top, LAYERS["licon"]) & band
+    for side, box in sides.items():
+        if (contacts & db.Region(box)).is_empty():
+            report.problems.append(f"the {side} side of the tap ring has no contacts")
+
+    # one labelled net on tap and metal1 of every side
+    l2n, regions, _ = _extract(layout, top)
+    nets = {}
+    for side, box in sides.items():
+        for name in ("tap", "m1"):
+            piece = _region(layout, top, LAYERS[name]) & band & db.Region(box)
+            if piece.is_empty():
+                continue
+            point = next(piece.each()).bbox().center()
+            net = l2n.probe_net(regions[name], point)
+            nets[(side, name)] = _net_name(net) if net is not None else None
+    names = set(nets.values())
+    if len(names) != 1 or None in names:
+        report.problems.append(f"the ring is not one net: {sorted(str(name) for name in names)}")
+    elif next(iter(names)).startswith("#"):
+        report.problems.append("the ring net carries no label")
     return report
 
 
