@@ -62,9 +62,12 @@ of the ramp block exists yet, so every run so far is a run of the primitives.
      - Nominal Vcont is 0.4 V (Rbias about 2.0 Mohm) and the range is 0.24 V
        to 0.62 V, with headroom checked at both ends. Ip is a scaled copy of
        the locked Ibias with a start-up floor.
-     - Not built yet. The PWLL block brings the lock and startup benches at
-       ss_cold_rc_high and ff_hot_rc_low (``make crossings``), run first on the
-       schematic.
+     - In part. The Rbias instance res_rbias (2.0 Mohm, 14 segments of
+       res_xhigh_po at 0.35 um) is in the primitives sweep, and the
+       resistor_value row holds it to the generator's value at tt. The PWLL
+       block brings the lock and startup benches at ss_cold_rc_high and
+       ff_hot_rc_low (``make crossings``), run first on the schematic. Note
+       finding N1 below, which changes how the Vcont range shows in simulation.
    * - R4, the MiM arrays did not fit their area entries
      - A 10 um unit at the minimum capm spacing has a pitch of 10.84 um, so 98
        Cramp units with their dummy ring take about 16,800 um2 against an entry
@@ -186,3 +189,32 @@ of the ramp block exists yet, so every run so far is a run of the primitives.
      - Medium, because it stops the behavioural model and not the block
      - Every state of the Verilog-A model is an internal node.
      - Not built yet. The Verilog-A model bench brings the model rows.
+
+Found while the primitives were built
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 10 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1, ngspice applies no temperature coefficient to the body of
+       res_xhigh_po
+     - The kit's body resistor depends on its own voltage, and ngspice 45
+       then ignores the tc1 of its model (-2.47e-3/K at 2,000 ohm/sq). A
+       2 x 50 um resistor at 0.35 um simulates within 0.2% of its 25 C value
+       at -40 C and at 125 C, where the formula moves it by about -22%. The
+       Vcont range of R3 and the constant-current baseline of R7 assume that
+       drift, so in simulation Vcont spans a narrower range and the baseline
+       drifts less than on silicon.
+     - High for the drift row and the corner benches of the PWLL block
+     - None in the kit. The resistor generator computes its typical value at
+       the model's 25 C, which the simulation returns at every temperature.
+       The PWLL block must bound Vcont by the formula as well as by
+       simulation, and the drift bench must say which one it shows.
+     - tests/test_kit_resistor.py simulates the resistor at -40 C, 25 C and
+       125 C and fails if ngspice starts to apply the coefficient.

@@ -43,7 +43,9 @@ def build(generators, out: Path, jobs: int = 2) -> dict[str, float]:
                 print(f"build {name}: FAILED", file=sys.stderr, flush=True)
                 continue
             times[done] = seconds
-            print(f"build {done}: {seconds:.1f} s", flush=True)
+            generator = next(g for g in generators if g.name == done)
+            value = f", {generator.value():.6g} ohm typical" if hasattr(generator, "value") else ""
+            print(f"build {done}: {seconds:.1f} s{value}", flush=True)
     if failures:
         raise magic.MagicError("\n".join(failures))
     return times

@@ -46,6 +46,11 @@ def _geometry(args) -> int:
     return geometry.main(args)
 
 
+def _post_resistor(args) -> int:
+    from .measure import post_resistor
+    return post_resistor()
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="terramp")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -66,6 +71,9 @@ def main(argv: list[str] | None = None) -> int:
     geometry.add_argument("--ring", action="store_true", help="require one closed guard ring")
     geometry.add_argument("--tolerance-nm", type=float, default=None)
     geometry.set_defaults(run=_geometry)
+
+    post = commands.add_parser("post-resistor", help="value_error_pct of the resistor bench, run by signoff")
+    post.set_defaults(run=_post_resistor)
 
     args = parser.parse_args(argv)
     try:

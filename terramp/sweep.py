@@ -2,14 +2,24 @@
 
 from __future__ import annotations
 
+from .primitives.diffpair import DiffPair
 from .primitives.guardring import GuardRing
 from .primitives.mirror import Mirror
+from .primitives.resistor import Resistor
 
 PRIMITIVES = [
     Mirror("mirror_n_1to1", "nfet_01v8", w_um=2.0, l_um=2.0, ratio=(1, 1), unit_fingers=4),
     Mirror("mirror_p_1to4", "pfet_01v8", w_um=4.0, l_um=4.0, ratio=(1, 4), unit_fingers=2),
     Mirror("mirror_nlvt_odd", "nfet_01v8_lvt", w_um=3.0, l_um=1.0, ratio=(1, 2), unit_fingers=3, rows=3),
     Mirror("mirror_plvt_pwll", "pfet_01v8_lvt", w_um=20.0, l_um=8.0, ratio=(1, 1, 1), unit_fingers=10, rows=2),
+    DiffPair("diffpair_n_abba", "nfet_01v8", w_um=1.0, l_um=0.5, fingers=2),
+    DiffPair("diffpair_plvt_ota", "pfet_01v8_lvt", w_um=4.0, l_um=2.0, fingers=4),
+    DiffPair("diffpair_p_odd", "pfet_01v8", w_um=2.0, l_um=1.0, fingers=3, rows=2),
+    DiffPair("diffpair_n_comp", "nfet_01v8", w_um=4.0, l_um=1.0, fingers=2, rows=2),
+    Resistor("res_rbias", w_um=0.35, segments=14, value_ohm=2.0e6),
+    Resistor("res_short", w_um=0.69, segments=1, l_um=1.0),
+    Resistor("res_mid", w_um=1.41, segments=2, l_um=10.0),
+    Resistor("res_wide", w_um=2.85, segments=4, l_um=20.0),
     GuardRing("ring_ptap_small", "ptap", width_um=2.0, height_um=2.0),
     GuardRing("ring_ntap_wide", "ntap", width_um=40.0, height_um=12.0),
 ]
@@ -17,6 +27,7 @@ PRIMITIVES = [
 # the instance that each bench holds
 BENCH_CELLS = {
     "mirror": "mirror_plvt_pwll",
+    "diffpair": "diffpair_plvt_ota",
 }
 
 

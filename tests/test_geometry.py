@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.finger_layout import ring, row
+from tests.cases.finger_layout import ring, row
 from terramp import cli
 from terramp.geometry import TOLERANCE_NM, GeometryError, check_fingers, check_ring
 

@@ -65,3 +65,23 @@ def test_validation_runs_before_magic(tmp_path, monkeypatch):
     with pytest.raises(LayoutError, match="nokit"):
         build_module.build([good, bad], tmp_path, jobs=1)
     assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("changes, names", [
+    (dict(device="nokit"), "device"),
+    (dict(w_um=0.4), "w"),
+    (dict(l_um=0.1), "l"),
+    (dict(w_um=21.0), "w_um"),
+    (dict(fingers=0), "fingers"),
+    (dict(fingers=3), "cannot be placed in common centroid"),
+    (dict(rows=0), "rows"),
+    (dict(fingers=1), "cannot be placed in common centroid"),
+])
+def test_pair_rejects(changes, names):
+    from terramp.primitives.diffpair import DiffPair
+
+    parameters = dict(name="p", device="nfet_01v8", w_um=1.0, l_um=0.5, fingers=2)
+    parameters.update(changes)
+    with pytest.raises(LayoutError) as error:
+        DiffPair(**parameters).validate()
+    assert names in str(error.value)

@@ -1,0 +1,68 @@
+# Bench figures that need the generators
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import sweep
+from .primitives.resistor import Resistor
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(ValueError):
+    """A bench log that lacks a figure or holds one that cannot be read."""
+
+
+def read_figure(log: str, name: str) -> float:
+    """The single value printed as 'name = number' in an ngspice log."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
+    found = pattern.findall(log)
+    if not found:
+        raise MeasureError(f"the bench log has no line '{name} = ...'")
+    if len(found) > 1:
+        raise MeasureError(f"the bench log has {len(found)} lines '{name} = ...'; expected one")
+    if not re.fullmatch(NUMBER, found[0]):
+        raise MeasureError(f"'{name} = {found[0]}' is not a number")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise MeasureError(f"'{name} = {found[0]}' is not finite")
+    return value
+
+
+def resistor_errors(log: str) -> dict[str, float]:
+    """Simulated resistance of every sweep resistor against the generator's typical value, in percent."""
+    errors = {}
+    for generator in sweep.PRIMITIVES:
+        if not isinstance(generator, Resistor):
+            continue
+        simulated = read_figure(log, f"{generator.name}_ohm")
+        if simulated <= 0:
+            raise MeasureError(f"{generator.name}_ohm = {simulated:g} is not a resistance")
+        expected = generator.value()
+        errors[generator.name] = (simulated / expected - 1) * 100
+    if not errors:
+        raise MeasureError("the sweep holds no resistor")
+    return errors
+
+
+def post_resistor() -> int:
+    """Print value_error_pct for each resistor, after a run of benches/resistor.sp."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post-resistor: SIGNOFF_DIR must be set", file=sys.stderr)
+        return 1
+    log = Path(folder) / "run.log"
+    try:
+        errors = resistor_errors(log.read_text())
+    except (OSError, ValueError) as error:
+        print(f"post-resistor: {error}", file=sys.stderr)
+        return 1
+    for name, error in errors.items():
+        print(f"{name}_expected_ohm = {sweep.by_name(name).value():.6g}")
+        print(f"value_error_pct = {error:.6g}")
+    return 0

@@ -1,0 +1,31 @@
+# Finger shift on a built GDS
+
+import klayout.db as db
+
+DIFF = (65, 20)
+POLY = (66, 20)
+
+
+def shift_finger(source, target, index, dx_nm):
+    """Move the diffusion and poly of the index-th gate (ordered by y, then x) by dx_nm
+    and write the flattened layout to target. Contacts and metal stay put, so the nets hold."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    top.flatten(True)
+    diff = layout.layer(*DIFF)
+    poly = layout.layer(*POLY)
+    gates = (db.Region(top.shapes(diff)) & db.Region(top.shapes(poly))).merged()
+    boxes = sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: (box.bottom, box.left))
+    gate = boxes[index]
+    column = db.Box(gate.left - 300, gate.bottom - 200, gate.right + 300, gate.top + 200)
+
+    # move every diffusion and poly shape that touches the finger's column
+    step = round(dx_nm / (layout.dbu * 1000))
+    for layer in (diff, poly):
+        region = db.Region(top.shapes(layer)).merged()
+        touched = region.interacting(db.Region(column))
+        top.shapes(layer).clear()
+        top.shapes(layer).insert((region - touched) + touched.moved(step, 0))
+    layout.write(str(target))
+    return (gate.left + gate.right) / 2 * layout.dbu
