@@ -77,10 +77,14 @@ of the ramp block exists yet, so every run so far is a run of the primitives.
      - Cp is drawn in 30 um units with no dummy ring, and Rbias, the pump and
        the bias generator are placed under it. The area table was redone to
        about 49,000 um2.
-     - In part. The unit test that sums the generators' bounding boxes against
-       the area table comes with the MiM array generator, a later issue of
-       release 0.1. The pwll.area_um2 figure comes with the first floorplan of
-       the PWLL block.
+     - In part. tests/test_area.py sums the bounding boxes of mim_cramp and
+       mim_cp against the area table. They take 17,459 um2 and 11,534 um2,
+       2.4% over the table's 28,300 um2, because 50 units per Cramp group (a
+       multiple of five) make 100 units where the table assumed 98. The same
+       file holds mirror_plvt_pwll to its 6,000 um2 entry, which it misses at
+       8,055 um2. Both cases are strict expected failures and listed misses.
+       The pwll.area_um2 figure comes with the first floorplan of the PWLL
+       block.
    * - R5, a VCONT pin breaks the loop and the pfet leakage figure was wrong
      - A minimum transmission gate parked at VDD leaks 10.5 nA into Vcont at ff
        and 125 C, more than the 6.3 nA that DN removes on average, so the loop
@@ -218,3 +222,14 @@ Found while the primitives were built
        simulation, and the drift bench must say which one it shows.
      - tests/test_kit_resistor.py simulates the resistor at -40 C, 25 C and
        125 C and fails if ngspice starts to apply the coefficient.
+   * - N2, the small pnp misses (kT/q) ln 8
+     - The kit model of pnp_05v5_W0p68L0p68 has an ideality factor of 1.028
+       and 219 ohm of emitter resistance. The 1:8 array of that size reads
+       +2.9 mV against (kT/q) ln 8 at tt and +3.9 mV at ss and 125 C, and no
+       bias current brings it inside 1.5 mV at 125 C.
+     - Medium for the later bandgap
+     - The bandgap must use the W3p40L3p40 array, which meets the row at
+       +0.45 mV to +0.96 mV. The pnp_delta_vbe row stays open for the small
+       array.
+     - benches/pnp.sp in ``signoff run signoff/primitives.toml``, and the
+       three recorded attempts in doc/primitives.rst.

@@ -28,17 +28,18 @@ def _cells(args) -> int:
 def _geometry(args) -> int:
     from . import geometry
     if args.sweep:
-        if args.gds or args.fingers or args.ring:
+        if args.gds or args.fingers or args.ring or args.mim or args.pnp:
             print("terramp geometry: --sweep takes no files or check flags", file=sys.stderr)
             return 2
         status = 0
-        for kind in ("fingers", "ring"):
+        for kind in ("fingers", "ring", "mim", "pnp"):
             paths = [str(Path(args.sweep) / f"{generator.name}.gds")
                      for generator in sweep.PRIMITIVES if kind in generator.checks]
             if paths:
                 print(f"== {kind}: {len(paths)} cells", flush=True)
                 status |= geometry.main(argparse.Namespace(
-                    gds=paths, fingers=kind == "fingers", ring=kind == "ring", tolerance_nm=args.tolerance_nm))
+                    gds=paths, fingers=kind == "fingers", ring=kind == "ring", mim=kind == "mim",
+                    pnp=kind == "pnp", tolerance_nm=args.tolerance_nm))
         return status
     if not args.gds:
         print("terramp geometry: give GDS files or --sweep FOLDER", file=sys.stderr)
@@ -49,6 +50,11 @@ def _geometry(args) -> int:
 def _post_resistor(args) -> int:
     from .measure import post_resistor
     return post_resistor()
+
+
+def _post_pnp(args) -> int:
+    from .measure import post_pnp
+    return post_pnp()
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -69,11 +75,16 @@ def main(argv: list[str] | None = None) -> int:
     geometry.add_argument("--sweep", metavar="FOLDER", help="check every sweep instance in FOLDER as its generator asks")
     geometry.add_argument("--fingers", action="store_true", help="pair every finger about the common centre")
     geometry.add_argument("--ring", action="store_true", help="require one closed guard ring")
+    geometry.add_argument("--mim", action="store_true", help="centre every MiM group on the common centre")
+    geometry.add_argument("--pnp", action="store_true", help="centre the eight pnp emitters on the single one")
     geometry.add_argument("--tolerance-nm", type=float, default=None)
     geometry.set_defaults(run=_geometry)
 
     post = commands.add_parser("post-resistor", help="value_error_pct of the resistor bench, run by signoff")
     post.set_defaults(run=_post_resistor)
+
+    post = commands.add_parser("post-pnp", help="dvbe_error_mv of the pnp bench, run by signoff")
+    post.set_defaults(run=_post_pnp)
 
     args = parser.parse_args(argv)
     try:

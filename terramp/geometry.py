@@ -15,7 +15,7 @@ TOLERANCE_NM = 10.0
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
 }
 TEXTS = {"li": [(67, 5), (67, 16)], "m1": [(68, 5), (68, 16)], "m2": [(69, 5), (69, 16)],
          "m3": [(70, 5), (70, 16)], "m4": [(71, 5), (71, 16)]}
@@ -103,12 +103,19 @@ def _extract(layout, top):
     sd = layers["diff"] - layers["poly"]
     l2n.register(gate, "gate")
     l2n.register(sd, "sd")
+
+    # a via3 over a MiM top plate joins that plate, not metal3, to metal4
+    top_via = layers["via3"] & layers["capm"]
+    plate_via = layers["via3"] - layers["capm"]
+    l2n.register(top_via, "top_via")
+    l2n.register(plate_via, "plate_via")
     stack = [
         ("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"),
         ("mcon", "m1"), ("m1", "via1"), ("via1", "m2"), ("m2", "via2"), ("via2", "m3"),
-        ("m3", "via3"), ("via3", "m4"),
+        ("m3", "plate_via"), ("plate_via", "m4"), ("capm", "top_via"), ("top_via", "m4"),
     ]
-    regions = dict(layers, sd=sd)
+    regions = dict(layers, sd=sd, top_via=top_via, plate_via=plate_via)
+    del regions["via3"]
     for name, region in regions.items():
         l2n.connect(region)
     for lower, upper in stack:
@@ -193,6 +200,106 @@ def pair_fingers(cell: str, records: list[FingerRecord], tolerance_nm: float = T
                 f"{pair.device}: the partner of the finger at ({pair.finger[0] / 1000:.3f}, "
                 f"{pair.finger[1] / 1000:.3f}) um lies {pair.offset_nm:.1f} nm from its mirror image "
                 f"(tolerance {tolerance_nm:g} nm)")
+    return report
+
+
+@dataclass
+class UnitReport:
+    cell: str
+    units: int
+    groups: dict[str, int]
+    centre: tuple[float, float]
+    centroid_offsets: dict[str, float] = field(default_factory=dict)
+    worst_pair_nm: float = 0.0
+    problems: list[str] = field(default_factory=list)
+
+
+def _pairs(points, centre):
+    """Offset of each point's partner from the point's reflection through the centre."""
+    from scipy.optimize import linear_sum_assignment
+
+    mirrored = 2 * centre - points
+    cost = np.linalg.norm(points[None, :, :] - mirrored[:, None, :], axis=2)
+    rows, columns = linear_sum_assignment(cost)
+    return cost[rows, columns]
+
+
+def check_mim(path: str | Path, tolerance_nm: float = TOLERANCE_NM) -> UnitReport:
+    """Every group of MiM units has its centroid on the common centre of all active units,
+    and each unit has a partner of its group at its point reflection."""
+    import klayout.db as db
+
+    layout, top = load(path)
+    l2n, regions, _ = _extract(layout, top)
+    dbu = layout.dbu * 1000.0
+    groups: dict[str, list[tuple[float, float]]] = {}
+    for polygon in regions["capm"].merged().each():
+        box = polygon.bbox()
+        point = db.DPoint((box.left + box.right) / 2, (box.bottom + box.top) / 2) * layout.dbu
+        plate = l2n.probe_net(regions["capm"], point)
+        bottom = l2n.probe_net(regions["m3"], point)
+        if plate is None or bottom is None:
+            raise GeometryError(f"{path}: the MiM unit at ({point.x:.3f}, {point.y:.3f}) um has no "
+                                "top or bottom plate net")
+        if plate.cluster_id == bottom.cluster_id:
+            continue
+        groups.setdefault(_net_name(plate), []).append(((box.left + box.right) / 2 * dbu,
+                                                        (box.bottom + box.top) / 2 * dbu))
+    if not groups:
+        raise GeometryError(f"{top.name}: the cell holds no active MiM units")
+    every = np.array([point for points in groups.values() for point in points])
+    centre = every.mean(axis=0)
+    report = UnitReport(top.name, len(every), {name: len(points) for name, points in groups.items()},
+                        (float(centre[0]), float(centre[1])))
+    for name, points in sorted(groups.items()):
+        array = np.array(points)
+        offset = float(np.linalg.norm(array.mean(axis=0) - centre))
+        report.centroid_offsets[name] = offset
+        if offset > tolerance_nm:
+            report.problems.append(f"group {name}: its centroid lies {offset:.1f} nm from the common "
+                                   f"centre (tolerance {tolerance_nm:g} nm)")
+        worst = float(_pairs(array, centre).max())
+        report.worst_pair_nm = max(report.worst_pair_nm, worst)
+        if worst > tolerance_nm:
+            report.problems.append(f"group {name}: a unit's partner lies {worst:.1f} nm from its mirror "
+                                   f"image (tolerance {tolerance_nm:g} nm)")
+    return report
+
+
+def check_pnp(path: str | Path, tolerance_nm: float = TOLERANCE_NM) -> UnitReport:
+    """One emitter net holds a single emitter and another holds eight, centred on the single one."""
+    layout, top = load(path)
+    l2n, regions, _ = _extract(layout, top)
+    dbu = layout.dbu * 1000.0
+    import klayout.db as db
+
+    emitters = (regions["diff"] & regions["nwell"]).merged()
+    groups: dict[str, list[tuple[float, float]]] = {}
+    for polygon in emitters.each():
+        box = polygon.bbox()
+        point = db.DPoint((box.left + box.right) / 2, (box.bottom + box.top) / 2) * layout.dbu
+        net = l2n.probe_net(regions["sd"], point)
+        if net is None:
+            raise GeometryError(f"{path}: the emitter at ({point.x:.3f}, {point.y:.3f}) um has no net")
+        groups.setdefault(_net_name(net), []).append(((box.left + box.right) / 2 * dbu,
+                                                      (box.bottom + box.top) / 2 * dbu))
+    sizes = sorted(len(points) for points in groups.values())
+    if sizes != [1, 8]:
+        raise GeometryError(f"{top.name}: expected one emitter net of 1 and one of 8 emitters, found "
+                            f"{sizes or 'no emitters'}")
+    single = next(np.array(points[0]) for points in groups.values() if len(points) == 1)
+    name, eight = next((name, np.array(points)) for name, points in groups.items() if len(points) == 8)
+    report = UnitReport(top.name, 9, {key: len(points) for key, points in groups.items()},
+                        (float(single[0]), float(single[1])))
+    offset = float(np.linalg.norm(eight.mean(axis=0) - single))
+    report.centroid_offsets[name] = offset
+    report.worst_pair_nm = float(_pairs(eight, single).max())
+    if offset > tolerance_nm:
+        report.problems.append(f"the centroid of the eight emitters ({name}) lies {offset:.1f} nm from the "
+                               f"single one (tolerance {tolerance_nm:g} nm)")
+    if report.worst_pair_nm > tolerance_nm:
+        report.problems.append(f"an emitter of {name} has its partner {report.worst_pair_nm:.1f} nm from its "
+                               f"mirror image about the single one (tolerance {tolerance_nm:g} nm)")
     return report
 
 
@@ -284,8 +391,9 @@ def check_ring(path: str | Path) -> RingReport:
 
 def main(args) -> int:
     tolerance = args.tolerance_nm if args.tolerance_nm is not None else TOLERANCE_NM
-    if not (args.fingers or args.ring):
-        print("terramp geometry: give --fingers, --ring or both", file=sys.stderr)
+    mim, pnp = getattr(args, "mim", False), getattr(args, "pnp", False)
+    if not (args.fingers or args.ring or mim or pnp):
+        print("terramp geometry: give --fingers, --ring, --mim or --pnp", file=sys.stderr)
         return 2
     failed = False
     for path in args.gds:
@@ -305,6 +413,17 @@ def main(args) -> int:
                 for problem in ring.problems:
                     print(f"  FAIL {problem}")
                 failed |= bool(ring.problems)
+            for wanted, check, what in ((mim, check_mim, "units"), (pnp, check_pnp, "emitters")):
+                if not wanted:
+                    continue
+                units = check(path, tolerance)
+                offsets = ", ".join(f"{name} {offset:.1f} nm" for name, offset in units.centroid_offsets.items())
+                print(f"{units.cell}: {units.units} {what} in groups {units.groups}, centroid offsets "
+                      f"{offsets}, worst partner offset {units.worst_pair_nm:.1f} nm "
+                      f"(tolerance {tolerance:g} nm)", flush=True)
+                for problem in units.problems:
+                    print(f"  FAIL {problem}")
+                failed |= bool(units.problems)
         except GeometryError as error:
             print(f"FAIL {error}")
             failed = True

@@ -9,7 +9,11 @@ import sys
 from pathlib import Path
 
 from . import sweep
+from .primitives.pnp import PnpArray
 from .primitives.resistor import Resistor
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -65,4 +69,43 @@ def post_resistor() -> int:
     for name, error in errors.items():
         print(f"{name}_expected_ohm = {sweep.by_name(name).value():.6g}")
         print(f"value_error_pct = {error:.6g}")
+    return 0
+
+
+def thermal_voltage_mv(temp_c: float) -> float:
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE * 1000
+
+
+def ideal_dvbe_mv(temp_c: float, ratio: int = 8) -> float:
+    """(kT/q) ln N for N units against one at equal total emitter currents."""
+    return thermal_voltage_mv(temp_c) * math.log(ratio)
+
+
+def pnp_errors(log: str, temp_c: float) -> dict[str, float]:
+    """Simulated delta VBE of every sweep pnp array less (kT/q) ln 8, in mV."""
+    errors = {}
+    for generator in sweep.PRIMITIVES:
+        if not isinstance(generator, PnpArray):
+            continue
+        errors[generator.name] = read_figure(log, f"{generator.name}_dvbe_mv") - ideal_dvbe_mv(temp_c)
+    if not errors:
+        raise MeasureError("the sweep holds no pnp array")
+    return errors
+
+
+def post_pnp() -> int:
+    """Print dvbe_error_mv for each pnp array, after a run of benches/pnp.sp."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not folder or temp is None:
+        print("post-pnp: SIGNOFF_DIR and SIGNOFF_TEMP must be set", file=sys.stderr)
+        return 1
+    try:
+        errors = pnp_errors((Path(folder) / "run.log").read_text(), float(temp))
+    except (OSError, ValueError) as error:
+        print(f"post-pnp: {error}", file=sys.stderr)
+        return 1
+    print(f"ideal_dvbe_mv = {ideal_dvbe_mv(float(temp)):.6g}")
+    for name, error in errors.items():
+        print(f"dvbe_error_mv = {error:.6g}")
     return 0

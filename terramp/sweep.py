@@ -4,7 +4,9 @@ from __future__ import annotations
 
 from .primitives.diffpair import DiffPair
 from .primitives.guardring import GuardRing
+from .primitives.mimarray import MimArray
 from .primitives.mirror import Mirror
+from .primitives.pnp import PnpArray
 from .primitives.resistor import Resistor
 
 PRIMITIVES = [
@@ -20,6 +22,12 @@ PRIMITIVES = [
     Resistor("res_short", w_um=0.69, segments=1, l_um=1.0),
     Resistor("res_mid", w_um=1.41, segments=2, l_um=10.0),
     Resistor("res_wide", w_um=2.85, segments=4, l_um=20.0),
+    MimArray("mim_cramp", unit_um=10.0, ratio=(1, 1), unit_count=50, rows=12, columns=12),
+    MimArray("mim_1to8", unit_um=5.0, ratio=(1, 8), unit_count=2, rows=4, columns=11),
+    MimArray("mim_odd", unit_um=8.0, ratio=(1, 2), unit_count=3, rows=5, columns=5),
+    MimArray("mim_cp", unit_um=30.0, ratio=(1,), unit_count=12, rows=3, columns=4, dummy_ring=False),
+    PnpArray("pnp_w340", emitter_um=3.4),
+    PnpArray("pnp_w068", emitter_um=0.68),
     GuardRing("ring_ptap_small", "ptap", width_um=2.0, height_um=2.0),
     GuardRing("ring_ntap_wide", "ntap", width_um=40.0, height_um=12.0),
 ]

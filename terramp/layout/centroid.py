@@ -52,8 +52,12 @@ def place(counts: dict[str, int], rows: int) -> list[list[Slot]]:
     if placed != share:
         raise LayoutError(f"internal placement error: {placed} against {share}")
 
+    # fill the first half in serpentine order, so that rows alternate like a checkerboard
+    snake = [row * columns + (column if row % 2 == 0 else columns - 1 - column)
+             for row in range(rows) for column in range(columns)]
+    first = [index for index in snake if index < half]
     flat: list[Slot | None] = [None] * total
-    for index, device in enumerate(sequence):
+    for index, device in zip(first, sequence):
         flat[index] = Slot(device, False)
         flat[total - 1 - index] = Slot(device, True)
     if odd:

@@ -29,3 +29,22 @@ def shift_finger(source, target, index, dx_nm):
         top.shapes(layer).insert((region - touched) + touched.moved(step, 0))
     layout.write(str(target))
     return (gate.left + gate.right) / 2 * layout.dbu
+
+
+def shift_polygon(source, target, layer, index, dx_nm, inside=None):
+    """Move the index-th polygon (ordered by y, then x) of one layer by dx_nm and write the
+    flattened layout to target. With inside, only polygons within that layer count."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    top.flatten(True)
+    number = layout.layer(*layer)
+    region = db.Region(top.shapes(number)).merged()
+    pool = region if inside is None else region & db.Region(top.shapes(layout.layer(*inside)))
+    polygons = sorted(pool.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    chosen = db.Region(polygons[index])
+    moved = region.interacting(chosen)
+    step = round(dx_nm / (layout.dbu * 1000))
+    top.shapes(number).clear()
+    top.shapes(number).insert((region - moved) + moved.moved(step, 0))
+    layout.write(str(target))

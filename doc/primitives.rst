@@ -1,0 +1,157 @@
+Primitive sweep
+===============
+
+The primitives of release 0.1 are signed off as the sweep of terramp/sweep.py, in
+``signoff run signoff/primitives.toml`` at the three corners of the specification
+(tt; ss, 125 C, 1.62 V with res and cap high; ff, -40 C, 1.98 V with res and cap low).
+Every figure on this page comes from that run on the build of the commit that added this
+page, unless its row names another run. Every cell below is clean in both DRC decks and
+passes extraction. Every cell but the two lone guard rings matches its schematic in LVS.
+signoff fails LVS of a cell whose schematic holds no device, so the lone rings are open in
+signoff/pending and the ring check of ``make geometry`` stands in for them.
+
+Sweep
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Parameters
+     - Area (um2)
+   * - mirror_n_1to1
+     - nfet_01v8, W 2 um, L 2 um, 1:1, 4 fingers per unit
+     - 278
+   * - mirror_p_1to4
+     - pfet_01v8, W 4 um, L 4 um, 1:4, 2 fingers per unit
+     - 658
+   * - mirror_nlvt_odd
+     - nfet_01v8_lvt, W 3 um, L 1 um, 1:2, 3 fingers per unit, 3 x 3 grid
+     - 347
+   * - mirror_plvt_pwll
+     - pfet_01v8_lvt, W 20 um, L 8 um, 1:1:1, 10 fingers per output (1,600 um2), 2 rows
+     - 8,055
+   * - diffpair_n_abba
+     - nfet_01v8, W 1 um, L 0.5 um, ABBA
+     - 111
+   * - diffpair_plvt_ota
+     - pfet_01v8_lvt, W 4 um, L 2 um, ABABBABA (the OTA input pair)
+     - 377
+   * - diffpair_p_odd
+     - pfet_01v8, W 2 um, L 1 um, 3 fingers of each device in each of 2 rows
+     - 330
+   * - diffpair_n_comp
+     - nfet_01v8, W 4 um, L 1 um, 2 fingers of each device in each of 2 rows
+     - 339
+   * - res_rbias
+     - 14 segments at 0.35 um, solved for 2.0 Mohm (Rbias)
+     - 447
+   * - res_short
+     - 1 segment at 0.69 um, l 1 um
+     - 62
+   * - res_mid
+     - 2 segments at 1.41 um, l 10 um
+     - 191
+   * - res_wide
+     - 4 segments at 2.85 um, l 20 um
+     - 646
+   * - mim_cramp
+     - 10 um units, 1:1 with 50 units per group, 12 x 12 with a dummy ring
+     - 17,459
+   * - mim_1to8
+     - 5 um units, 1:8 with 2 units per part, 4 x 11 with a dummy ring
+     - 1,744
+   * - mim_odd
+     - 8 um units, 1:2 with 3 units per part, 5 x 5 with a dummy ring
+     - 2,138
+   * - mim_cp
+     - 30 um units, 12 units (Cp), 3 x 4 without a ring
+     - 11,534
+   * - pnp_w340, pnp_w068
+     - 3 x 3 pnp_05v5 at W3p40L3p40 and W0p68L0p68
+     - 449, 170
+   * - ring_ptap_small, ring_ntap_wide
+     - ptap around 2 x 2 um, ntap around 40 x 12 um
+     - 9, 543
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Status
+   * - mirror_ratio (%)
+     - -1 to 1
+     - -8.1e-5
+     - 2.5e-5
+     - met
+   * - diffpair_offset (mV)
+     - -0.5 to 0.5
+     - 6.9e-5
+     - 7.1e-5
+     - met
+   * - mim_ratio (%)
+     - -0.5 to 0.5
+     - -0.032
+     - 0.109
+     - met
+   * - resistor_value (%, tt only)
+     - -2 to 2
+     - 0.022
+     - 1.704
+     - met
+   * - pnp_delta_vbe (mV)
+     - -1.5 to 1.5
+     - 0.45
+     - 3.89
+     - missed by pnp_w068
+
+The mirror and the pair are matched by construction and their systematic errors are
+parts per million. At tt each Cramp group measures 11.02 pF with its wiring.
+
+The largest resistor error is res_short, a single 1 um segment of 3.15 kohm. Magic extracts
+about 27 ohm of contact resistance at each head, which the kit's head term already holds,
+so a short resistor reads high by 1.7%. The 2.0 Mohm Rbias reads 0.02% high.
+
+pnp_w340 meets its row at +0.45 mV to +0.96 mV. pnp_w068 does not. The kit model of the
+W0p68L0p68 device has an ideality factor of 1.028 and 219 ohm of emitter resistance, so its
+delta VBE exceeds (kT/q) ln 8 by at least 1.5 mV at 27 C and 2.0 mV at 125 C, whatever the
+current. The table below records three attempts, run in ngspice on the schematic netlists
+with the kit's tt, ss and ff libraries. None brings the small array inside 1.5 mV at every
+corner, and the best worst-corner figure is +2.36 mV. The row stays open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current into E1 and into E8
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - 100 nA
+     - +2.18 mV
+     - +2.36 mV
+     - +1.56 mV
+   * - 1 uA (the bench)
+     - +2.91 mV
+     - +3.88 mV
+     - +1.96 mV
+   * - 10 uA
+     - +10.26 mV
+     - +16.56 mV
+     - +7.08 mV
+
+Area against the plan
+---------------------
+
+The area table of the architecture gives 16,800 um2 for the two Cramp with their dummy ring,
+11,500 um2 for Cp and 6,000 um2 for the mirror. mim_cramp takes 17,459 um2, because it holds
+100 units (50 per group, a multiple of five) where the table assumed 98, and its plate margin
+and buses add 3%. mim_cp takes 11,534 um2. mirror_plvt_pwll takes 8,055 um2, because its three
+1,600 um2 devices already hold 4,800 um2 of gate, and each finger has its own diffusion,
+buses and tap strips. Both overruns are listed as misses (tests/test_area.py). Together they
+take about 2,700 um2 of the 11,000 um2 that the plan keeps under the 60,000 um2 limit.

@@ -1,0 +1,328 @@
+# Unit-cell MiM capacitor array
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..layout import centroid
+from ..layout import rules as r
+from ..layout.tcl import Box, Cell, LayoutError, snap
+from ..spice import Subcircuit, fmt
+
+UNIT_MIN = 2000
+UNIT_MAX = 30000
+SPACE = 840
+CONTACT_INSET = 200
+PAD_INSET = 195
+PLATE_MARGIN = 700
+TRACK = 300
+STUB = 1000
+BUS = 500
+BUS_GAP = 1000
+DUMMY_VIA = 320
+
+
+@dataclass
+class MimArray:
+    """Equal cap_mim_m3_1 units on a common metal3 bottom plate.
+
+    Groups T1 (and T2) take ratio[0] and ratio[1] times unit_count units, placed about a
+    common centre. With a dummy ring the outer units of the rows x columns grid are dummies
+    whose top plates tie to the bottom plate.
+
+    A 1:1 pair is placed as a checkerboard. Each unit reaches a metal4 track of its group in
+    the column gap beside it, the tracks alternate between the groups, and one spare track in
+    an outer gap gives both groups the same count. T1 tracks rise to a bus above the array and
+    T2 tracks fall to a bus below it. Any coupling between the groups is then common to both.
+
+    Any other ratio is placed in whole columns, so that no wire of one group runs beside a
+    unit of the other. The units of a column are bridged on metal4 across the row gaps, and
+    every column leaves through the same exit, T1 up and T2 down, so each group's wiring grows
+    with its unit count. A single group is covered by one metal4 sheet.
+    """
+
+    name: str
+    unit_um: float
+    ratio: tuple[int, ...]
+    unit_count: int
+    rows: int
+    columns: int
+    dummy_ring: bool = True
+    bottom: str = "VSS"
+    device: str = "cap_mim_m3_1"
+    _grid: list | None = field(default=None, repr=False)
+
+    checks = ("mim",)
+
+    def groups(self) -> list[str]:
+        return [f"T{index}" for index in range(1, len(self.ratio) + 1)]
+
+    def ports(self) -> list[str]:
+        return [*self.groups(), self.bottom]
+
+    def validate(self):
+        if self._grid is not None:
+            return self._grid
+        if self.device != "cap_mim_m3_1":
+            raise LayoutError(f"device = {self.device!r} is not a known capacitor; use cap_mim_m3_1")
+        unit = r.nm(self.unit_um, "unit_um")
+        if not UNIT_MIN <= unit <= UNIT_MAX:
+            raise LayoutError(f"unit_um = {self.unit_um} um is outside the kit's {UNIT_MIN / 1000:g} um "
+                              f"to {UNIT_MAX / 1000:g} um for one cap_mim_m3_1")
+        if not 1 <= len(self.ratio) <= 2:
+            raise LayoutError(f"ratio = {self.ratio} must have one or two groups")
+        if any(isinstance(part, bool) or not isinstance(part, int) or part < 1 for part in self.ratio):
+            raise LayoutError(f"ratio = {self.ratio} must hold whole numbers of at least 1")
+        if isinstance(self.unit_count, bool) or not isinstance(self.unit_count, int) or self.unit_count < 1:
+            raise LayoutError(f"unit_count = {self.unit_count!r} must be a whole number of at least 1")
+        for what, value in (("rows", self.rows), ("columns", self.columns)):
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise LayoutError(f"{what} = {value!r} must be a whole number of at least 1")
+        if len(self.ratio) == 1 and self.dummy_ring:
+            raise LayoutError("a single group is drawn as one metal4 sheet, without a dummy ring; "
+                              "set dummy_ring = False")
+        if self.bottom in self.groups():
+            raise LayoutError(f"bottom = {self.bottom!r} clashes with a top plate port")
+
+        rows, columns = self.rows, self.columns
+        if self.dummy_ring:
+            if rows < 3 or columns < 3:
+                raise LayoutError(f"a dummy ring needs at least 3 x 3 units; rows = {rows} and "
+                                  f"columns = {columns} leave no room for it")
+            rows, columns = rows - 2, columns - 2
+        counts = {group: part * self.unit_count for group, part in zip(self.groups(), self.ratio)}
+        if rows * columns != sum(counts.values()):
+            raise LayoutError(f"the {rows} x {columns} active grid holds {rows * columns} units, but the "
+                              f"ratio {self.ratio} with unit_count = {self.unit_count} needs "
+                              f"{sum(counts.values())}")
+        try:
+            if self.mode() == "columns":
+                for group, count in counts.items():
+                    if count % rows:
+                        raise LayoutError(f"group {group} has {count} units, which do not fill whole "
+                                          f"columns of the {rows}-row active grid")
+                order = centroid.place({group: count // rows for group, count in counts.items()}, 1)[0]
+                grid = [[order[column] for column in range(columns)] for _ in range(rows)]
+            else:
+                grid = centroid.place(counts, rows)
+        except LayoutError as error:
+            raise LayoutError(f"ratio = {self.ratio} cannot share a centre in the given grid: {error}") from None
+        self._grid = grid
+        return grid
+
+    def mode(self) -> str:
+        if len(self.ratio) == 1:
+            return "sheet"
+        return "checker" if self.ratio[0] == self.ratio[1] else "columns"
+
+    def full_grid(self) -> list[list[str | None]]:
+        """The group of every unit in the whole grid, None for a dummy."""
+        grid = self.validate()
+        if not self.dummy_ring:
+            return [[slot.device for slot in row] for row in grid]
+        blank = [None] * self.columns
+        return [blank] + [[None] + [slot.device for slot in row] + [None] for row in grid] + [blank]
+
+    def layout(self) -> Cell:
+        full = self.full_grid()
+        unit = r.nm(self.unit_um, "unit_um")
+        pitch = unit + SPACE
+        cell = Cell(self.name)
+        rows, columns = self.rows, self.columns
+        width = columns * pitch - SPACE
+        height = rows * pitch - SPACE
+        plate = Box(-PLATE_MARGIN, -PLATE_MARGIN, width + PLATE_MARGIN, height + PLATE_MARGIN)
+        cell.paint("m3", plate)
+
+        # units
+        pads = {}
+        for row in range(rows):
+            for column in range(columns):
+                x, y = column * pitch, row * pitch
+                capm = Box(x, y, x + unit, y + unit)
+                cell.paint("mimcap", capm)
+                cell.paint("mimcc", capm.grow(-CONTACT_INSET))
+                pad = capm.grow(-PAD_INSET)
+                cell.paint("m4", pad)
+                pads[(row, column)] = pad
+
+        # dummies tie to the bottom plate through a via3 just outside the array
+        for (row, column), pad in pads.items():
+            if full[row][column] is not None:
+                continue
+            capm = pad.grow(PAD_INSET)
+            centre_x = snap((pad.x0 + pad.x1) / 2)
+            centre_y = snap((pad.y0 + pad.y1) / 2)
+            if row == 0:
+                x, y = centre_x, capm.y0 - SPACE // 2
+            elif row == rows - 1:
+                x, y = centre_x, capm.y1 + SPACE // 2
+            elif self.mode() == "checker":
+                x, y = centre_x, capm.y0 - SPACE // 2
+            elif column == 0:
+                x, y = capm.x0 - SPACE // 2, centre_y
+            else:
+                x, y = capm.x1 + SPACE // 2, centre_y
+            via = Box(x - DUMMY_VIA // 2, y - DUMMY_VIA // 2, x + DUMMY_VIA // 2, y + DUMMY_VIA // 2)
+            stub = via.grow(80).union(Box(min(x, centre_x) - 240, min(y, centre_y) - 240,
+                                          max(x, centre_x) + 240, max(y, centre_y) + 240))
+            if self.mode() == "checker" and 0 < row < rows - 1:
+                # reach across the row gap to the dummy below, which is too close to leave apart
+                stub = stub.union(Box(centre_x - 240, pads[(row - 1, column)].y1, centre_x + 240, pad.y0))
+            cell.paint("m4", stub)
+            cell.paint("via3", via)
+
+        mode = self.mode()
+        if mode == "sheet":
+            self._single(cell, pads, full, pitch, plate)
+        elif mode == "checker":
+            self._tracks(cell, pads, full, pitch, plate)
+        else:
+            self._columns(cell, pads, full, pitch, plate)
+
+        cell.port(self.bottom, "metal3", Box(plate.x0, plate.y0, plate.x0 + 1000, plate.y0 + 1000))
+        return cell
+
+    def _single(self, cell, pads, full, pitch, plate):
+        """Join every active unit on metal4 across the gaps between them."""
+        active = [pad for key, pad in pads.items() if full[key[0]][key[1]] is not None]
+        sheet = active[0]
+        for pad in active[1:]:
+            sheet = sheet.union(pad)
+        cell.paint("m4", sheet)
+        cell.port("T1", "metal4", Box(sheet.x0, sheet.y1 - 1000, sheet.x0 + 1000, sheet.y1))
+
+    def _tracks(self, cell, pads, full, pitch, plate):
+        """Metal4 tracks in the column gaps, alternating between the groups."""
+        first, second = self.groups()
+        columns = self.columns
+        low = 1 if self.dummy_ring else 0
+        high = columns - 1 if self.dummy_ring else columns
+        top_bus_y = plate.y1 + BUS_GAP
+        bottom_bus_y = plate.y0 - BUS_GAP - BUS
+        tracks = {}
+        for boundary in range(low, high + 1):
+            group = first if boundary % 2 == 0 else second
+            middle = boundary * pitch - SPACE // 2
+            if group == first:
+                track = Box(middle - TRACK // 2, 0, middle + TRACK // 2, top_bus_y + BUS)
+            else:
+                track = Box(middle - TRACK // 2, bottom_bus_y, middle + TRACK // 2, self.rows * pitch - SPACE)
+            cell.paint("m4", track)
+            tracks[boundary] = (group, track)
+
+        # a spare track in an outer gap evens the counts, so that both groups carry equal wiring
+        counts = {group: sum(1 for g, _ in tracks.values() if g == group) for group in (first, second)}
+        if counts[first] != counts[second] and self.dummy_ring:
+            short = min(counts, key=counts.get)
+            boundary = 0 if short == first else columns
+            if boundary in tracks:
+                boundary = columns if boundary == 0 else 0
+            middle = boundary * pitch - SPACE // 2
+            if short == first:
+                track = Box(middle - TRACK // 2, 0, middle + TRACK // 2, top_bus_y + BUS)
+            else:
+                track = Box(middle - TRACK // 2, bottom_bus_y, middle + TRACK // 2, self.rows * pitch - SPACE)
+            cell.paint("m4", track)
+            tracks[boundary] = (short, track)
+
+        # each unit reaches the track of its group on one side
+        for (row, column), pad in pads.items():
+            group = full[row][column]
+            if group is None:
+                continue
+            side = column if tracks.get(column, (None,))[0] == group else column + 1
+            if tracks.get(side, (None,))[0] != group:
+                raise LayoutError(f"internal routing error at unit ({row}, {column})")
+            track = tracks[side][1]
+            middle = snap((pad.y0 + pad.y1) / 2)
+            if side == column:
+                cell.paint("m4", Box(track.x0, middle - STUB // 2, pad.x0, middle + STUB // 2))
+            else:
+                cell.paint("m4", Box(pad.x1, middle - STUB // 2, track.x1, middle + STUB // 2))
+
+        # buses
+        xs = [track.x0 for _, track in tracks.values()] + [track.x1 for _, track in tracks.values()]
+        top_bus = Box(min(xs), top_bus_y, max(xs), top_bus_y + BUS)
+        bottom_bus = Box(min(xs), bottom_bus_y, max(xs), bottom_bus_y + BUS)
+        cell.paint("m4", top_bus)
+        cell.paint("m4", bottom_bus)
+        cell.port(first, "metal4", Box(top_bus.x0, top_bus.y0, top_bus.x0 + 1000, top_bus.y1))
+        cell.port(second, "metal4", Box(bottom_bus.x0, bottom_bus.y0, bottom_bus.x0 + 1000, bottom_bus.y1))
+
+    def _columns(self, cell, pads, full, pitch, plate):
+        """Bridge the units of each column and take every column out through the same exit."""
+        first, second = self.groups()
+        rows, columns = self.rows, self.columns
+        active_rows = [row for row in range(rows) if any(full[row][c] is not None for c in range(columns))]
+        low, high = active_rows[0], active_rows[-1]
+        top_bus_y = plate.y1 + BUS_GAP
+        bottom_bus_y = plate.y0 - BUS_GAP - BUS
+        buses = {first: [], second: []}
+        for column in range(columns):
+            group = full[low][column]
+            if group is None:
+                continue
+            column_pads = [pads[(row, column)] for row in range(low, high + 1)]
+            centre = snap((column_pads[0].x0 + column_pads[0].x1) / 2)
+            for lower, upper in zip(column_pads, column_pads[1:]):
+                cell.paint("m4", Box(centre - STUB // 2, lower.y1, centre + STUB // 2, upper.y0))
+
+            # exit: into the row gap, along it to the column gap, then past the dummy row to the bus
+            gap_x = column_pads[0].x1 + PAD_INSET + SPACE // 2
+            if group == first:
+                end = column_pads[-1]
+                gap_y = end.y1 + PAD_INSET + SPACE // 2
+                cell.paint("m4", Box(centre - STUB // 2, end.y1, centre + STUB // 2, gap_y + TRACK // 2))
+                cell.paint("m4", Box(centre - STUB // 2, gap_y - TRACK // 2, gap_x + TRACK // 2, gap_y + TRACK // 2))
+                cell.paint("m4", Box(gap_x - TRACK // 2, gap_y - TRACK // 2, gap_x + TRACK // 2, top_bus_y + BUS))
+            else:
+                end = column_pads[0]
+                gap_y = end.y0 - PAD_INSET - SPACE // 2
+                cell.paint("m4", Box(centre - STUB // 2, gap_y - TRACK // 2, centre + STUB // 2, end.y0))
+                cell.paint("m4", Box(centre - STUB // 2, gap_y - TRACK // 2, gap_x + TRACK // 2, gap_y + TRACK // 2))
+                cell.paint("m4", Box(gap_x - TRACK // 2, bottom_bus_y, gap_x + TRACK // 2, gap_y + TRACK // 2))
+            buses[group].append(gap_x)
+
+        # shields tied to the bottom plate in every column gap, so that each unit sees the same
+        # neighbours on both sides and no unit faces the other group
+        active_columns = [c for c in range(columns) if full[low][c] is not None]
+        top_pad, bottom_pad = pads[(high, active_columns[0])], pads[(low, active_columns[0])]
+        for left in [active_columns[0] - 1] + active_columns:
+            if left < 0 or left + 1 >= columns and left not in active_columns:
+                continue
+            middle = (left + 1) * pitch - SPACE // 2
+            exit_group = full[low][left] if left >= 0 else None
+            cell.paint("m4", Box(middle - TRACK // 2, bottom_pad.y0, middle + TRACK // 2, top_pad.y1))
+            if exit_group == first:
+                y = bottom_pad.y0 - PAD_INSET - SPACE // 2
+                stub = Box(middle - TRACK // 2, y, middle + TRACK // 2, bottom_pad.y0)
+            else:
+                y = top_pad.y1 + PAD_INSET + SPACE // 2
+                stub = Box(middle - TRACK // 2, top_pad.y1, middle + TRACK // 2, y)
+            via = Box(middle - DUMMY_VIA // 2, y - DUMMY_VIA // 2, middle + DUMMY_VIA // 2, y + DUMMY_VIA // 2)
+            cell.paint("m4", stub.union(via.grow(20)))
+            cell.paint("via3", via)
+
+        # one pitch of bus for each column, so that bus length follows the unit count
+        for group, bus_y in ((first, top_bus_y), (second, bottom_bus_y)):
+            xs = buses[group]
+            bus = Box(min(xs) - pitch // 2, bus_y, max(xs) + pitch // 2, bus_y + BUS)
+            cell.paint("m4", bus)
+            cell.port(group, "metal4", Box(bus.x0, bus.y0, bus.x0 + 1000, bus.y1))
+
+    def capacitance_units(self) -> dict[str, int]:
+        return {group: part * self.unit_count for group, part in zip(self.groups(), self.ratio)}
+
+    def subcircuit(self) -> Subcircuit:
+        full = self.full_grid()
+        unit = r.nm(self.unit_um, "unit_um")
+        ratio = ":".join(str(part) for part in self.ratio)
+        sub = Subcircuit(self.name, self.ports(),
+                         title=f"cap_mim_m3_1 array, {ratio} with {self.unit_count} units per part, "
+                               f"{self.unit_um} um units, {self.rows} x {self.columns} grid")
+        for row in full:
+            for group in row:
+                top = group if group is not None else self.bottom
+                sub.device("C", [top, self.bottom], "sky130_fd_pr__cap_mim_m3_1", f"w={fmt(unit)} l={fmt(unit)}")
+        return sub

@@ -1,0 +1,42 @@
+# MiM array area against the plan's area table
+
+import pytest
+
+from terramp import sweep
+
+# Area table of the architecture, section "Area": two Cramp in one array with a dummy ring,
+# and Cp in 30 um units without dummies
+TABLE_UM2 = {"mim_cramp": 16800.0, "mim_cp": 11500.0}
+
+
+def bbox_um2(name):
+    box = sweep.by_name(name).layout().bbox()
+    return box.width * box.height / 1e6
+
+
+def test_bounding_boxes_against_hand_calculation():
+    # Cramp: 12 x 12 units at a 10.84 um pitch less one 0.84 um gap, a 0.7 um plate margin on
+    # each side, and a 1.0 um gap and a 0.5 um bus above and below
+    cramp = (12 * 10.84 - 0.84 + 1.4) * (12 * 10.84 - 0.84 + 1.4 + 3.0)
+    # Cp: 4 x 3 units at a 30.84 um pitch, the same plate margin and no buses
+    cp = (4 * 30.84 - 0.84 + 1.4) * (3 * 30.84 - 0.84 + 1.4)
+    assert bbox_um2("mim_cramp") == pytest.approx(cramp, rel=1e-9)
+    assert bbox_um2("mim_cp") == pytest.approx(cp, rel=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="the Cramp array and Cp take 28,993 um2 against 28,300 um2 "
+                                        "in the plan's area table")
+def test_mim_arrays_fit_the_area_table():
+    total = sum(bbox_um2(name) for name in TABLE_UM2)
+    print(f"Cramp {bbox_um2('mim_cramp'):.0f} um2, Cp {bbox_um2('mim_cp'):.0f} um2, "
+          f"together {total:.0f} um2 against {sum(TABLE_UM2.values()):.0f} um2")
+    assert total <= sum(TABLE_UM2.values())
+
+
+@pytest.mark.xfail(strict=True, reason="the PWLL mirror takes 8,055 um2 against 6,000 um2 in the plan's "
+                                        "area table")
+def test_pwll_mirror_fits_the_area_table():
+    # Area table of the architecture: mirror with dummies and ring, two 1,600 um2 outputs
+    area = bbox_um2("mirror_plvt_pwll")
+    print(f"mirror_plvt_pwll {area:.0f} um2 against 6000 um2")
+    assert area <= 6000.0

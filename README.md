@@ -1,40 +1,73 @@
 # terramp
 
-terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature.
+terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. The ramp block is not built yet.
 
-Every layout is drawn by Python that writes Magic 8.3 Tcl. Magic runs in batch, one run folder for each cell, and writes the GDS. Each generator also writes the SPICE subcircuit of its cell from the same parameters, without reading the layout, so LVS compares two independent views. Nothing that is built is committed.
+Every layout is drawn by Python that writes Magic 8.3 Tcl. Magic runs in batch, one run folder for each cell, and writes the GDS. Each generator also writes the SPICE subcircuit of its cell from the same parameters, without reading the layout, so LVS compares two independent views. Devices are repeated rather than multiplied (no `m=`), and dummies appear as shorted devices. Nothing that is built is committed.
 
 ## Primitives
 
-| Generator | Module | Devices | Status |
-|---|---|---|---|
-| Common-centroid current mirror, 1:N and 1:1:1 | terramp/primitives/mirror.py | nfet_01v8, pfet_01v8 and their _lvt variants | built |
-| Tap guard ring | terramp/primitives/guardring.py | ptap in the substrate, ntap in an n-well | built |
-| Interdigitated differential pair | terramp/primitives/diffpair.py | nfet_01v8, pfet_01v8 and their _lvt variants | built |
-| Unit-cell MiM array | | cap_mim_m3_1 | not built yet |
-| Serpentine poly resistor | terramp/primitives/resistor.py | res_xhigh_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um | built |
-| 1:8 pnp array | | pnp_05v5 | not built yet |
+| Generator | Module | Devices |
+|---|---|---|
+| Common-centroid current mirror, 1:N and 1:1:1 | terramp/primitives/mirror.py | nfet_01v8, pfet_01v8 and their _lvt variants |
+| Interdigitated differential pair | terramp/primitives/diffpair.py | the same four MOSFETs |
+| Serpentine resistor | terramp/primitives/resistor.py | res_xhigh_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um |
+| Unit-cell MiM array | terramp/primitives/mimarray.py | cap_mim_m3_1, units of 2 um to 30 um |
+| 1:8 pnp array | terramp/primitives/pnp.py | pnp_05v5, W3p40L3p40 or W0p68L0p68 |
+| Tap guard ring | terramp/primitives/guardring.py | ptap in the substrate, ntap in an n-well |
 
-A mirror places its fingers on a grid so that every finger has a partner of the same device at the point reflection through the centre of the grid. Partners are drawn mirrored, so each device has as many fingers with the source on the left as on the right. Each row ends in a dummy whose gate, source and drain are tied to the guard ring (port B). Sources and drains are strapped on metal1 down to metal2 buses below each row, gates up to buses above it, and metal1 tracks on the left join the rows. Every port is labelled on metal2 outside the ring, and B on the ring's metal1. Tap strips between rows keep every diffusion within 15 um of a tap.
+The instances that CI signs off are listed in terramp/sweep.py, and doc/primitives.rst gives their figures. A generator checks its parameters before Magic starts, and a bad value stops the build with an error that names the parameter.
 
-The reference device IN is diode-connected inside the cell.
+### Mirror and differential pair
+
+Both are drawn by terramp/layout/array.py. Fingers are placed on a grid so that every finger has a partner of the same device at the point reflection through the centre of the grid. Partners are drawn mirrored, so each device has as many fingers with the source on the left as on the right. Each row ends in a dummy whose gate, source and drain are tied to the guard ring. Sources and drains are strapped on metal1 down to metal2 buses below each row, gates up to buses above it, and metal1 tracks on the left join the rows. Tap strips between rows keep every diffusion within 15 um of a tap, so a finger is at most 20 um wide.
+
+A mirror's input device is diode-connected inside the cell. A pair needs an even total count for each device, because two devices cannot share the single centre slot of a grid. One row gives ABBA for two fingers of each device and ABABBABA for four, and an odd count in each row is placed in two rows (ABABAB over BABABA).
+
+| Port | Mirror | Differential pair |
+|---|---|---|
+| IN | input drain and the common gate | |
+| OUT, or OUT1 and OUT2 | output drains (1:N, or 1:1:1) | |
+| D1, D2 | | drains |
+| G1, G2 | | gates |
+| S | common source | common source |
+| B | bulk, guard ring and dummies | bulk, guard ring and dummies |
+
+Every port but B is labelled on metal2 outside the ring, and B on the ring's metal1.
+
+### Resistor
+
+The resistor is a serpentine of equal res_xhigh_po segments joined in series on metal1, alternately at the top and the bottom, with a dummy segment at each side tied to a ptap ring. Both terminals sit on the bottom edge and leave the ring on metal2, so a serpentine has an even number of segments, or a single one. You give either the model length of each segment (l_um) or the value (value_ohm), from which the length is solved on the 5 nm grid. The generator computes the value from the kit model's formula (sheet resistance, effective length and width, head resistance) at the model's reference temperature of 25 C and prints it when it builds.
 
 | Port | Description |
 |---|---|
-| IN | Input drain and the common gate |
-| OUT, or OUT1 and OUT2 | Output drains (1:N, or 1:1:1) |
-| S | Common source |
-| B | Bulk, guard ring and dummies |
+| R0, R1 | Terminals, on metal2 |
+| B | Substrate and ring, on metal1 |
 
-The differential pair is drawn by the same array code as the mirror, with two gate buses (G1, G2), two drain buses (D1, D2) and a common source bus (S) that every finger reaches by the same strap. One row gives ABBA for two fingers of each device and ABABBABA for four. A device needs an even total count, because the two devices cannot share the single centre slot of a grid. An odd count in each row is placed in two rows (ABABAB over BABABA).
+Note that ngspice 45 applies no temperature coefficient to the body of the kit's res_xhigh_po, because that body resistor depends on its voltage. A simulated resistor therefore keeps its 25 C value at every temperature, where the model's tc1 of -2.47e-3/K moves it by about -22% at 125 C (tests/test_kit_resistor.py). After extraction Magic adds the contact resistance of each head (about 27 ohm for each terminal), which the kit's head term already holds.
 
-The resistor is a serpentine of equal res_xhigh_po segments joined in series on metal1, alternately at the top and the bottom, with a dummy segment at each side tied to the ptap ring. Both terminals (R0, R1) sit on the bottom edge and leave the ring on metal2, so a serpentine has an even number of segments, or a single one. You give either the model length of each segment (l_um) or the value (value_ohm), from which the length is solved on the 5 nm grid. The generator computes the value from the kit model's formula (sheet resistance, effective length and width, head resistance) at the model's reference temperature of 25 C and prints it when it builds.
+### MiM array
 
-Note that ngspice 45 applies no temperature coefficient to the body of the kit's res_xhigh_po, because that body resistor depends on its voltage. The simulated value at 27 C is therefore the 25 C value, and a simulated Rbias does not drift with temperature as the model's tc1 of -2.47e-3/K says it should (tests/test_kit_resistor.py). After extraction Magic adds the contact resistance of each head (about 27 ohm for each terminal), which the kit's head term already holds. That is 1.7% of the short 3.15 kohm sweep resistor and 0.02% of the 2.0 Mohm Rbias.
+Equal cap_mim_m3_1 units sit on one metal3 bottom plate at the minimum capm spacing of 0.84 um. The groups (T1, and T2) take the given ratio of units about a common centre, and an optional ring of dummy units has its top plates tied to the bottom plate. A 1:1 pair, such as the two Cramp, is placed as a checkerboard and wired on metal4 tracks in the column gaps, which alternate between the groups and have one spare track so that both groups carry the same wiring. Any other ratio is placed in whole columns, with metal4 shields tied to the bottom plate in every column gap, so that each unit sees the same neighbours and no wire of one group runs beside a unit of the other. Each group's wiring then grows with its unit count. A single group, such as Cp, is covered by one metal4 sheet and has no dummy ring.
 
-A generator checks its parameters before Magic starts. A size outside the kit's model bins, zero fingers, a ratio that cannot be placed in common centroid, a finger wider than 20 um (the latch-up tap distance) or an unknown device stops with an error that names the parameter.
+| Port | Description |
+|---|---|
+| T1, T2 | Top plates, on metal4 (T1 above the array, T2 below it) |
+| VSS (the name is a parameter) | Bottom plate and dummies, on metal3 |
 
-The sweep that CI signs off is listed in terramp/sweep.py.
+### pnp array
+
+Nine pnp_05v5 devices sit in a 3 x 3 array, the centre device against the eight around it. Each device has its own base well with an n-tap ring, the bases are bridged on metal1 across a shared p-tap collector grid, the eight outer emitters are joined by a metal2 loop through their centres, and the centre emitter leaves on metal3.
+
+| Port | Description |
+|---|---|
+| E1 | Centre emitter, on metal3 |
+| E8 | The eight outer emitters, on metal2 |
+| B | Bases, on metal1 |
+| C | Collector grid, on metal1 |
+
+### Guard ring
+
+A closed ring of tap, contacted on li and metal1 around a given box. An ntap ring also gets an n-well over itself and the box. The ring is one net and one port (B).
 
 ## Setting up
 
@@ -52,18 +85,28 @@ To run the unit tests and then `signoff run` on every configuration in signoff/,
 
 `signoff run signoff/primitives.toml` runs the kit's DRC in Magic and KLayout, LVS in Netgen, parasitic extraction, the benches on the extracted netlists at the three corners of the specification, and the planted faults. The specification is the locked file signoff/primitives.limits.toml. Items that are not met yet are listed in signoff/pending with their reasons.
 
+| Bench | Instances | Figure |
+|---|---|---|
+| benches/mirror.sp | mirror_plvt_pwll at 0.2 uA, outputs held at the diode voltage | ratio_error_pct of each output |
+| benches/diffpair.sp | diffpair_plvt_ota with 0.2 uA tail and 1 Mohm loads, nulled by a feedback source | offset_mv |
+| benches/resistor.sp | every sweep resistor at 50 mV, against the generator's value | value_error_pct |
+| benches/mim.sp | every ratioed sweep array, each group driven alone at 1 MHz | ratio_error_pct |
+| benches/pnp.sp | both pnp arrays at 1 uA into E1 and 1 uA into E8 | dvbe_error_mv |
+
+The resistor and pnp benches print raw figures, and `python -m terramp post-resistor` and `post-pnp` turn them into the judged figures against the generator's value and (kT/q) ln 8 at the corner's temperature.
+
 The geometry checker reads the built GDS with the klayout module and checks what DRC and LVS cannot see.
 
     make geometry
 
-It pairs every finger with the finger of its own device nearest its point reflection through the common centre of all active fingers, and fails when a partner lies more than 10 nm from that point. It pairs single fingers because one finger moved by d shifts the centroid of an n-finger device by only d / n. It also requires one closed tap ring around all diffusion and poly, closed li and metal1 loops over it, contacts on all four sides and one labelled net. It exits non-zero on a violation, a missing or unreadable GDS, or a cell that holds no fingers.
+It pairs every finger, MiM unit or outer emitter with the one of its own device nearest its point reflection through the common centre, and fails when a partner lies more than 10 nm from that point. It pairs single fingers because one finger moved by d shifts the centroid of an n-finger device by only d / n. It also requires the centroid of every MiM group on the common centre, the centroid of the eight pnp emitters on the single one, and one closed tap ring around all diffusion and poly, with closed li and metal1 loops over it, contacts on all four sides and one labelled net. It exits non-zero on a violation, a missing or unreadable GDS, or a cell that holds nothing to check.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | mirror_finger_shift | tests/faults/mirror_finger_shift.patch moves one finger of mirror_plvt_pwll by 15 nm | `make geometry` |
 | ring_gap | tests/faults/ring_gap.patch cuts a 5 nm gap through every guard ring | `make geometry` |
 
-A lone guard ring cell holds no device, and signoff's LVS fails such a cell. That item is open in signoff/pending, and the ring check of `make geometry` stands in for it. The rings inside the mirrors are held to LVS as their B port.
+A lone guard ring cell holds no device, and signoff's LVS fails such a cell. That item is open in signoff/pending, and the ring check of `make geometry` stands in for it. The rings inside the mirrors and pairs are held to LVS as their B port.
 
 ## Benchmark
 
