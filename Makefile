@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 JOBS ?= 2
 SOURCES := $(shell find terramp -name '*.py') pyproject.toml
 
-.PHONY: all venv layouts geometry test check signoff bench clean
+.PHONY: all venv layouts geometry test check signoff crossings bench clean
 
 all: layouts
 
@@ -31,8 +31,14 @@ geometry: layouts
 test: venv
 	$(PY) -m pytest
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: layouts
-	signoff run signoff/primitives.toml
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# the benches at the corner crossings, outside CI
+crossings: layouts
+	signoff run signoff/crossings/primitives.toml --only spec
 
 check: test signoff
 

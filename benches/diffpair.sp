@@ -1,21 +1,47 @@
-* systematic input offset of the OTA input pair with matched loads
-.param itail = 0.2u vcm = 0.4 rload = 1meg
+* systematic input offset of every sweep pair with matched loads
+.param itail = 0.2u vcm_p = 0.4 vcm_n = 1.0 rload = 1meg
 
 Vdd vdd 0 {vdd}
-Xdut d1 d2 g1 g2 s vdd diffpair_plvt_ota
 
-* tail, matched loads and a nulling loop that drives g1 until the drains agree
-Itail vdd s {itail}
-Rload1 d1 0 {rload}
-Rload2 d2 0 {rload}
-Vcm g2 0 {vcm}
-Enull g1 g2 d1 d2 1000
+* pfet pairs: tail from VDD, loads to ground, common mode at the low end of the Vcont range
+Xota d1a d2a g1a g2a sa vdd diffpair_plvt_ota
+Ita vdd sa {itail}
+Rla1 d1a 0 {rload}
+Rla2 d2a 0 {rload}
+Vca g2a 0 {vcm_p}
+Ena g1a g2a d1a d2a 1000
+
+Xpodd d1b d2b g1b g2b sb vdd diffpair_p_odd
+Itb vdd sb {itail}
+Rlb1 d1b 0 {rload}
+Rlb2 d2b 0 {rload}
+Vcb g2b 0 {vcm_p}
+Enb g1b g2b d1b d2b 1000
+
+* nfet pairs: tail to ground, loads from VDD, common mode at VREF
+Xabba d1c d2c g1c g2c sc 0 diffpair_n_abba
+Itc sc 0 {itail}
+Rlc1 vdd d1c {rload}
+Rlc2 vdd d2c {rload}
+Vcc g2c 0 {vcm_n}
+Enc g1c g2c d1c d2c 1000
+
+Xcomp d1d d2d g1d g2d sd 0 diffpair_n_comp
+Itd sd 0 {itail}
+Rld1 vdd d1d {rload}
+Rld2 vdd d2d {rload}
+Vcd g2d 0 {vcm_n}
+End g1d g2d d1d d2d 1000
 
 .control
 op
-let offset = (v(g1) - v(g2)) * 1000
-echo "vd1_v = $&v(d1)"
-echo "vs_v = $&v(s)"
-echo "offset_mv = $&offset"
+let oa = (v(g1a) - v(g2a)) * 1000
+let ob = (v(g1b) - v(g2b)) * 1000
+let oc = (v(g1c) - v(g2c)) * 1000
+let od = (v(g1d) - v(g2d)) * 1000
+echo "offset_mv = $&oa"
+echo "offset_mv = $&ob"
+echo "offset_mv = $&oc"
+echo "offset_mv = $&od"
 .endc
 .end

@@ -23,6 +23,10 @@ Va6 a6 0 dc {vdd/2}
 Vb6 b6 0 dc {vdd/2} ac 1
 Xodd_b a6 b6 0 mim_odd
 
+* Cp on its own, for its value
+Vcp a7 0 dc {vdd/2} ac 1
+Xcp a7 0 mim_cp
+
 .control
 ac lin 1 1meg 1meg
 let w = 2 * pi * 1e6 * 1e-12
@@ -32,6 +36,7 @@ let c3 = -imag(i(Va3)) / w
 let c4 = -imag(i(Vb4)) / w
 let c5 = -imag(i(Va5)) / w
 let c6 = -imag(i(Vb6)) / w
+let c7 = -imag(i(Vcp)) / w
 let e1 = (c2 / c1 / 1 - 1) * 100
 let e2 = (c4 / c3 / 8 - 1) * 100
 let e3 = (c6 / c5 / 2 - 1) * 100
@@ -39,6 +44,7 @@ echo "cramp_t1_pf = $&c1"
 echo "cramp_t2_pf = $&c2"
 echo "mim1to8_t1_pf = $&c3"
 echo "mim1to8_t2_pf = $&c4"
+echo "cp_pf = $&c7"
 echo "ratio_error_pct = $&e1"
 echo "ratio_error_pct = $&e2"
 echo "ratio_error_pct = $&e3"

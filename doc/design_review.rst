@@ -233,3 +233,14 @@ Found while the primitives were built
        array.
      - benches/pnp.sp in ``signoff run signoff/primitives.toml``, and the
        three recorded attempts in doc/primitives.rst.
+   * - N3, extracted MiM arrays read high
+     - For mim_cp Magic's extraction reports 0.96 pF between the top plate and
+       the bottom plate beside the 21.82 pF of the units, although only about
+       610 um2 of metal4 lies over the bottom plate outside the units. The
+       extracted Cramp reads 11.02 pF against 10.30 pF from the model.
+     - Medium for the PWLL loop dynamics, none for ratios
+     - None in the layout. Both groups of a pair carry the same excess, so
+       mim_ratio holds. The PWLL sizing must take Cp and Cramp from the
+       extracted figures, not the drawn ones.
+     - benches/mim.sp prints cramp_t1_pf, cramp_t2_pf and cp_pf at every
+       corner.

@@ -87,12 +87,12 @@ Results
      - Status
    * - mirror_ratio (%)
      - -1 to 1
-     - -8.1e-5
-     - 2.5e-5
+     - -3.8e-4
+     - 6.6e-4
      - met
    * - diffpair_offset (mV)
      - -0.5 to 0.5
-     - 6.9e-5
+     - -3.3e-5
      - 7.1e-5
      - met
    * - mim_ratio (%)
@@ -112,7 +112,13 @@ Results
      - missed by pnp_w068
 
 The mirror and the pair are matched by construction and their systematic errors are
-parts per million. At tt each Cramp group measures 11.02 pF with its wiring.
+parts per million. At tt each Cramp group measures 11.02 pF with its wiring, and Cp 22.8 pF.
+The kit model gives 2 fF/um2 over each side of a unit grown by 0.15 um, so 10.30 pF for 50
+units of 10 um and 21.82 pF for twelve of 30 um. For mim_cp, Magic's extraction adds 0.96 pF
+between T1 and the bottom plate. Only about 610 um2 of its metal4 lies over the bottom plate
+outside the units, so most of that figure is metal4 counted against metal3 across the units,
+where the top plate lies between them at the top plate's own potential. The extracted MiM
+arrays therefore read about 4% to 7% above the model, equally in both groups of a pair.
 
 The largest resistor error is res_short, a single 1 um segment of 3.15 kohm. Magic extracts
 about 27 ohm of contact resistance at each head, which the kit's head term already holds,
@@ -144,6 +150,17 @@ corner, and the best worst-corner figure is +2.36 mV. The row stays open in sign
      - +10.26 mV
      - +16.56 mV
      - +7.08 mV
+
+Corner crossings
+----------------
+
+``make crossings`` runs every bench at six more corners that the specification's ranges
+allow: ss at -40 C and 1.62 V, ff at 125 C and 1.62 V, ss hot with res and cap low, ff cold
+with res and cap high, sf at 125 C and 1.62 V, and fs at -40 C and 1.98 V. It runs the spec
+check only. In its run on this build no row moved beyond the figures above. The largest
+mirror error was 7.0e-4% (ff, 125 C, 1.62 V), the largest pair offset 7.1e-5 mV and the
+largest MiM ratio error 0.109%. pnp_w340 stayed between +0.45 mV and +0.96 mV, and pnp_w068
+between +1.95 mV and +3.89 mV, which the open pnp_delta_vbe row already holds.
 
 Area against the plan
 ---------------------

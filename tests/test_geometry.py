@@ -59,12 +59,12 @@ def test_shift_past_tolerance_fails(tmp_path):
     assert _offset_in(report.problems) == pytest.approx(11.25, abs=0.1)
 
 
-def test_offset_by_hand(tmp_path):
+def test_offset_against_hand_calculation(tmp_path):
     path = tmp_path / "hand.gds"
     centres = row(path, "ABBA", {0: 30})
     assert centres == [30, 2000, 4000, 6000]
 
-    # find the centre by hand
+    # work out the centre
     centre = (30 + 2000 + 4000 + 6000) / 4
     assert centre == 3007.5
 

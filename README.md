@@ -87,13 +87,17 @@ To run the unit tests and then `signoff run` on every configuration in signoff/,
 
 | Bench | Instances | Figure |
 |---|---|---|
-| benches/mirror.sp | mirror_plvt_pwll at 0.2 uA, outputs held at the diode voltage | ratio_error_pct of each output |
-| benches/diffpair.sp | diffpair_plvt_ota with 0.2 uA tail and 1 Mohm loads, nulled by a feedback source | offset_mv |
+| benches/mirror.sp | every sweep mirror at 0.2 uA, outputs held at the diode voltage | ratio_error_pct of each output |
+| benches/diffpair.sp | every sweep pair with a 0.2 uA tail and 1 Mohm loads, nulled by a feedback source | offset_mv |
 | benches/resistor.sp | every sweep resistor at 50 mV, against the generator's value | value_error_pct |
-| benches/mim.sp | every ratioed sweep array, each group driven alone at 1 MHz | ratio_error_pct |
+| benches/mim.sp | every ratioed sweep array, each group driven alone at 1 MHz, and Cp | ratio_error_pct |
 | benches/pnp.sp | both pnp arrays at 1 uA into E1 and 1 uA into E8 | dvbe_error_mv |
 
 The resistor and pnp benches print raw figures, and `python -m terramp post-resistor` and `post-pnp` turn them into the judged figures against the generator's value and (kT/q) ln 8 at the corner's temperature.
+
+To run the benches at six corner crossings beyond the specification's three (cold and hot against slow and fast, low supply, passives against transistors), run the following outside CI. It runs the spec check only.
+
+    make crossings
 
 The geometry checker reads the built GDS with the klayout module and checks what DRC and LVS cannot see.
 
