@@ -8,7 +8,7 @@ from . import mos
 from . import rules as r
 from .centroid import Slot
 from .rules import Mosfet
-from .tcl import Box, Cell, snap
+from .tcl import Box, Cell, LayoutError, snap
 from ..primitives import guardring
 from ..spice import Subcircuit
 
@@ -40,6 +40,17 @@ class ArrayPlan:
     sd_buses: list[str]
     gate_buses: list[str]
     bulk: str = "B"
+
+
+def finger_size(device_name: str, w_um: float, l_um: float) -> tuple[Mosfet, int, int]:
+    """The device and the finger size in nm, inside the model bins and the latch-up width."""
+    device = r.mosfet(device_name)
+    w, l = r.nm(w_um, "w_um"), r.nm(l_um, "l_um")
+    device.check_size(w, l, "finger")
+    if w > MAX_FINGER_W:
+        raise LayoutError(f"w_um = {w_um} um is wider than the {MAX_FINGER_W / 1000:g} um "
+                          "that keeps every diffusion within 15 um of a tap")
+    return device, w, l
 
 
 def _via(cell: Cell, x: int, y: int) -> None:
@@ -166,3 +177,17 @@ def subcircuit(name: str, plan: ArrayPlan, ports: list[str], title: str) -> Subc
             sub.mos(model, t.drain, t.gate, t.source, b, plan.w, plan.l)
         sub.mos(model, b, b, b, b, plan.w, plan.l)
     return sub
+
+
+class ArrayGenerator:
+    """Layout and netlist of a generator that gives validate() an ArrayPlan and a title()."""
+
+    checks = ("fingers", "ring")
+
+    def layout(self) -> Cell:
+        cell = Cell(self.name)
+        draw(cell, self.validate())
+        return cell
+
+    def subcircuit(self) -> Subcircuit:
+        return subcircuit(self.name, self.validate(), self.ports(), self.title())

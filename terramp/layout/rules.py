@@ -79,3 +79,10 @@ def nm(value_um: float, what: str) -> int:
     if abs(value - round(value)) > 1e-6 or round(value) % 5:
         raise LayoutError(f"{what} = {value_um} um is not on the 5 nm grid")
     return int(round(value))
+
+
+def whole_number(value, what: str, least: int = 1) -> int:
+    """Refuse anything but an int of at least `least` (a bool or a float included)."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise LayoutError(f"{what} = {value!r} must be a whole number of at least {least}")
+    return value

@@ -73,11 +73,9 @@ class MimArray:
             raise LayoutError(f"ratio = {self.ratio} must have one or two groups")
         if any(isinstance(part, bool) or not isinstance(part, int) or part < 1 for part in self.ratio):
             raise LayoutError(f"ratio = {self.ratio} must hold whole numbers of at least 1")
-        if isinstance(self.unit_count, bool) or not isinstance(self.unit_count, int) or self.unit_count < 1:
-            raise LayoutError(f"unit_count = {self.unit_count!r} must be a whole number of at least 1")
-        for what, value in (("rows", self.rows), ("columns", self.columns)):
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise LayoutError(f"{what} = {value!r} must be a whole number of at least 1")
+        r.whole_number(self.unit_count, "unit_count")
+        r.whole_number(self.rows, "rows")
+        r.whole_number(self.columns, "columns")
         if len(self.ratio) == 1 and self.dummy_ring:
             raise LayoutError("a single group is drawn as one metal4 sheet, without a dummy ring; "
                               "set dummy_ring = False")

@@ -6,12 +6,11 @@ from dataclasses import dataclass, field
 
 from ..layout import array, centroid
 from ..layout import rules as r
-from ..layout.tcl import Cell, LayoutError
-from ..spice import Subcircuit
+from ..layout.tcl import LayoutError
 
 
 @dataclass
-class Mirror:
+class Mirror(array.ArrayGenerator):
     """A 1:N or 1:1:1 mirror. Device IN is diode-connected (its drain is the gate net)."""
 
     name: str
@@ -22,8 +21,6 @@ class Mirror:
     unit_fingers: int = 2
     rows: int = 1
     _plan: array.ArrayPlan | None = field(default=None, repr=False)
-
-    checks = ("fingers", "ring")
 
     def outputs(self) -> list[str]:
         if len(self.ratio) == 2:
@@ -36,14 +33,8 @@ class Mirror:
     def validate(self) -> array.ArrayPlan:
         if self._plan is not None:
             return self._plan
-        device = r.mosfet(self.device)
-        w, l = r.nm(self.w_um, "w_um"), r.nm(self.l_um, "l_um")
-        device.check_size(w, l, "finger")
-        if w > array.MAX_FINGER_W:
-            raise LayoutError(f"w_um = {self.w_um} um is wider than the {array.MAX_FINGER_W / 1000:g} um "
-                              "that keeps every diffusion within 15 um of a tap")
-        if isinstance(self.unit_fingers, bool) or not isinstance(self.unit_fingers, int) or self.unit_fingers < 1:
-            raise LayoutError(f"unit_fingers = {self.unit_fingers!r} must be a whole number of at least 1")
+        device, w, l = array.finger_size(self.device, self.w_um, self.l_um)
+        r.whole_number(self.unit_fingers, "unit_fingers")
         if len(self.ratio) < 2 or len(self.ratio) > 3:
             raise LayoutError(f"ratio = {self.ratio} must have two or three entries (1:N or 1:1:1)")
         if len(self.ratio) == 3 and tuple(self.ratio) != (1, 1, 1):
@@ -61,15 +52,7 @@ class Mirror:
                                      sd_buses=["S", *names], gate_buses=["IN"])
         return self._plan
 
-    def layout(self) -> Cell:
-        plan = self.validate()
-        cell = Cell(self.name)
-        array.draw(cell, plan)
-        return cell
-
-    def subcircuit(self) -> Subcircuit:
-        plan = self.validate()
+    def title(self) -> str:
         ratio = ":".join(str(part) for part in self.ratio)
-        title = (f"{ratio} mirror of {self.device}, {self.unit_fingers} fingers per unit, "
-                 f"w = {self.w_um} um, l = {self.l_um} um")
-        return array.subcircuit(self.name, plan, self.ports(), title)
+        return (f"{ratio} mirror of {self.device}, {self.unit_fingers} fingers per unit, "
+                f"w = {self.w_um} um, l = {self.l_um} um")

@@ -75,8 +75,7 @@ class Resistor:
         if self.device != "res_xhigh_po":
             raise LayoutError(f"device = {self.device!r} is not a known resistor; use res_xhigh_po")
         w = self._width()
-        if isinstance(self.segments, bool) or not isinstance(self.segments, int) or self.segments < 1:
-            raise LayoutError(f"segments = {self.segments!r} must be a whole number of at least 1")
+        r.whole_number(self.segments, "segments")
         if self.segments > 1 and self.segments % 2:
             raise LayoutError(
                 f"segments = {self.segments} cannot be placed symmetrically: both terminals sit on the "
