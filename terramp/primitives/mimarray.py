@@ -199,8 +199,9 @@ class MimArray:
         top_bus_y = plate.y1 + BUS_GAP
         bottom_bus_y = plate.y0 - BUS_GAP - BUS
         tracks = {}
-        for boundary in range(low, high + 1):
-            group = first if boundary % 2 == 0 else second
+
+        def add_track(boundary: int, group: str) -> None:
+            """T1 tracks run from the array bottom up to the top bus, T2 tracks the other way."""
             middle = boundary * pitch - SPACE // 2
             if group == first:
                 track = Box(middle - TRACK // 2, 0, middle + TRACK // 2, top_bus_y + BUS)
@@ -209,6 +210,9 @@ class MimArray:
             cell.paint("m4", track)
             tracks[boundary] = (group, track)
 
+        for boundary in range(low, high + 1):
+            add_track(boundary, first if boundary % 2 == 0 else second)
+
         # a spare track in an outer gap evens the counts, so that both groups carry equal wiring
         counts = {group: sum(1 for g, _ in tracks.values() if g == group) for group in (first, second)}
         if counts[first] != counts[second] and self.dummy_ring:
@@ -216,13 +220,7 @@ class MimArray:
             boundary = 0 if short == first else columns
             if boundary in tracks:
                 boundary = columns if boundary == 0 else 0
-            middle = boundary * pitch - SPACE // 2
-            if short == first:
-                track = Box(middle - TRACK // 2, 0, middle + TRACK // 2, top_bus_y + BUS)
-            else:
-                track = Box(middle - TRACK // 2, bottom_bus_y, middle + TRACK // 2, self.rows * pitch - SPACE)
-            cell.paint("m4", track)
-            tracks[boundary] = (short, track)
+            add_track(boundary, short)
 
         # each unit reaches the track of its group on one side
         for (row, column), pad in pads.items():
