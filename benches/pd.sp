@@ -1,20 +1,22 @@
 * phase detector and ramp logic: UP and DN widths of every case
 .param period = {1 / refclk_hz} half = {period / 2} pulse = 0.3u
-.param early = 3u late = 4u blanked = 50n unblanked = 2u
+.param early = 3u late = 4u blanked = 50n unblanked = 2u held = 1u
 
 Vdd vdd 0 {vdd}
 Vover override 0 0
 
-* REFCLK high first, falling edges at 0.5, 1.5, 2.5, 3.5 and 4.5 periods
+* REFCLK high first, falling edges at 0.5, 1.5, 2.5, 3.5, 4.5 and 5.5 periods (700 us holds
+* them at the 7,950 Hz of a crossing corner)
 Vclk refclk 0 pulse({vdd} 0 {half} 2n 2n {half - 2n} {period})
 
 * B: early in the first period, late in the second, none in the third, 50 ns after the falling
-* edge in the fourth, 2 us after it in the fifth
+* edge in the fourth and still high 1 us after it, when CLR has ended at every corner (a B that
+* outlasts CLR must not count), 2 us after the falling edge in the fifth
 Vb b 0 pwl(0 0
 + {period - early} 0 {period - early + 2n} {vdd} {period - early + pulse} {vdd} {period - early + pulse + 2n} 0
 + {2 * period + late} 0 {2 * period + late + 2n} {vdd} {2 * period + late + pulse} {vdd} {2 * period + late + pulse + 2n} 0
-+ {3.5 * period + blanked} 0 {3.5 * period + blanked + 2n} {vdd} {3.5 * period + blanked + pulse} {vdd}
-+ {3.5 * period + blanked + pulse + 2n} 0
++ {3.5 * period + blanked} 0 {3.5 * period + blanked + 2n} {vdd} {3.5 * period + blanked + held} {vdd}
++ {3.5 * period + blanked + held + 2n} 0
 + {4.5 * period + unblanked} 0 {4.5 * period + unblanked + 2n} {vdd} {4.5 * period + unblanked + pulse} {vdd}
 + {4.5 * period + unblanked + pulse + 2n} 0)
 
@@ -28,12 +30,17 @@ Xdnh vdd 0 refclk blow override fb1 up1 up1b dn1 dn1b d1 c1 r1 pd_logic
 Xdnl vdd 0 refclkl blow override fb2 up2 up2b dn2 dn2b d2 c2 r2 pd_logic
 Xuph vdd 0 refclk blow override fb3 up3 up3b dn3 dn3b d3 c3 r3 pd_logic
 Xupl vdd 0 refclkl blow override fb4 up4 up4b dn4 dn4b d4 c4 r4 pd_logic
-.ic v(xdnh.dnq)={vdd} v(xdnh.xfd.qb)=0 v(xdnl.dnq)={vdd} v(xdnl.xfd.qb)=0
-+ v(xuph.upq)={vdd} v(xuph.xfu.qb)=0 v(xupl.upq)={vdd} v(xupl.xfu.qb)=0
+.ic v(xdnh.dnq)={vdd} v(xdnh.dfqb)=0 v(xdnl.dnq)={vdd} v(xdnl.dfqb)=0
++ v(xuph.upq)={vdd} v(xuph.ufqb)=0 v(xupl.upq)={vdd} v(xupl.ufqb)=0
+
+.option method = gear trtol = 1
 
 .control
-* A longer time step than 50 ns lets B pass the blanking gate at sf, 125 C, which is wrong.
-tran 5n 520u 0 50n uic
+* A tighter truncation error (trtol = 1, against the default 7): with the default, both gear and
+* the trapezoidal rule stepped over the flip-flops' latching and gave wrong widths at several
+* corners, even with a 1 ns time step, while runs with trtol = 1 at 20 ns and 200 ns steps agree
+* within 1 ns with each other.
+tran 5n 700u 0 50n uic
 
 * period windows between falling REFCLK edges
 meas tran f1 when v(refclk)=0.9 fall=1
@@ -41,10 +48,10 @@ meas tran f2 when v(refclk)=0.9 fall=2
 meas tran f3 when v(refclk)=0.9 fall=3
 meas tran f4 when v(refclk)=0.9 fall=4
 meas tran f5 when v(refclk)=0.9 fall=5
+meas tran f6 when v(refclk)=0.9 fall=6
 meas tran g1 when v(refclkl)=0.9 fall=1
 meas tran g2 when v(refclkl)=0.9 fall=2
 let half = (f2 - f1) / 2
-let stop = 520e-6
 
 * UP and DN widths as the time integral of each output over its window
 meas tran u1 integ v(upon) from=$&f1 to=$&f2
@@ -55,8 +62,8 @@ meas tran u3 integ v(upon) from=$&f3 to=$&f4
 meas tran d3 integ v(dnon) from=$&f3 to=$&f4
 meas tran u4 integ v(upon) from=$&f4 to=$&f5
 meas tran d4 integ v(dnon) from=$&f4 to=$&f5
-meas tran u5 integ v(upon) from=$&f5 to=$&stop
-meas tran d5 integ v(dnon) from=$&f5 to=$&stop
+meas tran u5 integ v(upon) from=$&f5 to=$&f6
+meas tran d5 integ v(dnon) from=$&f5 to=$&f6
 meas tran pu1 integ v(up1) from=$&f1 to=$&f2
 meas tran pd1 integ v(dn1) from=$&f1 to=$&f2
 meas tran pu2 integ v(up2) from=$&g1 to=$&g2

@@ -28,8 +28,12 @@ Vdn dnon 0 pwl(0 0 {start + 5u} 0 {start + 5u + 1n} {vdd} {start + 5u + width} {
 Vdnb dnoff 0 pwl(0 {vdd} {start + 5u} {vdd} {start + 5u + 1n} 0 {start + 5u + width} 0 {start + 5u + width + 1n} {vdd}
 + {start + 15u} {vdd} {start + 15u + 1n} 0 {start + 15u + short} 0 {start + 15u + short + 1n} {vdd})
 
-* Leakage of a few pA needs a smaller gmin than the default, which alone adds 1 pA a volt.
-.option gmin = 1e-15
+* The default gmin stays: with gmin at 1e-15 the operating point at ss, -40 C, res and cap low
+* landed on a false solution with Rbias at kilovolts, where the kit's voltage coefficient makes
+* the resistor negative. The default moves the leakage figures by less than 0.1 pA.
+* Trapezoidal integration rings on the switch edges and moved the 20 ns pair figure by
+* 170 ns between time steps of 50 ns and 5 ns; gear moves it by 0.5 ns.
+.option method = gear
 .nodeset v(xcore.vr)={vc} v(ctl)={vc + 0.45} v(pgate)={vdd - 0.45} v(xbias.nb)=0.5 v(xbias.pb)={vdd - 0.9}
 
 .control

@@ -264,9 +264,11 @@ Second review
      - Medium
      - FB passes a gate that is closed from the falling edge for longer than
        the slowest comparator delay.
-     - Built on the schematic. The blanking lasts 326 ns to 389 ns over the CI
-       corners (pd_blanking, at least the comparator's 150 ns), an FB 50 ns
-       after the falling edge leaves DN clear, and one 2 us after it sets DN
+     - Built on the schematic. The blanking lasts 327 ns to 381 ns over the CI
+       corners of ``signoff run signoff/pwll.toml`` and 268 ns to 487 ns over
+       the crossings (pd_blanking, at least the comparator's 150 ns). An FB
+       50 ns after the falling edge and held high for 1 us, past the end of
+       the blanking, leaves DN clear (N13), and one 2 us after it sets DN
        (pd_width).
    * - S4, ngspice drops the temperature coefficient of res_xhigh_po
      - A resistor simulates within 0.2% from -40 C to 125 C where the model's
@@ -393,7 +395,11 @@ Found while the primitives and the PWM core were built
        node of the loop and stops with an error when Rbias is more than 10 mV
        from Vcont.
      - The ota and pwm benches at every corner of ``signoff run
-       signoff/pwll.toml`` and ``make crossings``.
+       signoff/pwll.toml`` and ``make crossings``. The same body gave the
+       pump bench a false operating point with Rbias at kilovolts at ss,
+       -40 C, res and cap low, once its gmin was set to 1e-15; benches/pump.sp
+       keeps the default gmin, which moves the leakage figure by less than
+       0.1 pA, and its crossing run then settles at every corner.
    * - N5, the plain lvt mirror copies Ibias with a drain-voltage error
      - With W = 20 um and L = 8 um fingers in weak inversion, the output
        current fell by 5.7% from 0 V to 1.0 V on the ramp at tt, so T2 missed
@@ -452,8 +458,12 @@ Found while the primitives and the PWM core were built
        reset pulse ended while the UP set node was still high, so UP set again.
      - High for lock, since a late FB went unanswered
      - ARM is cleared by the reset alone, the reset also holds the set node
-       low, and the detector's reset passes four inverters.
-     - pd_width within 41 ns at every CI corner.
+       low, and the reset is self-timed (N14).
+     - pd_width at every CI corner of ``signoff run signoff/pwll.toml``.
+       Both faults were seen with the default truncation error of ngspice
+       (N15), and the runs that showed them were not repeated with the
+       tighter setting, so either may have been partly numerical; the fixes
+       stay, since each removes a race in the circuit.
    * - N11, the pump's switch junctions leaked out of Vcont
      - With the switches' p-well on VSS, each source on Vcont is a junction
        reverse-biased by Vcont, and at ff, 125 C the pump drew 14 pA out of
@@ -461,4 +471,56 @@ Found while the primitives and the PWM core were built
      - High for the static phase error at ff, 125 C
      - The switches sit in a p-well tied to VDUM, which follows Vcont. The
        layout must isolate that well with deep n-well.
-     - pump_leakage at -2.8 pA to +4.0 pA at ff_hot.
+     - pump_leakage at ff_hot in ``signoff run signoff/pwll.toml``, and at
+       every corner of signoff/crossings/pwll_cross.toml, where it read
+       -4.4 pA to +4.8 pA. In that crossing run the follower's plain
+       nfet_01v8 mirror went into triode at 0.24 V at fs, 125 C, 1.62 V, the
+       follower fell off Vcont and the wells leaked 19.8 pA; the mirror is
+       now nfet_01v8_lvt.
+   * - N12, the pump's switches moved a fixed charge with every pulse
+     - Switches of L = 0.5 um took a fixed charge of about 0.25 fC out of
+       Vcont with each pulse, whatever its sense, so a 20 ns UP pulse and a
+       20 ns DN pulse left Vcont where about 44 ns more of DN would have: the
+       pair figure read -44 ns at tt against the 50 ns row.
+     - High for the static phase error
+     - The switches sit at about 0 V when off (R5), so they need no long
+       channel, and L = 0.15 um cuts the charge.
+     - pump_pair at every CI corner of ``signoff run signoff/pwll.toml``
+       and over the crossings.
+   * - N13, a crossing that outlasted the clear made a new FB edge
+     - With FB passed through a NOR gate that CLR closed, a B that rose 50 ns
+       after the falling edge and was still high when CLR ended gave the DN
+       flip-flop a fresh rising edge at the end of CLR, so DN was set for the
+       whole low half. The case came out of the sf, -40 C crossing run of the
+       pd bench, where CLR ended before the bench's 300 ns B pulse did; the
+       plan's blanking did not cover it.
+     - High for lock, since it is the S3 fault by another route
+     - FB clocks the DN flip-flop directly, and CLR holds the flip-flop
+       reset, so an edge during CLR is lost and a level that outlasts it
+       makes no edge. PHI is cleared when DN is set, not by FB itself.
+     - benches/pd.sp holds the blanked B high for 1 us, past the end of CLR
+       at every corner, and DN must stay clear (pd_width).
+   * - N14, the detector's reset ended before the flip-flops had cleared
+     - A reset of a fixed four gate delays from the NAND of both Q outputs
+       outlasted the flip-flops' clearing by only about 0.2 ns at ss, -40 C
+       and 1.62 V.
+     - High for lock at the slow corners
+     - The reset is asked for while the QB outputs of both flip-flops are
+       low, so it lasts until the first has latched clear, and five gate
+       delays more, in which the other and both ARM nodes have cleared too.
+       The edge flip-flop brings out QB for it.
+     - pd_width at every CI corner and over the crossings.
+   * - N15, ngspice's default step control misjudged the logic and the pump
+     - With the default truncation error (trtol = 7) ngspice stepped over the
+       latching of the flip-flops and gave wrong UP and DN widths at several
+       corners even with a 1 ns time step, and trapezoidal integration rang
+       on the pump's switch edges, moving the 20 ns pair figure by 170 ns
+       between steps of 50 ns and 5 ns.
+     - High for the benches, none on silicon
+     - benches/pd.sp runs gear with trtol = 1, where runs at 20 ns and 200 ns
+       steps agree within 1 ns, and benches/pump.sp runs gear, where the pair
+       figure moves by 0.5 ns between those steps. Over trtol 7 and 1 and
+       steps of 50 ns and 2 ns the tt pair figure at 0.24 V still spread from
+       -6.8 ns to -14.7 ns, so it is known to about 8 ns.
+     - benches/pd.sp and benches/pump.sp, with the settings and the reason in
+       their comments.

@@ -364,14 +364,17 @@ internal ramp. Every gate is drawn at transistor level from inv1, nor2, nor3 and
 two flip-flops are edgeff cells: ARM is set while the clock is low and cleared by reset, and Q
 is set by the clock going high while ARM is set, so Q sets once for each rising edge and a
 reset that arrives while the clock is high holds. The reset of a flip-flop also holds its set
-node low, and the detector's own reset passes four inverters, so that it outlasts the set at
-ss, -40 C (N10 in the design review).
+node low. The detector's reset is self-timed: it is asked for while the QB outputs of both
+flip-flops are low, so it lasts until the first of them has latched clear, and five gate delays
+more, in which the other and both ARM nodes have cleared too (N10 and N14 in the design review).
 
 The falling REFCLK edge starts a pulse CLR, which lasts until a copy of REFCLK delayed by
-res_biasgen and a 0.46 pF MiM capacitor has followed (326 ns to 389 ns over the CI corners).
+res_biasgen and a 0.46 pF MiM capacitor has followed (327 ns to 381 ns over the CI corners and 268 ns to 487 ns over the crossings).
 CLR clears both flip-flops, sets PHI and holds both ramps at 0 V, so both start together at its
-end. While CLR is high FB is blanked, so a crossing of the previous ramp never counts in the
-new period.
+end. FB clocks the DN flip-flop directly, and CLR holds that flip-flop reset, so an FB edge
+during CLR is lost and a crossing of the previous ramp never counts in the new period. An FB
+that is still high when CLR ends makes no new edge either: the flip-flop arms only once FB has
+gone low. PHI is cleared when the DN flip-flop sets, not by FB itself, for the same reason.
 
 .. list-table::
    :header-rows: 1
@@ -379,15 +382,15 @@ new period.
    * - Event
      - Action
    * - REFCLK falls
-     - CLR: both flip-flops cleared, PHI set, FB blanked, both ramps held at 0 V
+     - CLR: both flip-flops held reset (FB blanked), PHI set, both ramps held at 0 V
    * - CLR ends
      - both ramps start
    * - REFCLK rises
      - UP set, converter ramp reset until the next falling edge
-   * - FB rises after CLR
-     - DN set, PHI cleared: internal ramp discharged, COMP_RESET asserted
+   * - FB rises after CLR, from low
+     - DN set, and DN clears PHI: internal ramp discharged, COMP_RESET asserted
    * - UP and DN both set
-     - both cleared after four gate delays
+     - both cleared; the reset holds until one has latched clear, and five gate delays more
    * - No FB before the next falling edge
      - UP stays on for the whole high half, then CLR clears it
 
@@ -423,10 +426,14 @@ new period.
      - COMP_RESET, while PHI is low
 
 ``benches/pd.sp`` drives REFCLK and B and integrates UPON and DNON over each period. The cases
-are FB 3 us early, 4 us late, missing, 50 ns after the falling edge and 2 us after it, and four
+are FB 3 us early, 4 us late, missing, 50 ns after the falling edge and held high for 1 us, so
+that it outlasts CLR at every corner, and 2 us after the falling edge, and four
 more instances that power up with the UP or the DN flip-flop set, with REFCLK high or low, and
-no FB. Each case defines its UP and DN widths, and every width lies within 41 ns of them at
-every CI corner against an own limit of 100 ns (most within 1 ns). The planted fault
+no FB. Each case defines its UP and DN widths, and in ``signoff run signoff/pwll.toml`` every
+width lies within -1.0 ns to +10.9 ns of them at the CI corners, against an own limit of 100 ns;
+``signoff sim signoff/crossings/pwll_cross.toml pd`` gives -1.5 ns to +11.2 ns over the nine
+crossings. The largest errors are at the hot corners, where an off output sits about 0.15 mV
+above VSS by leakage, which the integral over a window of about 100 us counts as about 8 ns. The planted fault
 tests/faults/pd_forced_fb.patch takes the falling-edge clear off and forces an FB edge on
 overflow, and the power-up cases must then fail.
 
@@ -436,7 +443,7 @@ Charge pump
 The pump (xschem/pump.sch) takes a 1:20 copy of Ibias from PGATE (a pfet_01v8_lvt of W = 4 um
 and L = 20 um against the 4 by 20 um by 20 um fingers of a mirror branch), adds the bias
 generator's 2 nA floor as a sink on its pMOS reference diode, and copies the sum into an UP
-source and a DN sink. Both currents are steered by nfet switches of L = 0.5 um either into
+source and a DN sink. Both currents are steered by nfet switches of L = 0.15 um either into
 Vcont or into VDUM, which a 26 nA follower holds near Vcont, so no switch that touches Vcont has
 more than a few millivolts across it. The switches sit in a p-well tied to VDUM, which the
 layout must isolate with deep n-well: with the well on VSS, the reverse-biased junctions on Vcont
@@ -473,30 +480,50 @@ core and the floor from the bias generator, and reads the pump current as the so
      - 20 ns pair (ns)
      - Leakage (pA)
    * - tt, 27 C, 1.8 V
-     - 10.8, 10.1
-     - 22.9, 23.3
-     - -14.9, +17.7
-     - below 0.001
+     - 10.7, 10.2
+     - 22.9, 23.5
+     - -7.0, -0.4
+     - -0.02 to +0.02
    * - ss, -40 C, 1.62 V
-     - 9.8, 8.7
-     - 21.3, 21.3
-     - +26.4, +13.2
-     - below 0.001
+     - 9.8, 8.8
+     - 21.5, 21.4
+     - +0.1, +1.6
+     - -0.01 to +0.03
    * - ff, 125 C, 1.98 V
-     - 11.8, 10.7
-     - 24.7, 24.6
-     - -32.7, +0.8
-     - -2.8 to +4.0
+     - 11.8, 11.1
+     - 24.7, 24.7
+     - -12.3, -5.0
+     - -3.9 to +1.8
    * - sf, 125 C, 1.62 V
-     - 10.7, 9.9
-     - 22.6, 22.5
-     - -11.4, +10.8
-     - -2.7 to +2.4
+     - 10.7, 10.1
+     - 22.6, 22.7
+     - -8.7, -2.3
+     - -3.7 to +1.2
    * - fs, -40 C, 1.98 V
-     - 11.2, 9.7
-     - 24.2, 23.3
-     - +2.5, +22.4
-     - below 0.001
+     - 11.1, 9.8
+     - 24.3, 23.7
+     - -4.6, +0.9
+     - -0.01 to +0.03
+
+The figures are from ``signoff sim signoff/pwll.toml pump`` on the schematic; the pump_leakage
+row itself is judged at ff, 125 C only, and the other corners are printed here for reference.
+The mismatch lies between -2.3% and +13.0% over the CI corners (largest at fs, -40 C, 1.98 V,
+at 0.24 V), against the pump_mismatch row of 20%.
+Over the nine corners of signoff/crossings/pwll_cross.toml the pair figure lies between -9.0 ns
+and +1.7 ns, the mismatch between -2.3% and +11.3%, and the leakage between -4.4 pA and +4.8 pA
+(largest at fs, 125 C, 1.62 V).
+
+Three things in this bench and cell came out of the crossing runs. The follower's nfet mirror is
+nfet_01v8_lvt: with nfet_01v8 its input pair went into triode at 0.24 V at fs, 125 C and the
+follower sat off Vcont, so the switch wells leaked 19.8 pA. The switches have L = 0.15 um rather
+than 0.5 um: each pulse took a fixed charge of about 0.25 fC out of Vcont, which made the 20 ns
+pair figure -44 ns at tt, and the shorter channel brings it to -7 ns; with about 0 V across them
+they leak no more than before. The bench integrates with gear, because trapezoidal integration
+rang on the switch edges and moved the pair figure by 170 ns between time steps of 50 ns and
+5 ns, and keeps the default gmin, because with gmin at 1e-15 the operating point at ss, -40 C,
+res and cap low was a false solution with Rbias at kilovolts (findings N4, N11, N12 and N15 of
+the design review table). Even with gear, the tt pair figure at 0.24 V spread from -6.8 ns to
+-14.7 ns over trtol of 7 and 1 and time steps of 50 ns and 2 ns, so it is known to about 8 ns.
 
 The pair figure is the charge of a 20 ns UP pulse less that of a 20 ns DN pulse, over the pump
 current. Together with 4 pA of leakage, which moves the lock by 4 pA times 100 us over 13 nA, or

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -500 -300 0 0 {name=p_ck lab=CK}
 C {iopin.sym} -500 -260 0 0 {name=p_r lab=R}
 C {iopin.sym} -500 -220 0 0 {name=p_q lab=Q}
+C {iopin.sym} -500 -100 0 0 {name=p_qb lab=QB}
 C {iopin.sym} -500 -180 0 0 {name=p_vdd lab=VDD}
 C {iopin.sym} -500 -140 0 0 {name=p_vss lab=VSS}
 T {ARM is set while CK is low and cleared by R, so that Q sets once for each rising CK edge} -300 -350 0 0 0.3 0.3 {}

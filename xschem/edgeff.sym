@@ -14,6 +14,7 @@ L 4 60 -50 60 50 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=CK dir=inout}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=R dir=inout}
 B 5 77.5 -32.5 82.5 -27.5 {name=Q dir=inout}
+B 5 77.5 -12.5 82.5 -7.5 {name=QB dir=inout}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
 L 7 -80 -30 -60 -30 {}
@@ -22,6 +23,8 @@ L 7 -80 -10 -60 -10 {}
 T {R} -55 -16 0 0 0.15 0.15 {}
 L 7 80 -30 60 -30 {}
 T {Q} 55 -36 0 1 0.15 0.15 {}
+L 7 80 -10 60 -10 {}
+T {QB} 55 -16 0 1 0.15 0.15 {}
 L 7 -80 10 -60 10 {}
 T {VDD} -55 4 0 0 0.15 0.15 {}
 L 7 -80 30 -60 30 {}

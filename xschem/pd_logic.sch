@@ -82,7 +82,7 @@ C {lab_pin.sym} 520 -850 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -830 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -870 0 0 {name=l29 sig_type=std_logic lab=CLR}
 C {lab_pin.sym} 680 -870 0 1 {name=l30 sig_type=std_logic lab=CLRB}
-T {FB buffer, and FB blanked while CLR is high} -600 -700 0 0 0.3 0.3 {}
+T {FB buffer. FB clocks the DN flip-flop directly: CLR holds it reset, so an FB edge during CLR is lost, and FB still high when CLR ends makes no new edge} -600 -700 0 0 0.3 0.3 {}
 C {inv1.sym} -600 -600 0 0 {name=XI4}
 C {lab_pin.sym} -680 -600 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -680 -580 0 0 {name=l32 sig_type=std_logic lab=VSS}
@@ -93,35 +93,31 @@ C {lab_pin.sym} -480 -600 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -480 -580 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -480 -620 0 0 {name=l37 sig_type=std_logic lab=BB}
 C {lab_pin.sym} -320 -620 0 1 {name=l38 sig_type=std_logic lab=FB}
-C {nor2.sym} -200 -600 0 0 {name=XFBG}
-C {lab_pin.sym} -280 -590 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -280 -570 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -280 -630 0 0 {name=l41 sig_type=std_logic lab=BB}
-C {lab_pin.sym} -280 -610 0 0 {name=l42 sig_type=std_logic lab=CLR}
-C {lab_pin.sym} -120 -630 0 1 {name=l43 sig_type=std_logic lab=FBG}
-T {phase detector: two edge flip-flops, reset by both set (after four gate delays, so that the reset outlasts the set) or by CLR} -600 -450 0 0 0.3 0.3 {}
+T {phase detector: two edge flip-flops, reset by both set or by CLR. The reset is asked for while both QB are low, so it lasts until the first flip-flop has latched clear, and five more gate delays, in which the other and both ARM nodes have cleared too} -600 -450 0 0 0.3 0.3 {}
 C {edgeff.sym} -600 -350 0 0 {name=XFU}
 C {lab_pin.sym} -680 -340 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -680 -320 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -680 -380 0 0 {name=l46 sig_type=std_logic lab=REFCLK}
 C {lab_pin.sym} -680 -360 0 0 {name=l47 sig_type=std_logic lab=RST}
 C {lab_pin.sym} -520 -380 0 1 {name=l48 sig_type=std_logic lab=UPQ}
+C {lab_pin.sym} -520 -360 0 1 {name=l48b sig_type=std_logic lab=UFQB}
 C {edgeff.sym} -350 -350 0 0 {name=XFD}
 C {lab_pin.sym} -430 -340 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -430 -320 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -430 -380 0 0 {name=l51 sig_type=std_logic lab=FBG}
+C {lab_pin.sym} -430 -380 0 0 {name=l51 sig_type=std_logic lab=FB}
 C {lab_pin.sym} -430 -360 0 0 {name=l52 sig_type=std_logic lab=RST}
 C {lab_pin.sym} -270 -380 0 1 {name=l53 sig_type=std_logic lab=DNQ}
-C {nand2.sym} -100 -350 0 0 {name=XRS1}
+C {lab_pin.sym} -270 -360 0 1 {name=l53b sig_type=std_logic lab=DFQB}
+C {nor2.sym} -100 -350 0 0 {name=XRS1}
 C {lab_pin.sym} -180 -340 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -180 -320 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -180 -380 0 0 {name=l56 sig_type=std_logic lab=UPQ}
-C {lab_pin.sym} -180 -360 0 0 {name=l57 sig_type=std_logic lab=DNQ}
-C {lab_pin.sym} -20 -380 0 1 {name=l58 sig_type=std_logic lab=RSTB1}
+C {lab_pin.sym} -180 -380 0 0 {name=l56 sig_type=std_logic lab=UFQB}
+C {lab_pin.sym} -180 -360 0 0 {name=l57 sig_type=std_logic lab=DFQB}
+C {lab_pin.sym} -20 -380 0 1 {name=l58 sig_type=std_logic lab=RQ}
 C {inv1.sym} 100 -350 0 0 {name=XRD1}
 C {lab_pin.sym} 20 -350 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -330 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -370 0 0 {name=l61 sig_type=std_logic lab=RSTB1}
+C {lab_pin.sym} 20 -370 0 0 {name=l61 sig_type=std_logic lab=RQ}
 C {lab_pin.sym} 180 -370 0 1 {name=l62 sig_type=std_logic lab=RD1}
 C {inv1.sym} 250 -350 0 0 {name=XRD2}
 C {lab_pin.sym} 170 -350 0 0 {name=l63 sig_type=std_logic lab=VDD}
@@ -137,18 +133,23 @@ C {inv1.sym} 550 -350 0 0 {name=XRD4}
 C {lab_pin.sym} 470 -350 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -330 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 -370 0 0 {name=l73 sig_type=std_logic lab=RD3}
-C {lab_pin.sym} 630 -370 0 1 {name=l74 sig_type=std_logic lab=RSTB2}
+C {lab_pin.sym} 630 -370 0 1 {name=l74 sig_type=std_logic lab=RD4}
+C {inv1.sym} 100 -250 0 0 {name=XRD5}
+C {lab_pin.sym} 20 -250 0 0 {name=l74a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -230 0 0 {name=l74b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -270 0 0 {name=l74c sig_type=std_logic lab=RD4}
+C {lab_pin.sym} 180 -270 0 1 {name=l74d sig_type=std_logic lab=RSTB2}
 C {nand2.sym} 700 -350 0 0 {name=XRS2}
 C {lab_pin.sym} 620 -340 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -320 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -380 0 0 {name=l77 sig_type=std_logic lab=RSTB2}
 C {lab_pin.sym} 620 -360 0 0 {name=l78 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 780 -380 0 1 {name=l79 sig_type=std_logic lab=RST}
-T {PHI: set at the falling edge, cleared by the crossing} -600 -200 0 0 0.3 0.3 {}
+T {PHI: set by CLR, cleared by the crossing when it sets the DN flip-flop} -600 -200 0 0 0.3 0.3 {}
 C {nor2.sym} -600 -100 0 0 {name=XPH}
 C {lab_pin.sym} -680 -90 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -680 -70 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -680 -130 0 0 {name=l82 sig_type=std_logic lab=FBG}
+C {lab_pin.sym} -680 -130 0 0 {name=l82 sig_type=std_logic lab=DNQ}
 C {lab_pin.sym} -680 -110 0 0 {name=l83 sig_type=std_logic lab=PHIB}
 C {lab_pin.sym} -520 -130 0 1 {name=l84 sig_type=std_logic lab=PHI}
 C {nor2.sym} -350 -100 0 0 {name=XPHB}

@@ -162,7 +162,7 @@ C {lab_pin.sym} 70 -300 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {steering: the idle current flows into VDUM, which follows Vcont} -400 -150 0 0 0.3 0.3 {}
 T {The switches sit in a p-well isolated by deep n-well and tied to VDUM, so that no junction on Vcont is biased.} -400 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -50 0 0 {name=MSU1
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -180,7 +180,7 @@ C {lab_pin.sym} -420 -50 0 0 {name=l34 sig_type=std_logic lab=UPON}
 C {lab_pin.sym} -380 -20 0 1 {name=l35 sig_type=std_logic lab=VCONT}
 C {lab_pin.sym} -380 -50 0 1 {name=l36 sig_type=std_logic lab=VDUM}
 C {sky130_fd_pr/nfet_01v8.sym} -250 -50 0 0 {name=MSU2
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -198,7 +198,7 @@ C {lab_pin.sym} -270 -50 0 0 {name=l38 sig_type=std_logic lab=UPOFF}
 C {lab_pin.sym} -230 -20 0 1 {name=l39 sig_type=std_logic lab=VDUM}
 C {lab_pin.sym} -230 -50 0 1 {name=l40 sig_type=std_logic lab=VDUM}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -50 0 0 {name=MSD1
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -216,7 +216,7 @@ C {lab_pin.sym} -120 -50 0 0 {name=l42 sig_type=std_logic lab=DNON}
 C {lab_pin.sym} -80 -20 0 1 {name=l43 sig_type=std_logic lab=VCONT}
 C {lab_pin.sym} -80 -50 0 1 {name=l44 sig_type=std_logic lab=VDUM}
 C {sky130_fd_pr/nfet_01v8.sym} 50 -50 0 0 {name=MSD2
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -233,7 +233,7 @@ C {lab_pin.sym} 70 -80 0 1 {name=l45 sig_type=std_logic lab=XDN}
 C {lab_pin.sym} 30 -50 0 0 {name=l46 sig_type=std_logic lab=DNOFF}
 C {lab_pin.sym} 70 -20 0 1 {name=l47 sig_type=std_logic lab=VDUM}
 C {lab_pin.sym} 70 -50 0 1 {name=l48 sig_type=std_logic lab=VDUM}
-T {VDUM follower} -400 100 0 0 0.3 0.3 {}
+T {VDUM follower: an lvt mirror keeps the input pair saturated at 0.24 V} -400 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 200 0 0 {name=MBT
 L=4
 W=2
@@ -288,7 +288,7 @@ C {lab_pin.sym} -80 230 0 1 {name=l57 sig_type=std_logic lab=VDUM}
 C {lab_pin.sym} -120 200 0 0 {name=l58 sig_type=std_logic lab=VDUM}
 C {lab_pin.sym} -80 170 0 1 {name=l59 sig_type=std_logic lab=BT}
 C {lab_pin.sym} -80 200 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 50 200 0 0 {name=MBL1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 200 0 0 {name=MBL1
 L=4
 W=1
 nf=1
@@ -299,14 +299,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 70 170 0 1 {name=l61 sig_type=std_logic lab=BD}
 C {lab_pin.sym} 30 200 0 0 {name=l62 sig_type=std_logic lab=BD}
 C {lab_pin.sym} 70 230 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 70 200 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MBL2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MBL2
 L=4
 W=1
 nf=1
@@ -317,7 +317,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 170 0 1 {name=l65 sig_type=std_logic lab=VDUM}
