@@ -196,7 +196,9 @@ and of ``make crossings`` on the build of the commit that added the PWM core.
        112 ns over the CI corners, at the bias generator's currents and at
        those currents scaled by the bias resistor's silicon drift, against an
        own limit of 150 ns. tests/test_comparator_step.py holds the ramp delay
-       at tt to two step responses scaled by hand.
+       at tt to the delays of 10 mV and 20 mV steps, which it carries over
+       to the ramp with a closed-form chain-of-poles formula whose order the
+       two steps give.
    * - P2, equations 9 and 14 of the thesis omit the period T
      - Both equations are printed without T, so a loop gain taken from them
        has the wrong units and would mis-size the crossover and the pump

@@ -27,9 +27,14 @@ def run(tmp_path, deck_text, name, netlists, params=""):
     title, body = deck_text.split("\n", 1)
     deck = tmp_path / f"{name}.sp"
     deck.write_text(f"{title}\n{header(netlists, params=params)}{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=900,
-                          cwd=tmp_path)
+    return ngspice(deck)
+
+
+def ngspice(deck, init="set num_threads=1\n", timeout=900):
+    """Run ngspice in batch on one thread, in the deck's folder with its own .spiceinit."""
+    (deck.parent / ".spiceinit").write_text(init)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=timeout,
+                          cwd=deck.parent)
     return done.stdout + done.stderr
 
 

@@ -1,4 +1,5 @@
-# Comparator ramp delay against a step response scaled by hand
+# Comparator ramp delay against the delays of two steps, carried over to the ramp by a closed-form
+# chain-of-poles formula
 
 import math
 from pathlib import Path

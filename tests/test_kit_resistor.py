@@ -2,12 +2,12 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from terramp.primitives.resistor import Resistor
+from tests import decks
 
 DECK = """* res_xhigh_po over temperature
 .lib {lib} tt
@@ -36,14 +36,12 @@ def test_ngspice_applies_no_body_temperature_coefficient(tmp_path):
     resistor = Resistor("res_tc", w_um=0.35, segments=2, l_um=50.0)
     subcircuit = tmp_path / "res_tc.spice"
     subcircuit.write_text(resistor.subcircuit().text())
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = tmp_path / "tc.sp"
     deck.write_text(DECK.format(lib=Path(root, "sky130A/libs.tech/combined/sky130.lib.spice"),
                                 subcircuit=subcircuit, name="res_tc"))
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                          cwd=tmp_path)
-    values = {int(t): float(v) for t, v in re.findall(r"^r_(-?\d+) = (\S+)", done.stdout, re.M)}
-    assert set(values) == {-40, 25, 125}, done.stdout + done.stderr
+    log = decks.ngspice(deck, init="set ngbehavior=hsa\nset num_threads=1\n", timeout=120)
+    values = {int(t): float(v) for t, v in re.findall(r"^r_(-?\d+) = (\S+)", log, re.M)}
+    assert set(values) == {-40, 25, 125}, log
 
     # the model's formula would move the body by about -22% from 25 C to 125 C
     assert resistor.value(125) / resistor.value(25) == pytest.approx(0.78, abs=0.01)

@@ -3,11 +3,12 @@
 import cmath
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from tests import decks
 
 # Three poles and a driver that the load divides, as the OTA output and the follower gate do.
 # The loop regulates xdut.vr to Vcont, as the bench's operating point check expects.
@@ -59,12 +60,10 @@ def bench_control():
 def test_probe_reads_a_loop_of_known_gain(tmp_path):
     deck = tmp_path / "probe.sp"
     deck.write_text(LOOP + bench_control() + "\n.end\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                          cwd=tmp_path)
-    figures = {name: [float(value) for value in re.findall(rf"^{name} = (\S+)", done.stdout, re.M)]
+    log = decks.ngspice(deck, timeout=120)
+    figures = {name: [float(value) for value in re.findall(rf"^{name} = (\S+)", log, re.M)]
                for name in ("loop_gain_db", "unity_gain_khz", "phase_margin_deg")}
-    assert all(len(values) == 3 for values in figures.values()), done.stdout + done.stderr
+    assert all(len(values) == 3 for values in figures.values()), log
 
     gain_db, unity_khz, margin = hand_figures()
     print(f"hand: {gain_db:.3f} dB, {unity_khz:.3f} kHz, {margin:.3f} deg; bench: {figures}")
