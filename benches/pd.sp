@@ -38,8 +38,10 @@ Xupl vdd 0 refclkl blow override fb4 up4 up4b dn4 dn4b d4 c4 r4 pd_logic
 .control
 * A tighter truncation error (trtol = 1, against the default 7): with the default, both gear and
 * the trapezoidal rule stepped over the flip-flops' latching and gave wrong widths at several
-* corners, even with a 1 ns time step, while runs with trtol = 1 at 20 ns and 200 ns steps agree
-* within 1 ns with each other.
+* corners, even with a 1 ns time step. With trtol = 1, runs of this deck at tt, ss_cold and
+* ff_hot with time steps of 20 ns, 50 ns (this one) and 200 ns gave every width error within
+* 0.02 ns of each other, and blanking figures within 18 ns: 370.7 ns, 381.4 ns and 388.4 ns at
+* ss_cold, so the 50 ns step reads the blanking up to 7 ns short (runs of 2026-12-22).
 tran 5n 700u 0 50n uic
 
 * period windows between falling REFCLK edges

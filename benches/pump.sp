@@ -32,28 +32,32 @@ Vdnb dnoff 0 pwl(0 {vdd} {start + 5u} {vdd} {start + 5u + 1n} 0 {start + 5u + wi
 * landed on a false solution with Rbias at kilovolts, where the kit's voltage coefficient makes
 * the resistor negative. The default moves the leakage figures by less than 0.1 pA.
 * Trapezoidal integration rings on the switch edges and moved the 20 ns pair figure by
-* 170 ns between time steps of 50 ns and 5 ns; gear moves it by 0.5 ns.
+* 170 ns between time steps of 50 ns and 5 ns; gear moved it by 0.2 ns between 50 ns and 2 ns
+* at tt (and by 5 ns with trtol = 1, runs of 2026-12-22).
+* The nodesets cover the bias, the OTA and the pump's own nodes: with the first five alone, gmin
+* stepping at ff, 125 C, 1.62 V, res and cap high, with Vcont at 0.24 V, ended on a false
+* solution with Rbias's top at -0.88 V and the mirror gate at -0.67 V, where the pump gave 3 uA.
 .option method = gear
 .nodeset v(xcore.vr)={vc} v(ctl)={vc + 0.45} v(pgate)={vdd - 0.45} v(xbias.nb)=0.5 v(xbias.pb)={vdd - 0.9}
++ v(xpump.vdum)={vc} v(ifloor)={vdd - 0.7} v(xpump.nref)=0.4 v(xcore.x)=0.3 v(xcore.d1)=0.3
++ v(xcore.tail)={vc + 0.4} v(xcore.pcas)={vdd - 0.55} v(xcore.xin)={vdd - 0.15}
 
 .control
 foreach point 0.24 0.62
   alterparam vc = $point
   reset
 
-  * idle leakage into Vcont, in PWLL mode and in constant-current mode
+  * idle leakage into Vcont in PWLL mode
   op
   let leak = i(vcont) * 1e12
   echo "vcont_v = $point"
   echo "leakage_pa = $&leak"
-  let high = v(vdd)
-  alter vover dc = $&high
-  op
-  let leak_override = i(vcont) * 1e12
-  echo "leakage_pa = $&leak_override"
-  alter vover dc = 0
 
-  * pulses: charge into Vcont from the source current, the idle current taken off
+  * pulses: charge into Vcont from the source current, the idle current taken off. The reset
+  * starts the transient from the nodesets. In a trial with gmin stepping off and no reset here,
+  * the transient's operating point at ss, -40 C, res and cap low, at 0.62 V, was a false
+  * solution with Rbias at 131 kV, while the op just before it had found the real point.
+  reset
   tran 1n 45u 0 50n
   meas tran idle avg i(vcont) from=10u to=19u
   meas tran qup integ i(vcont) from=19.5u to=22u
@@ -74,6 +78,17 @@ foreach point 0.24 0.62
   echo "dn_charge_fc = $&dn_fc"
   echo "mismatch_pct = $&mismatch"
   echo "pair_error_ns = $&pair_ns"
+
+  * idle leakage into Vcont in constant-current mode, after the transient and without a reset,
+  * which would undo the alter
+  let high = v(vdd)[0]
+  alter vover dc = $&high
+  op
+  let leak_override = i(vcont) * 1e12
+  let rbias_override = v(xcore.vr)
+  echo "leakage_pa = $&leak_override"
+  echo "override_rbias_v = $&rbias_override"
+  alter vover dc = 0
 end
 .endc
 .end

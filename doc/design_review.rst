@@ -105,9 +105,10 @@ and of ``make crossings`` on the build of the commit that added the PWM core.
        both modes.
      - In part. The pump steers its idle current into a node that follows
        Vcont, and its switches sit in a p-well tied to that node.
-       benches/pump.sp reads -2.8 pA to +4.0 pA into Vcont at ff, 125 C and
+       benches/pump.sp reads -4.1 pA to +1.5 pA into Vcont at ff, 125 C and
        1.98 V in both modes, at 0.24 V and 0.62 V, against the pump_leakage
-       row of 10 pA (N11). The lock bench at ff_hot and the leakage of the
+       row of 10 pA (N11; ``signoff sim signoff/pwll.toml pump``,
+       2026-12-22). The lock bench at ff_hot and the leakage of the
        block's wiring come with the block.
    * - R6, the mirror mismatch term was about half its true value
      - pfet_01v8_lvt has a mismatch coefficient of 10.89 mV um, and at 0.2 uA
@@ -475,7 +476,7 @@ Found while the primitives and the PWM core were built
        layout must isolate that well with deep n-well.
      - pump_leakage at ff_hot in ``signoff run signoff/pwll.toml``, and at
        every corner of signoff/crossings/pwll_cross.toml, where it read
-       -4.4 pA to +4.8 pA. In that crossing run the follower's plain
+       -4.7 pA to +4.3 pA (2026-12-22). In an earlier crossing run the follower's plain
        nfet_01v8 mirror went into triode at 0.24 V at fs, 125 C, 1.62 V, the
        follower fell off Vcont and the wells leaked 19.8 pA; the mirror is
        now nfet_01v8_lvt.
@@ -519,10 +520,42 @@ Found while the primitives and the PWM core were built
        on the pump's switch edges, moving the 20 ns pair figure by 170 ns
        between steps of 50 ns and 5 ns.
      - High for the benches, none on silicon
-     - benches/pd.sp runs gear with trtol = 1, where runs at 20 ns and 200 ns
-       steps agree within 1 ns, and benches/pump.sp runs gear, where the pair
-       figure moves by 0.5 ns between those steps. Over trtol 7 and 1 and
-       steps of 50 ns and 2 ns the tt pair figure at 0.24 V still spread from
-       -6.8 ns to -14.7 ns, so it is known to about 8 ns.
+     - benches/pd.sp runs gear with trtol = 1, where runs at 20 ns, 50 ns and
+       200 ns steps at tt, ss_cold and ff_hot gave widths within 0.02 ns and
+       blanking figures within 18 ns of each other (2026-12-22), and
+       benches/pump.sp runs gear. Over trtol 7 and 1 and steps of 50 ns and
+       2 ns the tt pair figure at 0.24 V still spread from -9.2 ns to -19.0 ns
+       (2026-12-22, copy device at 2.8 um), so it is known to about 10 ns.
      - benches/pd.sp and benches/pump.sp, with the settings and the reason in
        their comments.
+   * - N16, the pump copied Ibias 28% high
+     - With the copy device drawn at W = 4 um for a 1:20 ratio of widths to
+       the 80 um of a mirror branch, the pump gave 15.9 nA at 0.4 V and tt
+       against the 12.45 nA of the sizing, so the loop crossover sat near
+       140 Hz. The kit model gives a 4 um wide pfet_01v8_lvt about 21% more
+       current per width than a 20 um finger, and the copy has 1.3 V across
+       it where the cascoded mirror has 0.25 V.
+     - Low: loop bandwidth, not a row
+     - The copy device is 2.8 um wide. A cascode on it was tried and left the
+       spread over the corners as it was. The mean of UP and DN at 0.4 V is
+       then 1.01 times the sizing at tt and 0.90 to 1.09 times it over the CI
+       corners (operating-point sweep of 2026-12-22).
+     - tests/test_pump_charge.py holds UP and DN at 0.24 V and 0.62 V at tt
+       to the sizing's current within 10%.
+   * - N17, the pump bench could start from a false operating point
+     - After the copy device was narrowed, gmin stepping at ff, 125 C,
+       1.62 V, res and cap high, at 0.24 V, ended with Rbias's top at
+       -0.88 V and the pump at 3 uA. A first repair with gmin stepping off
+       fixed that point, but then at ss, -40 C, res and cap low, at 0.62 V,
+       the transient's operating point had Rbias at 131 kV while the op
+       before it was right. With the constant-current op moved
+       after the transient its leakage figures equalled those of PWLL mode
+       at the four corners run, because the alter was handed the whole VDD waveform
+       of the transient.
+     - High for the bench, none on silicon
+     - Nodesets on the bias, OTA and pump nodes, a reset before the
+       transient, and the constant-current op after it with VDD's first
+       value. The bench prints the voltage across Rbias in constant-current
+       mode.
+     - signoff sim of the pump bench at the CI corners and the crossings;
+       tests/test_pump_charge.py holds that voltage under 10 mV at tt.

@@ -437,10 +437,15 @@ above VSS by leakage, which the integral over a window of about 100 us counts as
 tests/faults/pd_forced_fb.patch takes the falling-edge clear off and forces an FB edge on
 overflow, and the power-up cases must then fail.
 
+The bench steps at most 50 ns. Runs of it at tt, ss_cold and ff_hot with time steps of 20 ns,
+50 ns and 200 ns (2026-12-22, outside CI) gave every width error within 0.02 ns of each other
+and blanking figures within 18 ns; at ss_cold the blanking read 370.7 ns, 381.4 ns and 388.4 ns,
+so the 50 ns step of the sign-off run reads it up to 7 ns short of the finer step.
+
 Charge pump
 -----------
 
-The pump (xschem/pump.sch) takes a 1:20 copy of Ibias from PGATE (a pfet_01v8_lvt of W = 4 um
+The pump (xschem/pump.sch) takes a 1:20 copy of Ibias from PGATE (a pfet_01v8_lvt of W = 2.8 um
 and L = 20 um against the 4 by 20 um by 20 um fingers of a mirror branch), adds the bias
 generator's 2 nA floor as a sink on its pMOS reference diode, and copies the sum into an UP
 source and a DN sink. Both currents are steered by nfet switches of L = 0.15 um either into
@@ -480,37 +485,39 @@ core and the floor from the bias generator, and reads the pump current as the so
      - 20 ns pair (ns)
      - Leakage (pA)
    * - tt, 27 C, 1.8 V
-     - 10.7, 10.2
-     - 22.9, 23.5
-     - -7.0, -0.4
+     - 8.7, 8.3
+     - 17.8, 18.4
+     - -9.4, -0.8
      - -0.02 to +0.02
    * - ss, -40 C, 1.62 V
-     - 9.8, 8.8
-     - 21.5, 21.4
-     - +0.1, +1.6
+     - 7.7, 6.9
+     - 16.1, 16.3
+     - -0.8, +1.8
      - -0.01 to +0.03
    * - ff, 125 C, 1.98 V
-     - 11.8, 11.1
-     - 24.7, 24.7
-     - -12.3, -5.0
-     - -3.9 to +1.8
+     - 9.7, 9.0
+     - 19.5, 19.6
+     - -15.8, -6.7
+     - -4.1 to +1.5
    * - sf, 125 C, 1.62 V
-     - 10.7, 10.1
-     - 22.6, 22.7
-     - -8.7, -2.3
-     - -3.7 to +1.2
+     - 8.6, 8.1
+     - 17.4, 17.5
+     - -11.5, -3.3
+     - -3.9 to +1.0
    * - fs, -40 C, 1.98 V
-     - 11.1, 9.8
-     - 24.3, 23.7
-     - -4.6, +0.9
+     - 9.1, 8.0
+     - 19.2, 18.8
+     - -6.4, +0.8
      - -0.01 to +0.03
 
 The figures are from ``signoff sim signoff/pwll.toml pump`` on the schematic; the pump_leakage
 row itself is judged at ff, 125 C only, and the other corners are printed here for reference.
-The mismatch lies between -2.3% and +13.0% over the CI corners (largest at fs, -40 C, 1.98 V,
-at 0.24 V), against the pump_mismatch row of 20%.
-Over the nine corners of signoff/crossings/pwll_cross.toml the pair figure lies between -9.0 ns
-and +1.7 ns, the mismatch between -2.3% and +11.3%, and the leakage between -4.4 pA and +4.8 pA
+The mismatch lies between -3.1% and +13.4% over the CI corners (largest at fs, -40 C, 1.98 V,
+at 0.24 V), against the pump_mismatch row of 20% (runs of 2026-12-22, with the copy device at
+2.8 um).
+Over the nine corners of signoff/crossings/pwll_cross.toml (``signoff sim
+signoff/crossings/pwll_cross.toml pump``, 2026-12-22) the pair figure lies between -11.8 ns and
++1.9 ns, the mismatch between -3.1% and +11.7%, and the leakage between -4.7 pA and +4.3 pA
 (largest at fs, 125 C, 1.62 V).
 
 Three things in this bench and cell came out of the crossing runs. The follower's nfet mirror is
@@ -522,16 +529,36 @@ they leak no more than before. The bench integrates with gear, because trapezoid
 rang on the switch edges and moved the pair figure by 170 ns between time steps of 50 ns and
 5 ns, and keeps the default gmin, because with gmin at 1e-15 the operating point at ss, -40 C,
 res and cap low was a false solution with Rbias at kilovolts (findings N4, N11, N12 and N15 of
-the design review table). Even with gear, the tt pair figure at 0.24 V spread from -6.8 ns to
--14.7 ns over trtol of 7 and 1 and time steps of 50 ns and 2 ns, so it is known to about 8 ns.
+the design review table). Even with gear, the tt pair figure at 0.24 V spread from -9.2 ns to
+-19.0 ns over trtol of 7 and 1 and time steps of 50 ns and 2 ns (runs of 2026-12-22 with the
+copy device at 2.8 um, outside CI), so it is known to about 10 ns.
+
+Two more came out of the crossing runs after the copy device was narrowed. At ff, 125 C,
+1.62 V, res and cap high, with Vcont at 0.24 V, gmin stepping ended on a false operating point
+with Rbias's top at -0.88 V, where the pump gave 3 uA; nodesets on the bias, OTA and pump nodes
+let the first iteration find the real point. In a trial with gmin stepping off, at ss, -40 C,
+res and cap low, at 0.62 V, the transient's operating point was a false solution with Rbias at
+131 kV while the op just before it was right; a reset before the transient now starts it from
+the nodesets. Each gave a pump figure far outside its row, so neither passed unseen, and the
+bench now prints the voltage across Rbias
+in constant-current mode, which tests/test_pump_charge.py holds near 0 V (N16 and N17 of the
+design review table).
 
 The pair figure is the charge of a 20 ns UP pulse less that of a 20 ns DN pulse, over the pump
-current. Together with 4 pA of leakage, which moves the lock by 4 pA times 100 us over 13 nA, or
-31 ns, it stays inside the 100 ns of static phase error that the converter peak budget allows.
-At 0.4 V the pump gives about 15.6 nA, 25% above the 12.45 nA of the sizing, because the copy
-device has about 1.3 V across it where the cascoded mirror devices have 0.25 V, so the loop
-crossover lies near 140 Hz. tests/test_pump_charge.py holds the charge of a 1 us pulse to the
-pump current times 1 us at tt.
+current. Together with 4 pA of leakage, which moves the lock by 4 pA times 100 us over 12.5 nA, or
+32 ns, it stays inside the 100 ns of static phase error that the converter peak budget allows.
+The copy device is 2.8 um wide, not the 4 um of a 1:20 ratio of widths. At 4 um the pump gave
+about 15.9 nA at 0.4 V and tt, 28% above the 12.45 nA of the sizing, which put the loop
+crossover near 140 Hz. An operating-point sweep of the copy's width (2026-12-22, outside CI)
+found three causes: the kit model gives a 4 um wide pfet_01v8_lvt about 21% more current per
+width than the 20 um fingers of the mirror at the same gate voltage and L, the copy has about
+1.3 V across it where the cascoded mirror devices have 0.25 V (about 4% more), and the pump's
+own mirrors add a few percent. A cascode on the copy removed the second term but left the
+spread over the corners as it was, so the width alone is set: at 2.8 um the mean of UP and DN
+at 0.4 V was 1.01 times the sizing at tt and 0.90 to 1.09 times it over the CI corners.
+tests/test_pump_charge.py holds the charge of a 1 us pulse to the pump current times 1 us at tt,
+and both currents at 0.24 V and 0.62 V to the sizing's Vcont / Rbias / 20 plus the floor,
+within 10%.
 
 Parts not built yet
 -------------------

@@ -13,10 +13,10 @@ C {iopin.sym} -700 -400 0 0 {name=p_upon lab=UPON}
 C {iopin.sym} -700 -360 0 0 {name=p_upoff lab=UPOFF}
 C {iopin.sym} -700 -320 0 0 {name=p_dnon lab=DNON}
 C {iopin.sym} -700 -280 0 0 {name=p_dnoff lab=DNOFF}
-T {reference: a 1:20 copy of Ibias, then the floor sink added on the pMOS diode} -400 -650 0 0 0.3 0.3 {}
+T {reference: a 1:20 copy of Ibias, then the floor sink added on the pMOS diode; MPC is 2.8 um wide, not 4 um: the kit model gives the narrow device about 21% more current per width than the mirror's 20 um fingers} -400 -650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -550 0 0 {name=MPC
 L=20
-W=4
+W=2.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -116,7 +116,7 @@ The resistor and pnp benches print raw figures, and `python -m terramp post-resi
 | benches/comparator_trip.sp | the same two comparators on a 0.25 mV/us ramp, also over 30 mismatch samples | offset_mv, offset_silicon_mv, hysteresis_mv |
 | benches/bias.sp | the bias generator from VDD ramped in 10 us out of its zero-current state | supply_ua, and from `python -m terramp post-bias` start_us and each output current |
 | benches/pd.sp | pd_logic with REFCLK and B from the bench, in nine cases | width_error_us of UP and DN in each case, blanking_ns |
-| benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V and 0.62 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa |
+| benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V and 0.62 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa, override_rbias_v |
 
 `python -m terramp sizing` prints the sizing table of doc/pwll_sizing.rst, which a test holds to terramp/sizing.py.
 
