@@ -2,7 +2,6 @@
 
 import cmath
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -61,8 +60,7 @@ def test_probe_reads_a_loop_of_known_gain(tmp_path):
     deck = tmp_path / "probe.sp"
     deck.write_text(LOOP + bench_control() + "\n.end\n")
     log = decks.ngspice(deck, timeout=120)
-    figures = {name: [float(value) for value in re.findall(rf"^{name} = (\S+)", log, re.M)]
-               for name in ("loop_gain_db", "unity_gain_khz", "phase_margin_deg")}
+    figures = {name: decks.figure(log, name) for name in ("loop_gain_db", "unity_gain_khz", "phase_margin_deg")}
     assert all(len(values) == 3 for values in figures.values()), log
 
     gain_db, unity_khz, margin = hand_figures()
