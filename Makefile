@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 JOBS ?= 2
 SOURCES := $(shell find terramp -name '*.py') pyproject.toml
 
-.PHONY: all venv layouts netlists geometry test check signoff crossings bench clean
+.PHONY: all venv layouts netlists geometry test check signoff crossings full bench clean
 
 all: layouts netlists
 
@@ -57,6 +57,15 @@ crossings: layouts netlists
 	-signoff run signoff/crossings/pwll_cross.toml --only spec
 
 check: test signoff
+
+# loop_factor of the lock bench against a plain 20-period settling run at tt, outside CI
+LOCK_LOG = build/full/lock/spec/lock/tt/run.log
+
+full: layouts netlists
+	signoff sim signoff/pwll.toml lock --corner tt --schematic --samples 0 --out build/full/lock
+	signoff sim signoff/full/pwll_full.toml settle --corner tt --schematic --out build/full/settle \
+		--at vfound=$$($(PY) -m terramp figure $(LOCK_LOG) vcont_v)
+	$(PY) -m terramp loop-check $(LOCK_LOG) $$(ls build/full/settle/spec/settle/tt*/run.log)
 
 # time from parameters to GDS, one instance at a time
 bench: venv

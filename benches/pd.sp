@@ -20,18 +20,18 @@ Vb b 0 pwl(0 0
 + {4.5 * period + unblanked} 0 {4.5 * period + unblanked + 2n} {vdd} {4.5 * period + unblanked + pulse} {vdd}
 + {4.5 * period + unblanked + pulse + 2n} 0)
 
-Xdut vdd 0 refclk b override fb upon upoff dnon dnoff disch convrst comprst pd_logic
+Xdut vdd 0 refclk b override fb upon upoff dnon dnoff disch convrst comprst upq dnq pd_logic
 
 * Power-up with one flip-flop set, in either REFCLK phase, and no crossing (Vcont at 0 V):
 * UP must take the whole high half of the first full period.
 Vclkl refclkl 0 pulse(0 {vdd} {half} 2n 2n {half - 2n} {period})
 Vlow blow 0 0
-Xdnh vdd 0 refclk blow override fb1 up1 up1b dn1 dn1b d1 c1 r1 pd_logic
-Xdnl vdd 0 refclkl blow override fb2 up2 up2b dn2 dn2b d2 c2 r2 pd_logic
-Xuph vdd 0 refclk blow override fb3 up3 up3b dn3 dn3b d3 c3 r3 pd_logic
-Xupl vdd 0 refclkl blow override fb4 up4 up4b dn4 dn4b d4 c4 r4 pd_logic
-.ic v(xdnh.dnq)={vdd} v(xdnh.dfqb)=0 v(xdnl.dnq)={vdd} v(xdnl.dfqb)=0
-+ v(xuph.upq)={vdd} v(xuph.ufqb)=0 v(xupl.upq)={vdd} v(xupl.ufqb)=0
+Xdnh vdd 0 refclk blow override fb1 up1 up1b dn1 dn1b d1 c1 r1 upq1 dnq1 pd_logic
+Xdnl vdd 0 refclkl blow override fb2 up2 up2b dn2 dn2b d2 c2 r2 upq2 dnq2 pd_logic
+Xuph vdd 0 refclk blow override fb3 up3 up3b dn3 dn3b d3 c3 r3 upq3 dnq3 pd_logic
+Xupl vdd 0 refclkl blow override fb4 up4 up4b dn4 dn4b d4 c4 r4 upq4 dnq4 pd_logic
+.ic v(dnq1)={vdd} v(xdnh.dfqb)=0 v(dnq2)={vdd} v(xdnl.dfqb)=0
++ v(upq3)={vdd} v(xuph.ufqb)=0 v(upq4)={vdd} v(xupl.ufqb)=0
 
 .option method = gear trtol = 1
 

@@ -8,18 +8,20 @@ it could show with a failing case. Their findings are R1 to R10 in *Design
 review of the architecture*, and P1 to P3 in the same document are faults found
 while the plan was written. A second reading of the plan and the specification,
 and one more reviewer who was given only the requirements and the changed plan,
-gave S1 to S9. The plan was changed as each entry says. The tables below keep
-one row for each finding, with the test or run that covers it in the project as
-it stands with the sizing and the PWM core of the ramp block built.
+gave S1 to S9, and a third review of the top level and the layout gave T1 to T5.
+The plan was changed as each entry says. The tables below keep one row for each
+finding, with the test or run that covers it in the project as it stands with
+the ramp block built on its schematics and not yet laid out.
 
 Findings
 --------
 
 Where the last column says "not built yet", the test comes with the part named
-there, and you should enter its result in that row when the part lands. Of the
-ramp block, terramp/sizing.py and the PWM core (on its schematic) exist, so the
-runs named below are runs of the primitives, of ``signoff run signoff/pwll.toml``
-and of ``make crossings`` on the build of the commit that added the PWM core.
+there, and you should enter its result in that row when the part lands. The
+ramp block exists on its schematics, with its top level and the lock bench, and
+no block layout exists yet. Unless a row names another, the runs named below are
+runs of the primitives, of ``signoff run signoff/pwll.toml`` and of
+``make crossings`` on the build of the commit that last changed the row.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +55,14 @@ and of ``make crossings`` on the build of the commit that added the PWM core.
        one period is zero, with the pump, its mismatch and leakage included,
        and checks that it is stable. It prints loop_factor, which a row of the
        project holds between 0 and 0.98.
-     - Not built yet. The PWLL block brings the signoff/pwll.toml lock bench,
-       where a reversed-pump patch must fail loop_factor and the ramp time at tt
-       must agree within 0.05% with the end of a startup run.
+     - Built on the schematic. benches/lock.sp finds the equilibrium with a
+       secant search and prints loop_factor, 0.930 to 0.952 at the CI corners
+       and 0.889 to 0.967 over the crossings. tests/faults/pump_swapped.patch
+       swaps UP and DN and is caught by loop_factor (1.049 to 1.068) in
+       ``signoff run signoff/pwll.toml``, and ``make full`` compares
+       loop_factor with a 20-period settling run (doc/pwll.rst). The
+       comparison with the end of a startup run waits for the startup bench
+       (T3).
    * - R3, the Vcont range left out the resistor and MiM corners
      - At ss, -40 C and 1.62 V with res and cap high, Vcont was 0.78 V. That
        left the follower 0.10 V of drain-source voltage and asked 1.50 V to
@@ -73,8 +80,9 @@ and of ``make crossings`` on the build of the commit that added the PWM core.
        and res_rbias to the sizing. The pwm bench forces Vcont over the whole
        silicon range, and follow_error (at most 1 mV) is met at every CI corner
        and at every crossing of ``make crossings``, at worst -0.16 mV. The lock
-       and startup benches at ss_cold_rc_high and ff_hot_rc_low are not built
-       yet.
+       bench locks at Vcont of 0.524 V at ss_cold_rc_high and 0.291 V at
+       ff_hot_rc_low with ramp_time and converter_peak met (2026-12-22,
+       doc/pwll.rst). The startup bench is not built yet.
    * - R4, the MiM arrays did not fit their area entries
      - A 10 um unit at the minimum capm spacing has a pitch of 10.84 um, so 98
        Cramp units with their dummy ring take about 16,800 um2 against an entry
@@ -256,10 +264,12 @@ Second review
      - A load window of 35 fF to 65 fF in the port table, a ramp_load
        parameter that draws matching trim on the internal ramp, and
        converter_peak judged at both ends of the window (locked).
-     - In part. terramp/sizing.py gives the peak error of a load other than
-       the design load, -0.14% to +0.14% over the window, and
-       tests/test_sizing.py holds it to a hand calculation. The trim and the
-       lock bench at 35 fF and 65 fF are not built yet.
+     - Built on the schematic. ramp_trim is sized from ramp_load and the
+       comparator's input charge, and converter_peak at 35 fF and 65 fF lies
+       between -0.04% and +0.30% at the CI corners and between -0.08% and
+       +0.36% over the crossings. tests/test_lock_bench.py holds the 35 fF less
+       65 fF difference at tt to the hand calculation within 0.05% (0.290%
+       against 0.286%).
    * - S3, a crossing of the previous ramp could count as an early FB
      - A ramp that crosses VREF less than one comparator delay before the
        falling edge sends FB just after the clear, which sets DN for the whole
@@ -309,7 +319,9 @@ Second review
      - Medium
      - The lock time is the count of periods times 100 us at every corner, and
        converter_peak is not judged at the two scaled corners (both locked).
-     - Not built yet. The startup bench at the crossing corners brings it.
+     - In part. The lock bench at the two REFCLK-scaled crossings meets
+       ramp_time (+0.073% and +0.102%), and converter_peak is not judged there
+       (locked). The lock time in periods comes with the startup bench.
    * - S7, the run-time table undercounted
      - Its total of 93 core-minutes was already above the 90 that two cores
        give, and the fault reruns and long startup runs brought it to about
@@ -337,8 +349,77 @@ Second review
      - Built. benches/pwm.sp at ss_cold_rc_high in ``make crossings`` reads
        T2 = 107 us at 0.24 V, and every point of every crossing crossed VREF.
 
-Found while the primitives and the PWM core were built
--------------------------------------------------------
+Third review, the top level and the layout
+------------------------------------------
+
+One reviewer, given the requirements and the plan with its new layout section, worked cases
+through the lock and startup benches and the run-time table, using the sub-blocks' schematics
+as built. Its findings are T1 to T5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 10 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1, the closed-loop benches cost about seven times what the run table assumed
+     - A proxy of the assembled schematic took 10.7 s a period at tt on one thread with the
+       detector bench's settings, against 1.5 s in the table, and a 200 ns step halved the cost
+       but moved the Vcont change of a period by 15%.
+     - High
+     - The lock bench finds the equilibrium with at most four one-period runs from the
+       sizing's lock Vcont, and its simulator settings come from a step study against a 20 ns
+       reference at tt, ss_cold and ff_hot.
+     - Built. The step study of doc/pwll.rst (2026-12-22) kept a 2 us step with breakpoints
+       every 100 ns about both REFCLK edges and reltol = 1e-4, within 0.1% of the reference at
+       the three corners and 6.2 s a period at tt on one thread. The search took two to four
+       runs at every CI corner and sample. CI is timed on two cores in the closing note of the
+       commit.
+   * - T2, the trim check could not see the comparator's gate charge, and its size lived in
+       two places
+     - The comparator's input takes 39 fC to 40 fC from 0 V to 1.0 V inside the transistor
+       model, so a trim that balanced the extracted capacitances left the internal ramp about
+       40 fF heavy (+0.38% of the peak), and a trim fixed in the schematic failed LVS for any
+       other load.
+     - Medium
+     - ramp_trim is a generated cell that writes its layout and subcircuit from ramp_load,
+       sized by the charge each ramp node takes to VREF, the comparator's 39.6 fC from
+       benches/ramp_charge.sp among it.
+     - Built. converter_peak at 35 fF and 65 fF at every CI corner (+0.25% to +0.30% and
+       -0.04% to +0.02%), the 35 fF less 65 fF difference at tt against the hand calculation
+       within 0.05% and a 65 fF build that adds 15 fF and keeps its ports
+       (tests/test_lock_bench.py and tests/test_ramp_trim.py), and the comparator_input_charge
+       row at every corner.
+   * - T3, the startup-against-lock comparison could not agree within 0.05%
+     - A startup case stops ten periods after it enters the 1% band, about 0.48% from the
+       equilibrium at a contraction of 0.929.
+     - Medium
+     - The last ten ramp times are fitted to Tinf + A q^n with q from the lock bench, in a run
+       with the lock bench's settings, in ``make full``.
+     - Not built yet. The startup bench brings it. ``make full`` so far compares loop_factor
+       with a 20-period settling run instead (doc/pwll.rst).
+   * - T4, a DN preset did not survive the VDD ramp of the start from below
+     - pd_logic at ss, -40 C with VDD and REFCLK ramped in 10 us lost a DN preset within
+       0.1 us and powered up with UP set, so the planted case for S1 could not fail.
+     - Medium
+     - Both start cases run with VDD up and the state set through the operating point, on
+       flip-flop nets that carry labels at the top level, and a third case ramps VDD.
+     - In part. UPQ and DNQ are ports of pd_logic and nets of the top level, and the lock bench
+       presets them through the operating point. The startup bench is not built yet.
+   * - T5, the comparator and PWM core area entries were below their own primitives
+     - Two res_cmpload and diffpair_n_comp took 1,581 um2 against 1,500 um2, and Rbias sat in
+       pwm_core in the schematic but under Cp in the floorplan.
+     - Low
+     - The area table was rebuilt from the primitives as built, with Rbias in pwm_core.
+     - tests/test_area.py holds the comparator's primitives (1,580 um2) to 2,500 um2, the PWM
+       core's (9,808 um2) to 11,000 um2 and the trim (22 um2) to 100 um2. The area row waits for
+       the layout.
+
+Found while the primitives, the PWM core and the top level were built
+---------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -559,3 +640,35 @@ Found while the primitives and the PWM core were built
        mode.
      - signoff sim of the pump bench at the CI corners and the crossings;
        tests/test_pump_charge.py holds that voltage under 10 mV at tt.
+   * - N18, FB was a pulse of less than a nanosecond
+     - The comparator is reset through PHI as soon as the DN flip-flop has taken FB, so FB
+       lasted 0.83 ns at ss, -40 C, 1.8 V. In closed-loop runs with ngspice's default reltol,
+       a period in about fifteen near the lock point cleared PHI but left the DN flip-flop
+       unset, so UP stayed on for the rest of the half period and Vcont rose by 4 mV. The same
+       points locked normally with reltol = 1e-4, so the race was at least partly numerical.
+     - Medium
+     - COMPRST follows PHI through a long-channel inverter (W = 0.42 um, L = 4 um), which
+       widens FB to 3.55 ns at that corner, so the DN flip-flop latches with margin. The lock
+       bench runs with reltol = 1e-4.
+     - The lock bench at every CI corner and over 30 samples, where every search ended, and
+       the pd bench, whose rows still hold with the changed pd_logic.
+   * - N19, the lock bench could start from a false operating point
+     - About one run in twenty of the lock search found an operating point with Rbias's top at
+       about 100 kV and the mirror gate above VDD, so the ramps never ran and the search was
+       thrown off. Nodesets on every joint of Rbias's serpentine made it rarer but did not
+       remove it.
+     - High for the bench, none on silicon
+     - A run whose Rbias top lies more than 0.1 V from Vcont at its start is repeated from
+       10 uV higher, up to three times, and a search that runs out of attempts prints no
+       figure.
+     - tests/test_lock_bench.py, on a stand-in block whose Rbias top sits at 100 kV; in the
+       sign-off run of doc/pwll.rst, two runs at ss_cold and three of 30 samples repeated once.
+   * - N20, the comparator tripped early when it was approached in long time steps
+     - With a 1 us step up to 1 us before the rising edge, the comparator tripped up to 2 us
+       early once the crossing fell outside the fine window, and the Vcont change of a period
+       from 0.404 V read -909 uV against -185 uV at ss_cold and -1247 uV against -803 uV at
+       ff_hot.
+     - High for the bench, none on silicon
+     - The lock bench places breakpoints every 100 ns from 4 us before to 2 us after the rising
+       edge, which holds every crossing that the search meets.
+     - The step study of doc/pwll.rst at tt, ss_cold and ff_hot.

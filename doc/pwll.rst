@@ -9,10 +9,10 @@ internal ramp reaches VREF in exactly half the REFCLK period, so the converter r
 for the whole REFCLK low time on the same mirror, peaks at VREF whatever Rbias, Cramp and the
 mirror do over process, supply and temperature.
 
-The sizing turns the specification into device values, and the PWM core, the comparator, the
-bias generator, the phase detector with the ramp logic, and the charge pump are signed off on
-their schematics. The block's top level, its layout and the closed-loop benches are described
-under `Parts not built yet`_.
+The sizing turns the specification into device values. The PWM core, the comparator, the bias
+generator, the phase detector with the ramp logic, the charge pump and the top level are signed
+off on their schematics, and the lock bench closes the loop. The block's layout and the
+start-up benches are described under `Parts not built yet`_.
 
 Sizing
 ------
@@ -374,7 +374,11 @@ CLR clears both flip-flops, sets PHI and holds both ramps at 0 V, so both start 
 end. FB clocks the DN flip-flop directly, and CLR holds that flip-flop reset, so an FB edge
 during CLR is lost and a crossing of the previous ramp never counts in the new period. An FB
 that is still high when CLR ends makes no new edge either: the flip-flop arms only once FB has
-gone low. PHI is cleared when the DN flip-flop sets, not by FB itself, for the same reason.
+gone low. PHI is cleared when the DN flip-flop sets, not by FB itself, for the same reason. COMPRST, which
+resets the comparator, follows PHI through a long-channel inverter (W = 0.42 um, L = 4 um), so
+that FB lasts a few nanoseconds after PHI clears and the DN flip-flop always latches before the
+comparator output falls. Without it FB lasted 0.83 ns at ss, -40 C, 1.8 V, and closed-loop runs
+lost the DN flip-flop's set near the lock point (N18 in the design review).
 
 .. list-table::
    :header-rows: 1
@@ -424,6 +428,10 @@ gone low. PHI is cleared when the DN flip-flop sets, not by FB itself, for the s
    * - COMPRST
      - output
      - COMP_RESET, while PHI is low
+   * - UPQ, DNQ
+     - output
+     - The detector's flip-flop outputs, brought out so that they are nets of the top level,
+       where benches preset them
 
 ``benches/pd.sp`` drives REFCLK and B and integrates UPON and DNON over each period. The cases
 are FB 3 us early, 4 us late, missing, 50 ns after the falling edge and held high for 1 us, so
@@ -560,19 +568,329 @@ tests/test_pump_charge.py holds the charge of a 1 us pulse to the pump current t
 and both currents at 0.24 V and 0.62 V to the sizing's Vcont / Rbias / 20 plus the floor,
 within 10%.
 
+Top level
+---------
+
+The top level (xschem/pwll.sch) joins the sub-blocks into the loop. The bias generator feeds
+the OTA, the comparator and the pump floor. The PWM core's OTA output drives its own follower
+gate (net GATE), and its mirror sources the internal ramp (RAMP_INT) and the converter ramp
+(RAMP). mim_cramp holds both ramp capacitors in one common-centroid array, the internal ramp on
+T1 and the converter ramp on T2, and mim_cp is the loop capacitor Cp on Vcont. The comparator
+compares RAMP_INT with VREF, and pd_logic turns its output into FB, the pump steering and the
+two ramp resets. The resets are nfet_01v8 of W = 1 um and L = 0.5 um, the same device on both
+ramps, so that their charge injection and leakage cancel in the ratio of the two ramps.
+ramp_trim sits on RAMP_INT. Every element of the block is a kit device or an own cell.
+
+Vcont (net VCONT) is not a port. The detector's flip-flop outputs are brought out of pd_logic
+as UPQ and DNQ, so that they are nets of the top level, and benches preset them with ``.ic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - REFCLK
+     - input
+     - 10 kHz reference, 50% duty
+   * - VREF
+     - input
+     - Ramp height, 1.0 V (gates only)
+   * - OVERRIDE
+     - input
+     - High selects constant-current mode
+   * - ICONST
+     - input
+     - Mirror current in constant-current mode (0.2 uA drawn out of the pin); open in PWLL mode
+   * - RAMP
+     - output
+     - Converter ramp, 0 V to VREF, for a load of 35 fF to 65 fF with its wiring
+   * - FB
+     - output
+     - A pulse of a few nanoseconds (3.6 ns at ss, -40 C, 1.8 V) when the internal ramp reaches VREF
+
+Note that FB is a pulse, not a level, because the comparator is reset once the DN flip-flop has
+taken FB (see `Phase detector and ramp logic`_).
+
+RAMP trim
+~~~~~~~~~
+
+RAMP is the bare converter capacitor, so its load counts in the converter peak. The internal
+ramp carries the comparator input instead, whose first stage takes 39.6 fC from the ramp
+between 0 V and VREF inside the transistor model, where no extracted capacitor shows it. The
+trim is a generated cell (terramp/blocks/ramp_trim.py): one square cap_mim_m3_1 whose
+capacitance is the design load (ramp_load, 50 fF) plus the 4.2 fF by which Magic extracts more
+wiring on the converter group of mim_cramp than on the internal group, less the comparator's
+charge over VREF. That is 14.6 fF, a 2.55 um MiM. The generator writes the layout and the
+subcircuit from the same value, so a build for another load keeps matching its symbol. The
+ramp switches and the mirror cascodes are the same devices on both ramps and cancel.
+
+The comparator's input charge comes from ``benches/ramp_charge.sp``, which takes the input from
+0 V to VREF in 20 us with the comparator biased from the bias generator. An own row
+(comparator_input_charge) holds it within 5 fC, or 0.05% of the peak, of the value the trim is
+sized for at every corner.
+
+Lock bench
+~~~~~~~~~~
+
+``benches/lock.sp`` finds the locked state rather than assuming it. Each run starts from an
+operating point with REFCLK high, Vcont preset by ``.ic``, both flip-flops clear and PHI clear,
+as in a locked period, and runs one REFCLK period, from 0.1 us before a falling edge to 0.1 us
+before the next. The first run starts at the sizing's lock Vcont for the corner's REFCLK. The
+second starts where a contraction of 0.93 a period would put the equilibrium, at least 2 mV and
+at most 100 mV away. Each later run is a secant step on the measured change of Vcont over the
+period, and the search ends at the first run that lies within 0.1 mV of the equilibrium that
+the last two runs give. At most four runs are made; a search that has not ended by then prints
+no figure, so every row of the bench fails. The figures come from the last run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ramp_time_error_pct
+     - Falling REFCLK edge to FB, against half the period. FB is read where PHI clears, two gate
+       delays after FB, because FB itself is shorter than the bench's time step
+   * - peak_error_pct
+     - Highest RAMP of the period against VREF
+   * - supply_current_ua
+     - VDD current averaged over the period
+   * - vcont_v
+     - Vcont at the start of the period
+   * - loop_factor
+     - One plus the slope of the change of Vcont over a period against Vcont, from the last two
+       runs: the contraction of a Vcont error in one period
+
+An operating point with Rbias's top more than 0.1 V from Vcont is a false solution of the
+kit's res_xhigh_po (Rbias at about 100 kV, with the mirror gate above VDD). The run is then
+repeated from 10 uV higher, up to three times, and the bench prints a line for each repeat.
+The nodesets of the bench include every joint of Rbias's serpentine, which made such points
+rarer but did not remove them.
+
+Lock figures
+~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/pwll.toml`` on the build of the commit that
+added the top level (2026-12-22), on the schematics of the block and its sub-blocks with the
+extracted primitives. ramp_time, supply_current and loop_factor are taken at each corner's own
+supply, and converter_peak at 1.8 V with the corner's process and temperature, at RAMP loads of
+35 fF and 65 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock Vcont (V)
+     - loop_factor
+     - ramp_time (%)
+     - converter_peak at 35 fF, 65 fF (%)
+     - Supply (uA)
+   * - tt, 27 C, 1.8 V
+     - 0.4000
+     - 0.943
+     - +0.104
+     - +0.276, -0.014
+     - 2.57
+   * - ss, -40 C, 1.62 V
+     - 0.4006
+     - 0.952
+     - +0.068
+     - +0.299, +0.010
+     - 1.99
+   * - ff, 125 C, 1.98 V
+     - 0.3929
+     - 0.930
+     - +0.174
+     - +0.252, -0.037
+     - 4.71
+   * - sf, 125 C, 1.62 V
+     - 0.3994
+     - 0.937
+     - +0.113
+     - +0.246, -0.044
+     - 3.15
+   * - fs, -40 C, 1.98 V
+     - 0.4000
+     - 0.943
+     - +0.108
+     - +0.304, +0.015
+     - 2.28
+
+The specification allows 1% for ramp_time and converter_peak and 5 uA of supply current at tt;
+loop_factor is an own row between 0 and 0.98. The supply current is specified at tt only, and
+the other corners are printed for reference. Over 30 fixed-seed mismatch samples at tt the
+converter peak has a sigma of 0.55% (mean -0.10%, from -1.03% to +1.43%) against the
+specification's 1.5%. Three of those 30 samples repeated one run for a false operating point.
+
+The converter peak lies above VREF by about the comparator's delay over the ramp time (about
+0.2% at 100 ns) at 50 fF, and the two ends of the load window lie 0.29% apart. At tt the
+difference, 0.290%, agrees with the hand calculation of 30 fF over the converter node, 0.286%
+(tests/test_lock_bench.py, on the schematic primitives). The ramp time ends 35 ns to 87 ns
+late, the static phase error of the pump's mismatch, which the converter peak budget allows
+100 ns for.
+
+Step study
+~~~~~~~~~~
+
+A closed-loop period of the top level is the cost that every lock run pays, and the Vcont
+change of a period is the quantity the search works on, so the simulator settings were chosen
+by that change over one period from Vcont = 0.404 V, against a run with a 20 ns maximum step,
+trtol = 1 and gear. The runs were made at tt, ss_cold and ff_hot on 2026-12-22, six at a time on
+an eight-core machine, outside CI; the time points and seconds are those of the tt run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step, breakpoints, reltol
+     - Change at tt (uV)
+     - Change at ss_cold (uV)
+     - Change at ff_hot (uV)
+     - Points, seconds at tt
+   * - 20 ns, none, 1e-4 (reference)
+     - -248.7
+     - -182.9
+     - -793.3
+     - 6139, 31.7
+   * - 20 ns, none, 1e-3
+     - -256.6
+     - -186.8
+     - -802.6
+     - 5382, 24.9
+   * - 1 us, every 50 ns from 4 us before to 2 us after the rising edge, 1e-3
+     - -252.4
+     - -180.2
+     - -800.1
+     - 1108, 7.2
+   * - 1 us, every 25 ns within 1 us of the rising edge, 1e-3
+     - -250.9
+     - -909.4
+     - -1246.8
+     - 965, 7.5
+   * - 1 us, every 50 ns from 4 us before to 2 us after, 1e-4
+     - -248.6
+     - -182.6
+     - -793.3
+     - 1871, 11.4
+   * - 2 us, every 100 ns from 4 us before to 2 us after, 1e-4 (kept)
+     - -248.5
+     - -182.6
+     - -793.0
+     - 1555, 11.9
+
+Every setting also has breakpoints from 0.1 us before to 1 us after the falling edge, at the
+same spacing. With the breakpoints only within 1 us of the rising edge, the comparator was
+approached in 1 us steps and tripped up to 2 us early, which shows at ss_cold and ff_hot. With
+reltol = 1e-3 the change lay within 2% of the 20 ns run of the same reltol, but about one closed
+loop run in fifteen near the lock point either lost the DN flip-flop's set or started from a
+false operating point, and the 20 ns runs of the two reltol values differ by 3%. The kept
+setting lies within 0.1% of the reference at all three corners. On one thread of an idle core
+a period of it costs 6.2 s at tt (1,470 time points), and a lock search of three runs 20 s.
+
+Lock at the crossings
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/pwll_cross.toml lock --schematic`` ran the lock bench at the
+nine crossings (2026-12-22, the last corner again after the search was given a fifth run). The
+lock Vcont spans 0.230 V to 0.621 V, the silicon range of the sizing, and every search ended in
+three to five runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lock Vcont (V)
+     - loop_factor
+     - ramp_time (%)
+     - converter_peak at 35 fF, 65 fF (%)
+   * - ss, -40 C, 1.62 V, R and C high
+     - 0.5242
+     - 0.966
+     - +0.054
+     - +0.359, +0.104
+   * - ss, -40 C, 1.62 V, R and C low
+     - 0.2970
+     - 0.920
+     - +0.098
+     - +0.249, -0.082
+   * - ff, 125 C, 1.62 V, R and C low
+     - 0.2911
+     - 0.901
+     - +0.100
+     - +0.249, -0.082
+   * - ff, 125 C, 1.62 V, R and C high
+     - 0.5160
+     - 0.954
+     - +0.140
+     - +0.249, -0.006
+   * - sf, -40 C, 1.62 V
+     - 0.4002
+     - 0.944
+     - +0.076
+     - +0.289, -0.000
+   * - fs, 125 C, 1.62 V
+     - 0.3839
+     - 0.946
+     - +0.134
+     - +0.232, -0.057
+   * - ss, -40 C, R and C high, 11,817 Hz
+     - 0.6206
+     - 0.967
+     - +0.073
+     - not judged
+   * - ff, 125 C, R and C low, 7,950 Hz
+     - 0.2302
+     - 0.889
+     - +0.102
+     - not judged
+
+The tt row of the crossings repeats the CI run. At the two REFCLK-scaled corners the lock
+judges only the ramp time, because the faster ramp there makes the comparator delay a larger
+share of the peak than it is on silicon.
+
+Planted cases
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Row that catches it, in the sign-off run
+   * - cramp_cut
+     - A fifth of the internal Cramp group's units become dummies
+     - converter_peak, -19.6% to -19.9% at every corner and load
+   * - converter_mirror_wide
+     - The converter output fingers of mirror_plvt_pwll drawn 22 um wide, not 20 um
+     - converter_peak, +10.0% to +10.5%
+   * - pump_swapped
+     - The pump's UP and DN steering swapped at the top level
+     - loop_factor, 1.049 to 1.068 at every corner
+
+Settling run
+~~~~~~~~~~~~
+
+``make full`` checks loop_factor with a second simulation at tt: ``benches/lock_settle.sp`` runs
+20 closed-loop periods from 20 mV above the Vcont that the lock bench found, with a plain 50 ns
+step and no breakpoints, and ``python -m terramp loop-check`` requires the error left after 20
+periods to lie within a factor of 1.5 of loop_factor to the 20th power.
+In its run of 2026-12-22 the lock bench found 0.40005 V with loop_factor 0.9433, and the 20 mV
+error fell to 4.95 mV in 20 periods, a ratio of 0.248 against 0.311 from loop_factor (0.80
+times, a contraction of 0.933 a period). The error shrinks a little faster far from the lock
+point, where the pump pulses are long.
+
 Parts not built yet
 -------------------
 
-The top level of the block joins the parts, adds the internal and converter Cramp (mim_cramp)
-with their discharge switches, Cp (mim_cp), the RAMP load trim and the FB buffer, and brings out
-the ports of the plan. Its lock, startup, drift and model benches, its layout and LEF, and the
-faults cramp_cut, converter_mirror_wide and pump_switch_open come with it, and so does the
-Verilog-A model. These rules must hold there:
+The block's layout and LEF, the startup, drift and model benches, the Verilog-A model and the
+pump_switch_open fault with its DN companion, which needs the layout, are not built yet. These
+rules must hold there:
 
-* RAMP is the bare converter capacitor, and every 100 fF of load moves the peak by about 1%.
-  The block is built for a design load (ramp_load, 50 fF) with matching trim on the internal
-  ramp, and a load of 35 fF to 65 fF, wiring included, is allowed (case S2).
 * Vcont sees at most 10 pA at ff, 125 C and 1.98 V in both modes, with every device on it,
   the top-level wiring included (R5).
 * The start from below must lock with the DN flip-flop set and VDD rising while REFCLK is high
   (case S1), which the pd bench already holds at the level of the detector.
+* The layout must keep the two ramps' wiring equal, or the trim must take up the difference,
+  because the trim is balanced for the primitives' own extracted wiring only.

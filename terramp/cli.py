@@ -4,23 +4,30 @@ from __future__ import annotations
 
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from . import sweep
+from .blocks.ramp_trim import RampTrim
 from .layout.tcl import LayoutError
 from .layout.magic import MagicError
 
 
 def _build(args) -> int:
     from .build import build
-    names = args.cells or [generator.name for generator in sweep.PRIMITIVES]
+    names = args.cells or [generator.name for generator in sweep.every_cell()]
     generators = [sweep.by_name(name) for name in names]
+
+    # the trim follows the RAMP load that the block is built for
+    if args.ramp_load is not None:
+        generators = [replace(generator, ramp_load_f=args.ramp_load) if isinstance(generator, RampTrim)
+                      else generator for generator in generators]
     build(generators, Path(args.out), jobs=args.jobs)
     return 0
 
 
 def _cells(args) -> int:
-    for generator in sweep.PRIMITIVES:
+    for generator in sweep.every_cell():
         print(generator.name)
     return 0
 
@@ -67,6 +74,21 @@ def _post_bias(args) -> int:
     return post_bias()
 
 
+def _loop_check(args) -> int:
+    from .measure import post_settle
+    return post_settle(args.lock_log, args.settle_log)
+
+
+def _figure(args) -> int:
+    from .measure import MeasureError, read_figure
+    try:
+        print(f"{read_figure(Path(args.log).read_text(), args.name):.9g}")
+    except (OSError, MeasureError) as error:
+        print(f"terramp figure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _sizing(args) -> int:
     from . import sizing
     return sizing.main()
@@ -80,6 +102,8 @@ def main(argv: list[str] | None = None) -> int:
     build.add_argument("cells", nargs="*", help="instance names (default: every instance)")
     build.add_argument("--out", default="build")
     build.add_argument("--jobs", type=int, default=2)
+    build.add_argument("--ramp-load", type=float, default=None, metavar="FARAD",
+                       help="RAMP load that ramp_trim balances (default: the sizing's 50 fF)")
     build.set_defaults(run=_build)
 
     cells = commands.add_parser("cells", help="list the sweep instances")
@@ -106,6 +130,16 @@ def main(argv: list[str] | None = None) -> int:
 
     post = commands.add_parser("post-bias", help="start time and output currents of the bias bench, run by signoff")
     post.set_defaults(run=_post_bias)
+
+    check = commands.add_parser("loop-check", help="compare loop_factor with a 20-period settling run")
+    check.add_argument("lock_log")
+    check.add_argument("settle_log")
+    check.set_defaults(run=_loop_check)
+
+    single = commands.add_parser("figure", help="print the single value of a figure in an ngspice log")
+    single.add_argument("log")
+    single.add_argument("name")
+    single.set_defaults(run=_figure)
 
     table = commands.add_parser("sizing", help="print the PWLL sizing table")
     table.set_defaults(run=_sizing)

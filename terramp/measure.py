@@ -236,3 +236,52 @@ def post_bias() -> int:
         scale, unit = (1e9, "na") if name == "ifloor" else (1e6, "ua")
         print(f"{name}_{unit} = {figures[name] * scale:.6g}")
     return 0
+
+
+# second simulation of the lock bench's loop_factor
+SETTLE_PERIODS = 20
+SETTLE_FACTOR = 1.5
+
+
+def settle_figures(lock_log: str, settle_log: str) -> dict[str, float]:
+    """Vcont error left after 20 closed-loop periods against loop_factor to the 20th power."""
+    found = read_figure(lock_log, "vcont_v")
+    factor = read_figure(lock_log, "loop_factor")
+    start = read_figure(settle_log, "found_vcont_v")
+    if abs(start - found) > 1e-6:
+        raise MeasureError(f"the settling run started from {start:g} V, not from the lock bench's {found:g} V")
+    series = read_series(settle_log, "settle_vcont_v")
+    if len(series) != SETTLE_PERIODS + 1:
+        raise MeasureError(f"the settling run printed {len(series)} Vcont values; expected {SETTLE_PERIODS + 1}")
+    if not 0 < factor < 1:
+        raise MeasureError(f"loop_factor = {factor:g} describes no settling loop")
+    first = series[0] - found
+    last = series[-1] - found
+    if first == 0:
+        raise MeasureError("the settling run starts at the equilibrium")
+    ratio = last / first
+    predicted = factor ** SETTLE_PERIODS
+    return {"start_error_mv": first * 1e3, "end_error_mv": last * 1e3, "settled_ratio": ratio,
+            "predicted_ratio": predicted, "ratio_over_predicted": ratio / predicted}
+
+
+def settle_check(figures: dict[str, float]) -> bool:
+    share = figures["ratio_over_predicted"]
+    return 1 / SETTLE_FACTOR <= share <= SETTLE_FACTOR
+
+
+def post_settle(lock_path: str, settle_path: str) -> int:
+    """Print the settling figures and fail unless they agree with loop_factor within a factor of 1.5."""
+    try:
+        figures = settle_figures(Path(lock_path).read_text(), Path(settle_path).read_text())
+    except (OSError, ValueError) as error:
+        print(f"loop-check: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if not settle_check(figures):
+        print(f"loop-check: the error left after {SETTLE_PERIODS} periods is {figures['ratio_over_predicted']:.3g} "
+              f"times loop_factor to the power {SETTLE_PERIODS}, outside a factor of {SETTLE_FACTOR}", file=sys.stderr)
+        return 1
+    print("loop-check: loop_factor agrees with the settling run")
+    return 0

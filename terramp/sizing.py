@@ -30,6 +30,19 @@ TEMPERATURES_C = (-40.0, 27.0, 125.0)
 RAMP_LOAD_F = 50e-15
 RAMP_LOAD_WINDOW_F = (35e-15, 65e-15)
 
+# Charge that the comparator's input (INP) takes from 0 V to VREF, inside the transistor model,
+# where no extracted capacitor shows it. Run: benches/ramp_charge.sp at tt (2026-12-22), which
+# read 39.6 fC; tt, ss, ff, sf and fs at 27 C and 1.8 V lay between 39.3 fC and 39.9 fC.
+COMPARATOR_INPUT_CHARGE_C = 39.6e-15
+
+# Converter group (T2) less internal group (T1) of mim_cramp as Magic extracts its wiring
+# (148.4 fF against 144.2 fF, `signoff extract signoff/primitives.toml mim_cramp`)
+CRAMP_GROUP_SKEW_F = 4.2e-15
+
+# The ramp switches and the mirror cascodes are the same devices on both ramps, so their
+# charge cancels. The trim is one cap_mim_m3_1 of the kit's smallest side or larger.
+TRIM_SIDE_MIN_UM = 2.0
+
 # corners at which the startup bench starts from above the lock point: (name, res, cap, REFCLK)
 LOCK_CORNERS = (
     ("tt, ss_cold, ff_hot, sf_hot, fs_cold", "typical", "typical", None),
@@ -185,6 +198,25 @@ class Sizing:
         return 2 * 2 * self.cp_value(cap) * self.fit_level(res, cap, refclk_hz) / self.spec.floor_a
 
 
+def trim_f(ramp_load_f: float = RAMP_LOAD_F, vref_v: float = 1.0) -> float:
+    """Capacitance on the internal ramp that gives it the converter ramp's charge at VREF."""
+    if not math.isfinite(ramp_load_f) or ramp_load_f < 0:
+        raise SizingError(f"ramp_load = {ramp_load_f!r} F must be zero or more")
+    return ramp_load_f + CRAMP_GROUP_SKEW_F - COMPARATOR_INPUT_CHARGE_C / vref_v
+
+
+def trim_side_um(ramp_load_f: float = RAMP_LOAD_F) -> float:
+    """Side of the square cap_mim_m3_1 trim, from the kit's typical area capacitance and width growth."""
+    area_cap, growth = MIM_CORNERS["typical"]
+    capacitance = trim_f(ramp_load_f)
+    smallest = mim_unit_f(TRIM_SIDE_MIN_UM)
+    if capacitance < smallest:
+        raise SizingError(f"ramp_load = {ramp_load_f * 1e15:g} fF needs {capacitance * 1e15:.1f} fF of trim, "
+                          f"below the {smallest * 1e15:.1f} fF of the smallest MiM "
+                          f"({TRIM_SIDE_MIN_UM:g} um); the block cannot be balanced for that load")
+    return math.sqrt(capacitance / area_cap) - growth
+
+
 def rbias_geometry(value_ohm: float) -> tuple[int, int]:
     """Width and segment length in nm of the Rbias serpentine for a value."""
     from .primitives.resistor import Resistor
@@ -249,6 +281,8 @@ def table(sizing: Sizing | None = None) -> str:
         ("Vcont range in ngspice", f"{low_sim:.3f} V to {high_sim:.3f} V"),
         ("Fit level (equation 15)", f"{sizing.fit_level():.3f} V"),
         ("Start-up early stop", f"{sizing.early_stop_s() * 1e3:.2f} ms"),
+        ("RAMP trim for the design load", f"{trim_f() * 1e15:.1f} fF, a {trim_side_um():.3f} um MiM side "
+                                          f"(load {RAMP_LOAD_F * 1e15:.0f} fF)"),
         ("Converter peak error over the RAMP load window",
          f"{sizing.peak_error_pct(RAMP_LOAD_WINDOW_F[1]):+.3f}% to {sizing.peak_error_pct(RAMP_LOAD_WINDOW_F[0]):+.3f}%"),
     ]

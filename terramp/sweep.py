@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from . import sizing
+from .blocks.ramp_trim import RampTrim
 from .primitives.diffpair import DiffPair
 from .primitives.guardring import GuardRing
 from .primitives.mimarray import MimArray
@@ -37,6 +38,11 @@ PRIMITIVES = [
     GuardRing("ring_ntap_wide", "ntap", width_um=40.0, height_um=12.0, w_um=10.0, l_um=1.0),
 ]
 
+# generated cells of the PWLL block, built with the primitives
+BLOCK_CELLS = [
+    RampTrim("ramp_trim", ramp_load_f=sizing.RAMP_LOAD_F),
+]
+
 # the instance that each bench holds
 BENCH_CELLS = {
     "mirror": "mirror_plvt_pwll",
@@ -44,8 +50,12 @@ BENCH_CELLS = {
 }
 
 
+def every_cell() -> list:
+    return PRIMITIVES + BLOCK_CELLS
+
+
 def by_name(name: str):
-    for generator in PRIMITIVES:
+    for generator in every_cell():
         if generator.name == name:
             return generator
     raise KeyError(f"no primitive instance named {name!r}; see terramp/sweep.py")

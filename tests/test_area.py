@@ -1,4 +1,4 @@
-# MiM array area against the plan's area table
+# Primitive areas against the plan's area table
 
 import pytest
 
@@ -40,3 +40,19 @@ def test_pwll_mirror_fits_the_area_table():
     area = bbox_um2("mirror_plvt_pwll")
     print(f"mirror_plvt_pwll {area:.0f} um2 against 6000 um2")
     assert area <= 6000.0
+
+
+# sub-block entries of the plan's area table that hold primitives of the sweep
+SUB_BLOCKS_UM2 = {
+    "comparator": (2500.0, ["res_cmpload", "res_cmpload", "diffpair_n_comp"]),
+    "pwm_core": (11000.0, ["mirror_plvt_pwll", "diffpair_plvt_ota", "res_rbias"]),
+    "ramp_trim": (100.0, ["ramp_trim"]),
+}
+
+
+@pytest.mark.parametrize("block", sorted(SUB_BLOCKS_UM2))
+def test_sub_block_primitives_fit_their_entry(block):
+    limit, parts = SUB_BLOCKS_UM2[block]
+    total = sum(bbox_um2(name) for name in parts)
+    print(f"{block}: primitives take {total:.0f} um2 of its {limit:.0f} um2")
+    assert total <= limit

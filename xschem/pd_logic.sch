@@ -17,6 +17,8 @@ C {iopin.sym} -900 -540 0 0 {name=p_dnoff lab=DNOFF}
 C {iopin.sym} -900 -500 0 0 {name=p_disch lab=DISCH}
 C {iopin.sym} -900 -460 0 0 {name=p_convrst lab=CONVRST}
 C {iopin.sym} -900 -420 0 0 {name=p_comprst lab=COMPRST}
+C {iopin.sym} -900 -380 0 0 {name=p_upq lab=UPQ}
+C {iopin.sym} -900 -340 0 0 {name=p_dnq lab=DNQ}
 T {falling-edge pulse CLR: REFCLK low and its delayed copy not yet low} -600 -950 0 0 0.3 0.3 {}
 C {inv1.sym} -600 -850 0 0 {name=XI1}
 C {lab_pin.sym} -680 -850 0 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -183,8 +185,50 @@ C {lab_pin.sym} 680 -120 0 1 {name=l107 sig_type=std_logic lab=PHIBB}
 C {inv1.sym} 800 -100 0 0 {name=XI7B}
 C {lab_pin.sym} 720 -100 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -80 0 0 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 -120 0 0 {name=l110 sig_type=std_logic lab=PHIBB}
+C {lab_pin.sym} 720 -120 0 0 {name=l110 sig_type=std_logic lab=PHIBC}
 C {lab_pin.sym} 880 -120 0 1 {name=l111 sig_type=std_logic lab=COMPRST}
+T {COMPRST follows PHI through a long-channel inverter, so FB stays high for a few ns after PHI clears and the DN flip-flop always latches before the comparator is reset} 1000 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -150 0 0 {name=MCSP
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -180 0 1 {name=lmcspd sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 -150 0 0 {name=lmcspg sig_type=std_logic lab=PHIBB}
+C {lab_pin.sym} 1020 -120 0 1 {name=lmcsps sig_type=std_logic lab=PHIBS}
+C {lab_pin.sym} 1020 -150 0 1 {name=lmcspb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=MCSN
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -80 0 1 {name=lmcsnd sig_type=std_logic lab=PHIBS}
+C {lab_pin.sym} 980 -50 0 0 {name=lmcsng sig_type=std_logic lab=PHIBB}
+C {lab_pin.sym} 1020 -20 0 1 {name=lmcsns sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -50 0 1 {name=lmcsnb sig_type=std_logic lab=VSS}
+C {inv1.sym} 1200 -100 0 0 {name=XI7C}
+C {lab_pin.sym} 1120 -100 0 0 {name=l111c sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -80 0 0 {name=l111d sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -120 0 0 {name=l111e sig_type=std_logic lab=PHIBS}
+C {lab_pin.sym} 1280 -120 0 1 {name=l111f sig_type=std_logic lab=PHIBC}
 T {pump steering, off while OVERRIDE is high} -600 50 0 0 0.3 0.3 {}
 C {inv1.sym} -600 150 0 0 {name=XI8}
 C {lab_pin.sym} -680 150 0 0 {name=l112 sig_type=std_logic lab=VDD}

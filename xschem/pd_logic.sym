@@ -24,6 +24,8 @@ B 5 77.5 7.5 82.5 12.5 {name=DNOFF dir=inout}
 B 5 77.5 27.5 82.5 32.5 {name=DISCH dir=inout}
 B 5 77.5 47.5 82.5 52.5 {name=CONVRST dir=inout}
 B 5 77.5 67.5 82.5 72.5 {name=COMPRST dir=inout}
+B 5 -82.5 47.5 -77.5 52.5 {name=UPQ dir=inout}
+B 5 -82.5 67.5 -77.5 72.5 {name=DNQ dir=inout}
 L 7 -80 -70 -60 -70 {}
 T {VDD} -55 -76 0 0 0.15 0.15 {}
 L 7 -80 -50 -60 -50 {}
@@ -50,5 +52,9 @@ L 7 80 50 60 50 {}
 T {CONVRST} 55 44 0 1 0.15 0.15 {}
 L 7 80 70 60 70 {}
 T {COMPRST} 55 64 0 1 0.15 0.15 {}
+L 7 -80 50 -60 50 {}
+T {UPQ} -55 44 0 0 0.15 0.15 {}
+L 7 -80 70 -60 70 {}
+T {DNQ} -55 64 0 0 0.15 0.15 {}
 T {pd_logic} -55 -112 0 0 0.2 0.2 {}
 T {@name} -55 95 0 0 0.2 0.2 {}

@@ -1,0 +1,139 @@
+# Lock bench: its search and figures on a stand-in block with a known Vcont map, and the start
+# point against the sizing
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from terramp import sizing
+from tests import decks
+from tests.decks import figure
+
+DECK = Path("benches/lock.sp")
+STANDIN = Path("tests/cases/lock_standin.sp")
+
+
+def run_standin(tmp_path, q=0.93, target=0.4023, law=0, late="100n", peak=1.005, phi_end="0", false=0):
+    title, body = DECK.read_text().split("\n", 1)
+    params = (f".param sw_sky130_fd_pr__res_xhigh_po_rs=2000 sw_cap_mim_ca=2e-15 sw_cap_mim_dw=0.15e-6\n"
+              f".param vdd=1.8 refclk_hz=10000 ramp_load=50f q_standin={q} v_standin={target} "
+              f"law_standin={law} fb_late_standin={late} peak_standin={peak} phi_end_standin={phi_end} "
+              f"false_standin={false}")
+    deck = tmp_path / "lock.sp"
+    deck.write_text(f"{title}\n{params}\n.include {STANDIN.resolve()}\n{body}")
+    log = decks.ngspice(deck, timeout=300)
+    print(log[-1500:])
+    return log
+
+
+def single(log, name):
+    values = figure(log, name)
+    assert len(values) == 1, values
+    return values[0]
+
+
+@pytest.mark.parametrize("target", [0.4023, 0.3961])
+def test_search_finds_a_stable_equilibrium_from_either_side(tmp_path, target):
+    log = run_standin(tmp_path, target=target)
+    assert single(log, "vcont_v") == pytest.approx(target, abs=0.1e-3)
+    assert single(log, "loop_factor") == pytest.approx(0.93, abs=0.003)
+    assert single(log, "ramp_time_error_pct") == pytest.approx(0.2, abs=0.005)
+    assert single(log, "peak_error_pct") == pytest.approx(0.5, abs=0.01)
+    assert single(log, "supply_current_ua") == pytest.approx(1.8, abs=0.01)
+
+
+def test_contraction_just_past_the_row_is_reported_as_it_is(tmp_path):
+    # the loop_factor row allows 0.98; the bench must print 0.985, not round it into the row
+    log = run_standin(tmp_path, q=0.985, target=0.4012)
+    assert single(log, "loop_factor") == pytest.approx(0.985, abs=0.002)
+
+
+def test_reversed_loop_gives_a_factor_above_one(tmp_path):
+    log = run_standin(tmp_path, q=1.07, target=0.4023)
+    assert single(log, "vcont_v") == pytest.approx(0.4023, abs=0.1e-3)
+    assert single(log, "loop_factor") == pytest.approx(1.07, abs=0.003)
+
+
+def test_search_that_does_not_converge_prints_no_figure(tmp_path):
+    log = run_standin(tmp_path, law=1, target=0.47)
+    assert "did not converge" in log
+    for name in ("vcont_v", "loop_factor", "ramp_time_error_pct", "peak_error_pct", "supply_current_ua"):
+        assert not re.search(rf"^{name} = ", log, re.M), name
+
+
+def test_missing_fb_edge_gives_no_ramp_time(tmp_path):
+    # PHI never cleared: the crossing that FB would mark is missing
+    log = run_standin(tmp_path, phi_end="{vdd}")
+    assert "no FB edge" in log
+    assert not re.search(r"^ramp_time_error_pct = ", log, re.M)
+
+
+def test_false_operating_point_is_repeated_then_given_up(tmp_path):
+    # Rbias's top 100 kV away from Vcont in every attempt: three attempts, then no figure
+    log = run_standin(tmp_path, false=1)
+    assert log.count("false operating point") == 3
+    assert "did not converge" in log
+    assert not re.search(r"^vcont_v = ", log, re.M)
+
+
+def test_sane_operating_point_is_not_repeated(tmp_path):
+    log = run_standin(tmp_path)
+    assert "false operating point" not in log
+
+
+def deck_start(refclk, sheet, area_cap, growth_um):
+    """The lock bench's start point, as its .param lines write it."""
+    text = DECK.read_text()
+    expected = [
+        ".param rratio = {sw_sky130_fd_pr__res_xhigh_po_rs / 2000}",
+        ".param cratio = {sw_cap_mim_ca * (10 + sw_cap_mim_dw * 1e6) * (10 + sw_cap_mim_dw * 1e6) / (2e-15 * 10.15 * 10.15)}",
+        ".param vlock = {0.4 * refclk_hz / 10000 * rratio * cratio}",
+    ]
+    for line in expected:
+        assert line in text, f"the lock bench's start point has changed; update this test with it: {line}"
+    return 0.4 * refclk / 10000 * sheet / 2000 * area_cap * (10 + growth_um) ** 2 / (2e-15 * 10.15 ** 2)
+
+
+def test_start_point_is_the_sizing_lock_vcont():
+    # every corner of the sizing's lock table: the deck's scaling of 0.4 V by REFCLK, the sheet
+    # resistance and the MiM unit must land within 2 mV of the sizing's lock Vcont
+    size = sizing.size()
+    for name, res, cap, refclk in sizing.LOCK_CORNERS:
+        clock = refclk or 10000.0
+        area_cap, growth = sizing.MIM_CORNERS[cap]
+        start = deck_start(clock, sizing.SHEET_CORNERS[res], area_cap, growth)
+        expected = size.lock_vcont(res, cap, refclk_hz=clock)
+        print(f"{name}: deck {start:.4f} V, sizing {expected:.4f} V")
+        assert start == pytest.approx(expected, abs=2e-3), name
+
+
+def test_deck_keeps_the_step_settings_of_the_study():
+    text = DECK.read_text()
+    assert re.search(r"^\.option method = gear trtol = 1 reltol = 1e-4$", text, re.M)
+    assert "tran 50n $&stop 0 2u" in text
+    assert text.count(") td={fall - 100n}") == 1 and text.count(") td={fall + half - 4u}") == 1
+
+
+BLOCK = ["pwll", "biasgen", "pwm_core", "comparator", "pd_logic", "pump", "mim_cramp", "mim_cp", "ramp_trim",
+         "mirror_plvt_pwll", "diffpair_plvt_ota", "diffpair_n_comp", "res_rbias", "res_biasgen", "res_cmpload"]
+
+
+def test_ramp_load_window_against_hand_calculation(tmp_path):
+    # 30 fF more on the converter ramp lowers its peak by 30 fF over the node, about 0.29% of
+    # VREF; the smaller load gives the higher peak
+    from concurrent.futures import ThreadPoolExecutor
+
+    def peak(load):
+        folder = tmp_path / f"load{load}"
+        folder.mkdir()
+        log = decks.run(folder, DECK.read_text(), "lock", BLOCK, params=f"refclk_hz=10000 ramp_load={load}")
+        return single(log, "peak_error_pct")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        small, large = pool.map(peak, ["35e-15", "65e-15"])
+    node = sizing.size().cramp_node_f + sizing.RAMP_LOAD_F
+    expected = 30e-15 / node * 100
+    print(f"peak at 35 fF {small:+.4f}%, at 65 fF {large:+.4f}%, hand calculation {expected:.4f}%")
+    assert small - large == pytest.approx(expected, abs=0.05)

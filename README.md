@@ -1,6 +1,6 @@
 # terramp
 
-terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, and the charge pump are built and signed off on their schematics, and doc/pwll.rst describes them. The block's top level, its layout and the closed-loop benches are not built yet.
+terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows. The block's layout, the startup, drift and model benches, and the Verilog-A model are not built yet.
 
 Every layout is drawn by Python that writes Magic 8.3 Tcl, and every block schematic is drawn in xschem 3.4 (xschem/), which `make` netlists into build/spice. Magic runs in batch, one run folder for each cell, and writes the GDS. Each generator also writes the SPICE subcircuit of its cell from the same parameters, without reading the layout, so LVS compares two independent views. Devices are repeated rather than multiplied (no `m=`), and dummies appear as shorted devices. Nothing that is built is committed.
 
@@ -14,8 +14,9 @@ Every layout is drawn by Python that writes Magic 8.3 Tcl, and every block schem
 | Unit-cell MiM array | terramp/primitives/mimarray.py | cap_mim_m3_1, units of 2 um to 30 um |
 | 1:8 pnp array | terramp/primitives/pnp.py | pnp_05v5, W3p40L3p40 or W0p68L0p68 |
 | Tap guard ring around one MOSFET | terramp/primitives/guardring.py | nfet_01v8 in a ptap ring, pfet_01v8 in an ntap ring |
+| RAMP load trim of the PWLL | terramp/blocks/ramp_trim.py | one cap_mim_m3_1, sized from the RAMP load |
 
-The instances that CI signs off are listed in terramp/sweep.py, and doc/primitives.rst gives their figures. A generator checks its parameters before Magic starts, and a bad value stops the build with an error that names the parameter.
+The instances that CI signs off are listed in terramp/sweep.py (the trim among the block cells there), and doc/primitives.rst gives their figures. A generator checks its parameters before Magic starts, and a bad value stops the build with an error that names the parameter.
 
 ### Mirror and differential pair
 
@@ -106,7 +107,7 @@ To run the unit tests and then `signoff run` on every configuration in signoff/,
 
 The resistor and pnp benches print raw figures, and `python -m terramp post-resistor` and `post-pnp` turn them into the judged figures against the generator's value and (kT/q) ln 8 at the corner's temperature.
 
-`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The PWM core, the comparator, the bias generator, pd_logic and the pump have no layouts yet, so their rows are judged on their schematics (as ROW/schematic items) with the extracted primitives around them.
+`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The block's top level (pwll), the PWM core, the comparator, the bias generator, pd_logic and the pump have no layouts yet, so their rows are judged on their schematics (as ROW/schematic items) with the extracted primitives around them.
 
 | Bench | Set-up | Figures |
 |---|---|---|
@@ -117,12 +118,18 @@ The resistor and pnp benches print raw figures, and `python -m terramp post-resi
 | benches/bias.sp | the bias generator from VDD ramped in 10 us out of its zero-current state | supply_ua, and from `python -m terramp post-bias` start_us and each output current |
 | benches/pd.sp | pd_logic with REFCLK and B from the bench, in nine cases | width_error_us of UP and DN in each case, blanking_ns |
 | benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V and 0.62 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa, override_rbias_v |
+| benches/lock.sp | the whole block (pwll), one-period closed-loop runs from a preset Vcont, a secant search for the Vcont whose change over a period is zero | ramp_time_error_pct, peak_error_pct, supply_current_ua, vcont_v, loop_factor |
+| benches/ramp_charge.sp | the comparator from the bias generator, its input taken from 0 V to VREF | input_charge_fc, which the RAMP trim is sized for |
 
-`python -m terramp sizing` prints the sizing table of doc/pwll_sizing.rst, which a test holds to terramp/sizing.py.
+`python -m terramp sizing` prints the sizing table of doc/pwll_sizing.rst, which a test holds to terramp/sizing.py. The RAMP trim follows the design load, 50 fF. To build the block for another load, run `python -m terramp build ramp_trim --ramp-load 6.5e-14`. A load below about 45 fF cannot be balanced, because the trim would be smaller than the kit's smallest MiM, and the build stops with an error.
 
 To run the benches at the corner crossings beyond the specification's corners (cold and hot against slow and fast, low supply, passives against transistors, and for the ramp block the two corners with REFCLK scaled by the resistor drift that ngspice drops), run the following outside CI. It runs the spec check only, and goes on to the ramp block when the primitives' run fails.
 
     make crossings
+
+To compare the lock bench's loop_factor at tt with a plain 20-period closed-loop run from 20 mV above the equilibrium that the bench found, run the following outside CI. It fails unless the error left after 20 periods is within a factor of 1.5 of loop_factor to the 20th power.
+
+    make full
 
 The geometry checker reads the built GDS with the klayout module and checks what DRC and LVS cannot see.
 
@@ -135,6 +142,9 @@ It pairs every finger, MiM unit or outer emitter with the one of its own device 
 | mirror_finger_shift | tests/faults/mirror_finger_shift.patch moves one finger of mirror_plvt_pwll by 15 nm | `make geometry` |
 | ring_gap | tests/faults/ring_gap.patch cuts a 5 nm gap through every guard ring | `make geometry` |
 | pd_forced_fb | tests/faults/pd_forced_fb.patch takes the falling-edge clear off the phase detector and forces an FB edge on overflow | the pd_width row of signoff/pwll.toml |
+| cramp_cut | tests/faults/cramp_cut.patch turns a fifth of the internal Cramp group's units into dummies | the converter_peak row of signoff/pwll.toml |
+| converter_mirror_wide | tests/faults/converter_mirror_wide.patch draws the converter output fingers of the mirror 10% wider | the converter_peak row of signoff/pwll.toml |
+| pump_swapped | tests/faults/pump_swapped.patch swaps the pump's UP and DN steering at the top level | the loop_factor row of signoff/pwll.toml |
 
 LVS judges every guard ring as the bulk net (B) of the devices inside it, in the guard ring cells as in the mirrors, pairs and resistors. A ring with a gap is still one net, so LVS cannot see the gap, and the ring check of `make geometry` catches it.
 
