@@ -50,6 +50,15 @@ Rgrid2 grid2 0 1meg
 + v(xdut.xcore.xrb.n9)={vstart * 5 / 14} v(xdut.xcore.xrb.n10)={vstart * 4 / 14} v(xdut.xcore.xrb.n11)={vstart * 3 / 14} v(xdut.xcore.xrb.n12)={vstart * 2 / 14}
 + v(xdut.xcore.xrb.n13)={vstart * 1 / 14}
 
+* These hand nodesets start the runs that fit the generated ones, which follow and override
+* them: every inner node at a fit in the start Vcont, VDD, temperature and sheet resistance.
+* With the hand ones alone, about one operating point in seventy ran into the negative
+* resistance that the kit's res_xhigh_po model reaches at about 1.8 kV a segment, and ngspice
+* reported "out of range for ^" (doc/pwll.rst, "Operating point of the lock bench").
+.param tdeg = 27
+.param vthn = {sw_vth0_sky130_fd_pr__nfet_01v8 / 0.03} vthp = {sw_vth0_sky130_fd_pr__pfet_01v8 / 0.03}
+.include benches/lock_nodesets.inc
+
 * trtol = 1 as in the pd bench: with the default the flip-flops' reset was stepped over and UP
 * stayed set for a whole half period. reltol = 1e-4: with the default, about one run in fifteen
 * either stepped the DN flip-flop over when FB came within a few ns of the rising edge, or
@@ -57,6 +66,8 @@ Rgrid2 grid2 0 1meg
 .option method = gear trtol = 1 reltol = 1e-4
 
 .control
+* the temperature of the run, for the generated nodesets
+alterparam tdeg = $temp
 let clock = @vclk[pulse]
 let fall = clock[2]
 let period = clock[6]
@@ -80,9 +91,10 @@ let k = 0
 while k < runs
   let target = next + offset
 
-  * A run whose operating point has Rbias's top far from Vcont started from a false solution
-  * of the kit's res_xhigh_po (Rbias at about 100 kV, seen in about one run in twenty even with
-  * the nodesets), and is repeated from 10 uV higher, up to three times in all.
+  * A run whose operating point has Rbias's top far from Vcont, or a comparator load's end
+  * outside the supply, started from a false solution of the kit's res_xhigh_po (Rbias at
+  * about 100 kV, or the first stage of the comparator at -1 V), and is repeated from 10 uV
+  * higher, up to three times in all.
   let tries = 0
   let sane = 0
   while sane = 0
@@ -90,10 +102,20 @@ while k < runs
     reset
     tran 50n $&stop 0 2u
     meas tran rtop find v(xdut.xcore.vr) at=0
-    if abs(rtop - target) < 0.1
+    meas tran o1m find v(xdut.xcmp.o1m) at=0
+    meas tran o1p find v(xdut.xcmp.o1p) at=0
+    let low = o1m
+    if o1p < low
+      let low = o1p
+    end
+    let high = o1m
+    if o1p > high
+      let high = o1p
+    end
+    if abs(rtop - target) < 0.1 & low > -0.1 & high < @vdd[dc] + 0.1
       let sane = 1
     else
-      echo "false operating point: Rbias top at $&rtop V, run repeated"
+      echo "false operating point: Rbias top at $&rtop V, comparator loads at $&o1m V and $&o1p V, run repeated"
       let tries = tries + 1
       if tries >= 3
         break

@@ -24,6 +24,11 @@ Vfound found 0 {vfound}
 + v(xdut.xcore.xrb.n5)={vstart * 9 / 14} v(xdut.xcore.xrb.n6)={vstart * 8 / 14} v(xdut.xcore.xrb.n7)={vstart * 7 / 14} v(xdut.xcore.xrb.n8)={vstart * 6 / 14}
 + v(xdut.xcore.xrb.n9)={vstart * 5 / 14} v(xdut.xcore.xrb.n10)={vstart * 4 / 14} v(xdut.xcore.xrb.n11)={vstart * 3 / 14} v(xdut.xcore.xrb.n12)={vstart * 2 / 14}
 + v(xdut.xcore.xrb.n13)={vstart * 1 / 14}
+* the lock bench's fitted nodesets, which follow and override the hand ones
+.param rratio = {sw_sky130_fd_pr__res_xhigh_po_rs / 2000}
+.param tdeg = 27
+.param vthn = {sw_vth0_sky130_fd_pr__nfet_01v8 / 0.03} vthp = {sw_vth0_sky130_fd_pr__pfet_01v8 / 0.03}
+.include benches/lock_nodesets.inc
 
 * a plain 50 ns step everywhere, unlike the lock bench's breakpoint windows, so that the two
 * runs share no step settings
@@ -34,6 +39,8 @@ let clock = @vclk[pulse]
 let fall = clock[2]
 let period = clock[6]
 let stop = fall + 20 * period
+alterparam tdeg = $temp
+reset
 tran 50n $&stop 0 50n
 
 * a false operating point of Rbias (see the lock bench) leaves the figures out

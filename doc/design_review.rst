@@ -672,3 +672,17 @@ Found while the primitives, the PWM core and the top level were built
      - The lock bench places breakpoints every 100 ns from 4 us before to 2 us after the rising
        edge, which holds every crossing that the search meets.
      - The step study of doc/pwll.rst at tt, ss_cold and ff_hot.
+   * - N21, the lock bench's operating point ran away in the kit's resistor model
+     - The first timed CI run of the top level lost three of its 30 mismatch samples at tt:
+       in each, one Newton step of an operating point put kilovolts on a segment of Rbias or
+       of the comparator's loads, where the kit's res_xhigh_po body turns negative, and
+       ngspice printed "out of range for ^", which voids the run. A study of the operating
+       point alone found it in 10 of 720 points at tt with the bench's hand nodesets.
+     - High for the bench, none on silicon
+     - Every inner node of the block gets a nodeset from benches/lock_nodesets.inc, fitted by
+       ``python -m terramp nodesets`` to 84 operating points in start Vcont, VDD, temperature,
+       sheet resistance and the process corner's threshold shifts; the settling run of make full
+       takes the same file. A comparator load outside the supply, seen once at sf_hot while the
+       fit lacked the process terms, counts as a false operating point and repeats the run.
+     - The operating-point study of doc/pwll.rst (0 of 2,016 points over the five CI corners and
+       two res and cap corners with the committed nodesets); signoff sim of the lock bench over 30 samples at tt with no ngspice error; tests/test_nodesets.py.

@@ -670,11 +670,117 @@ repeated from 10 uV higher, up to three times, and the bench prints a line for e
 The nodesets of the bench include every joint of Rbias's serpentine, which made such points
 rarer but did not remove them.
 
+Operating point of the lock bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit writes the body of res_xhigh_po as a resistor whose value falls with the voltage across
+it, by 1e-3 a volt and 1e-4 a volt squared over the squared length, so that a segment of Rbias
+(18.6 um) or of the comparator's loads (21.7 um) reaches zero at about 1.8 kV and 2.1 kV and is
+negative beyond. A Newton step that puts that much on one segment ends either on a false
+solution (Rbias's top near 130 kV, which the bench repeats) or in a run-away that ngspice
+reports as "out of range for ^". signoff voids every run with an ngspice error, and the first
+timed CI run of the top level lost three of its 30 mismatch samples so (samples 2, 19 and 25
+at tt, the spec check failing as an error).
+
+A study of the lock bench's operating point alone (``tran 1n 4n`` at 12 start values of Vcont
+over 44 mV around the corner's lock point, with mismatch and fixed seeds, 2026-12-22) counted the
+points that printed the error, the points with Rbias's top far from Vcont, and those with a
+comparator load's end outside the supply (seen once at sf_hot, at -1.06 V, in a sign-off run,
+where the comparator never tripped and the search read a change of +28.6 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodesets
+     - Corner (res and cap)
+     - Operating points
+     - With the error
+     - Rbias false
+     - Comparator false
+   * - Hand (the bench as committed with the top level)
+     - tt
+     - 720
+     - 10
+     - 19
+     - not counted
+   * - Hand
+     - tt
+     - 288
+     - 4
+     - 9
+     - 2
+   * - Hand, and ``noopiter`` (no plain Newton first)
+     - tt
+     - 720
+     - 4
+     - 30
+     - not counted
+   * - Hand, and ``noopiter gminsteps=0`` (source stepping)
+     - tt
+     - 720
+     - 35
+     - 3
+     - not counted
+   * - Every inner node at its tt, 0.4 V, 1.8 V value
+     - tt
+     - 720
+     - 0
+     - 0
+     - not counted
+   * - Same
+     - ss, -40 C, 1.62 V (typical)
+     - 288
+     - 5
+     - 2
+     - not counted
+   * - Fitted in Vcont, VDD, temperature and sheet resistance, tt devices only
+     - sf, 125 C, 1.62 V (typical)
+     - 288
+     - 7
+     - 7
+     - 0
+   * - Same
+     - ss, -40 C, 1.62 V (high)
+     - 288
+     - 5
+     - 3
+     - not counted
+   * - Fitted as well in the process corner's threshold shifts (as committed)
+     - each CI corner: tt, ss_cold, ff_hot, sf_hot, fs_cold
+     - 288 each
+     - 0
+     - 0
+     - 0
+   * - Same
+     - ss, -40 C, 1.62 V (high) and ff, 125 C, 1.98 V (low)
+     - 288 each
+     - 0
+     - 0
+     - 0
+
+The bench therefore sets a nodeset at every inner node of the block, from
+``benches/lock_nodesets.inc``, which ``python -m terramp nodesets`` generates: it runs the
+bench's operating point at 84 points (the five process corners with typical res and cap, and tt
+devices with high and low res and cap; start Vcont 0.35 V and 0.45 V; VDD 1.7 V and 1.9 V;
+-40 C, 27 C and 125 C), refuses a point with an ngspice error or a false solution, and fits each
+node as a linear function of the start Vcont, VDD, the temperature with a square term, the sheet
+resistance, and the kit's threshold shifts of nfet_01v8 and pfet_01v8 at the corner, which the
+bench reads back from the kit's parameters. The largest misfit at the fitted points is 99 mV (at
+the OTA's internal node xin at fs, 125 C), and 13 of 332 nodes miss by more than 30 mV, so the
+nodesets are a start, not the answer. The bench also treats a comparator load outside the supply
+as a false operating point and repeats the run, like a false Rbias. The study's counts are of
+the operating point alone, over 2,016 points with the committed nodesets; a run can still meet
+the error where the study did not look, and such a run fails as an error rather than passing.
+The generated file must be made again whenever the schematic of the block changes; a node that the
+block has lost stops ngspice, and tests/test_nodesets.py runs one operating point with the
+committed file to catch that.
+
 Lock figures
 ~~~~~~~~~~~~
 
 The figures below come from ``signoff run signoff/pwll.toml`` on the build of the commit that
-added the top level (2026-12-22), on the schematics of the block and its sub-blocks with the
+added the top level, re-run with the fitted nodesets (2026-12-22; against the first run, only the converter
+peak at ss_cold moved, from +0.299% and +0.010%), on the schematics of the block and its sub-blocks with the
 extracted primitives. ramp_time, supply_current and loop_factor are taken at each corner's own
 supply, and converter_peak at 1.8 V with the corner's process and temperature, at RAMP loads of
 35 fF and 65 fF.
@@ -698,7 +804,7 @@ supply, and converter_peak at 1.8 V with the corner's process and temperature, a
      - 0.4006
      - 0.952
      - +0.068
-     - +0.299, +0.010
+     - +0.297, +0.007
      - 1.99
    * - ff, 125 C, 1.98 V
      - 0.3929
@@ -722,8 +828,13 @@ supply, and converter_peak at 1.8 V with the corner's process and temperature, a
 The specification allows 1% for ramp_time and converter_peak and 5 uA of supply current at tt;
 loop_factor is an own row between 0 and 0.98. The supply current is specified at tt only, and
 the other corners are printed for reference. Over 30 fixed-seed mismatch samples at tt the
-converter peak has a sigma of 0.55% (mean -0.10%, from -1.03% to +1.43%) against the
-specification's 1.5%. Three of those 30 samples repeated one run for a false operating point.
+converter peak has a sigma of 0.66% (mean +0.02%, from -1.32% to +1.61%) against the
+specification's 1.5%, in the sign-off run with the fitted nodesets of "Operating point of the
+lock bench" (2026-12-22), where no run repeated for a false operating point and none printed an
+ngspice error. The first timed CI run, with the hand nodesets, lost three of the 30 samples to
+the error; a run of the same bench before that gave a sigma of 0.55% over 30 samples, with
+three samples repeating one run for a false operating point, so the samples' search paths, not
+only the seeds, move the figure by about 0.1%.
 
 The converter peak lies above VREF by about the comparator's delay over the ramp time (about
 0.2% at 100 ns) at 50 fF, and the two ends of the load window lie 0.29% apart. At tt the

@@ -89,6 +89,11 @@ def _figure(args) -> int:
     return 0
 
 
+def _nodesets(args) -> int:
+    from . import nodesets
+    return nodesets.main(args)
+
+
 def _sizing(args) -> int:
     from . import sizing
     return sizing.main()
@@ -140,6 +145,15 @@ def main(argv: list[str] | None = None) -> int:
     single.add_argument("log")
     single.add_argument("name")
     single.set_defaults(run=_figure)
+
+    fitted = commands.add_parser("nodesets", help="fit the lock bench's nodesets to operating points of pwll")
+    fitted.add_argument("--lock", default="benches/lock.sp")
+    fitted.add_argument("--netlists", default="build/spice")
+    fitted.add_argument("--out", default="benches/lock_nodesets.inc")
+    fitted.add_argument("--work", default="build/nodesets")
+    fitted.add_argument("--jobs", type=int, default=2)
+    fitted.add_argument("--fresh", action="store_true", help="start from the hand nodesets only")
+    fitted.set_defaults(run=_nodesets)
 
     table = commands.add_parser("sizing", help="print the PWLL sizing table")
     table.set_defaults(run=_sizing)

@@ -13,6 +13,7 @@ def header(netlists, corner="tt", vdd=1.8, params=""):
     if not root:
         pytest.fail("PDK_ROOT is not set")
     lines = [f".lib {Path(root, 'sky130A/libs.tech/combined/sky130.lib.spice')} {corner}",
+             ".temp 27",
              f".param vdd={vdd} {params}".rstrip()]
     for name in netlists:
         path = Path("build/spice", f"{name}.spice")
@@ -25,6 +26,8 @@ def header(netlists, corner="tt", vdd=1.8, params=""):
 def run(tmp_path, deck_text, name, netlists, params=""):
     """Run a deck with its title line first, then the models and netlists, then its body."""
     title, body = deck_text.split("\n", 1)
+    # a bench's own data files are named from the project's root, as signoff's search path has it
+    body = body.replace(".include benches/", f".include {Path('benches').resolve()}/")
     deck = tmp_path / f"{name}.sp"
     deck.write_text(f"{title}\n{header(netlists, params=params)}{body}")
     return ngspice(deck)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from terramp import sizing
+from terramp import nodesets, sizing
 from tests import decks
 from tests.decks import figure
 
@@ -15,9 +15,14 @@ DECK = Path("benches/lock.sp")
 STANDIN = Path("tests/cases/lock_standin.sp")
 
 
-def run_standin(tmp_path, q=0.93, target=0.4023, law=0, late="100n", peak=1.005, phi_end="0", false=0):
+def run_standin(tmp_path, q=0.93, target=0.4023, law=0, late="100n", peak=1.005, phi_end="0", false=0,
+                cmpfalse=0):
     title, body = DECK.read_text().split("\n", 1)
-    params = (f".param sw_sky130_fd_pr__res_xhigh_po_rs=2000 sw_cap_mim_ca=2e-15 sw_cap_mim_dw=0.15e-6\n"
+    # the stand-in has none of the block's inner nets that the generated nodesets name
+    assert nodesets.INCLUDE in body
+    body = body.replace(nodesets.INCLUDE, "")
+    params = (f".temp 27\n.param sw_sky130_fd_pr__res_xhigh_po_rs=2000 sw_cap_mim_ca=2e-15 sw_cap_mim_dw=0.15e-6\n"
+              f".param sw_vth0_sky130_fd_pr__nfet_01v8=0 sw_vth0_sky130_fd_pr__pfet_01v8=0 cmpfalse_standin={cmpfalse}\n"
               f".param vdd=1.8 refclk_hz=10000 ramp_load=50f q_standin={q} v_standin={target} "
               f"law_standin={law} fb_late_standin={late} peak_standin={peak} phi_end_standin={phi_end} "
               f"false_standin={false}")
@@ -73,6 +78,14 @@ def test_missing_fb_edge_gives_no_ramp_time(tmp_path):
 def test_false_operating_point_is_repeated_then_given_up(tmp_path):
     # Rbias's top 100 kV away from Vcont in every attempt: three attempts, then no figure
     log = run_standin(tmp_path, false=1)
+    assert log.count("false operating point") == 3
+    assert "did not converge" in log
+    assert not re.search(r"^vcont_v = ", log, re.M)
+
+
+def test_false_operating_point_of_the_comparator_loads_is_repeated_then_given_up(tmp_path):
+    # the comparator's first stage at -1.06 V, as sf_hot once gave, with Rbias's top sane
+    log = run_standin(tmp_path, cmpfalse=1)
     assert log.count("false operating point") == 3
     assert "did not converge" in log
     assert not re.search(r"^vcont_v = ", log, re.M)

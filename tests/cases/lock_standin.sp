@@ -64,8 +64,9 @@ Rvdum vdum VSS 1meg
 Rnref nref VSS 1meg
 .ends pumpstub
 
+* the comparator's first stage at 0 V, or at -1.06 V for a false operating point of its loads
 .subckt cmpstub VSS
-Ro1m o1m VSS 1meg
+Vo1m o1m VSS {-1.06 * cmpfalse_standin}
 Ro1p o1p VSS 1meg
 .ends cmpstub
 
