@@ -132,6 +132,8 @@ while k < runs
   meas tran tfb when v(xdut.xpd.phi)=$&mid fall=1 from=$&edge
   meas tran top max v(ramp) from=$&fall to=$&stop
   meas tran idd avg i(vdd) from=$&start to=$&stop
+  meas tran upw integ v(xdut.upq) from=$&start to=$&stop
+  meas tran dnw integ v(xdut.dnq) from=$&start to=$&stop
   let trial[$&k] = va
   let change[$&k] = vb - va
   let offset = target - va
@@ -176,6 +178,15 @@ if found = 1
   echo "loop_factor = $&factor"
   echo "peak_error_pct = $&peak_pct"
   echo "supply_current_ua = $&supply"
+
+  * the UP and DN time of the locked period, whichever is longer: it must stay well under the
+  * boost delay tb
+  let widest = upw
+  if dnw > widest
+    let widest = dnw
+  end
+  let widest_ns = widest / @vdd[dc] * 1e9
+  echo "widest_pulse_ns = $&widest_ns"
 
   * FB is a pulse of about a nanosecond, because the comparator is reset as soon as the DN
   * flip-flop has taken it, so its edge is read where PHI is cleared, two gate delays later

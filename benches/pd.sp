@@ -1,6 +1,6 @@
 * phase detector and ramp logic: UP and DN widths of every case
 .param period = {1 / refclk_hz} half = {period / 2} pulse = 0.3u
-.param early = 3u late = 4u blanked = 50n unblanked = 2u held = 1u
+.param early = 3u late = 3u blanked = 50n unblanked = 2u held = 1u short = 0.5u
 
 Vdd vdd 0 {vdd}
 Vover override 0 0
@@ -20,16 +20,31 @@ Vb b 0 pwl(0 0
 + {4.5 * period + unblanked} 0 {4.5 * period + unblanked + 2n} {vdd} {4.5 * period + unblanked + pulse} {vdd}
 + {4.5 * period + unblanked + pulse + 2n} 0)
 
-Xdut vdd 0 refclk b override fb upon upoff dnon dnoff disch convrst comprst upq dnq pd_logic
+Xdut vdd 0 refclk b override fb upon upoff dnon dnoff disch convrst comprst upq dnq
++ bupon bupoff bdnon bdnoff pd_logic
+
+* Short pulses, under tb, on a second instance: FB 0.5 us early in the first period (DN of
+* 0.5 us) and 0.5 us late in the second (UP of 0.5 us), and no crossing in the third with
+* OVERRIDE high, which must hold UP and both boosts low although the UP flip-flop is set.
+Vbs bs 0 pwl(0 0
++ {period - short} 0 {period - short + 2n} {vdd} {period - short + pulse} {vdd} {period - short + pulse + 2n} 0
++ {2 * period + short} 0 {2 * period + short + 2n} {vdd} {2 * period + short + pulse} {vdd}
++ {2 * period + short + pulse + 2n} 0)
+Vovs overs 0 pwl(0 0 {2.5 * period} 0 {2.5 * period + 2n} {vdd} {3.5 * period} {vdd} {3.5 * period + 2n} 0)
+Xs vdd 0 refclk bs overs fbs ups upsb dns dnsb ds cs rs upqs dnqs bups bupsb bdns bdnsb pd_logic
 
 * Power-up with one flip-flop set, in either REFCLK phase, and no crossing (Vcont at 0 V):
 * UP must take the whole high half of the first full period.
 Vclkl refclkl 0 pulse(0 {vdd} {half} 2n 2n {half - 2n} {period})
 Vlow blow 0 0
-Xdnh vdd 0 refclk blow override fb1 up1 up1b dn1 dn1b d1 c1 r1 upq1 dnq1 pd_logic
-Xdnl vdd 0 refclkl blow override fb2 up2 up2b dn2 dn2b d2 c2 r2 upq2 dnq2 pd_logic
-Xuph vdd 0 refclk blow override fb3 up3 up3b dn3 dn3b d3 c3 r3 upq3 dnq3 pd_logic
-Xupl vdd 0 refclkl blow override fb4 up4 up4b dn4 dn4b d4 c4 r4 upq4 dnq4 pd_logic
+Xdnh vdd 0 refclk blow override fb1 up1 up1b dn1 dn1b d1 c1 r1 upq1 dnq1
++ bu1 bu1b bd1 bd1b pd_logic
+Xdnl vdd 0 refclkl blow override fb2 up2 up2b dn2 dn2b d2 c2 r2 upq2 dnq2
++ bu2 bu2b bd2 bd2b pd_logic
+Xuph vdd 0 refclk blow override fb3 up3 up3b dn3 dn3b d3 c3 r3 upq3 dnq3
++ bu3 bu3b bd3 bd3b pd_logic
+Xupl vdd 0 refclkl blow override fb4 up4 up4b dn4 dn4b d4 c4 r4 upq4 dnq4
++ bu4 bu4b bd4 bd4b pd_logic
 .ic v(dnq1)={vdd} v(xdnh.dfqb)=0 v(dnq2)={vdd} v(xdnl.dfqb)=0
 + v(upq3)={vdd} v(xuph.ufqb)=0 v(upq4)={vdd} v(xupl.ufqb)=0
 
@@ -39,10 +54,14 @@ Xupl vdd 0 refclkl blow override fb4 up4 up4b dn4 dn4b d4 c4 r4 upq4 dnq4 pd_log
 * A tighter truncation error (trtol = 1, against the default 7): with the default, both gear and
 * the trapezoidal rule stepped over the flip-flops' latching and gave wrong widths at several
 * corners, even with a 1 ns time step. With trtol = 1, runs of this deck at tt, ss_cold and
-* ff_hot with time steps of 20 ns, 50 ns (this one) and 200 ns gave every width error within
-* 0.02 ns of each other, and blanking figures within 18 ns: 370.7 ns, 381.4 ns and 388.4 ns at
-* ss_cold, so the 50 ns step reads the blanking up to 7 ns short (runs of 2026-12-22).
-tran 5n 700u 0 50n uic
+* ff_hot with time steps of 20 ns, 50 ns and 200 ns gave every width error within 0.02 ns of each
+* other, and blanking figures within 18 ns: 370.7 ns, 381.4 ns and 388.4 ns at ss_cold (runs of
+* 2026-12-22, before the boost). With the boost delays the bench took 6 min at tt with a 50 ns
+* step, and a 100 ns step (this one) halves that; against the 50 ns step at tt, ss_cold and
+* ff_hot, every width moved by less than 0.02 ns, tb by less than 4 ns, every boost width by
+* less than 8 ns, and the blanking read up to 8 ns shorter (378.3 ns against 386.1 ns at
+* ss_cold), which with the 50 ns step's own 7 ns puts it up to 15 ns short of the finest step.
+tran 5n 700u 0 100n uic
 
 * period windows between falling REFCLK edges
 meas tran f1 when v(refclk)=0.9 fall=1
@@ -75,12 +94,35 @@ meas tran pd3 integ v(dn3) from=$&f1 to=$&f2
 meas tran pu4 integ v(up4) from=$&g1 to=$&g2
 meas tran pd4 integ v(dn4) from=$&g1 to=$&g2
 meas tran blank trig v(xdut.clr) val=0.9 rise=1 targ v(xdut.clr) val=0.9 fall=1
+meas tran su1 integ v(ups) from=$&f1 to=$&f2
+meas tran sd1 integ v(dns) from=$&f1 to=$&f2
+meas tran su2 integ v(ups) from=$&f2 to=$&f3
+meas tran sd2 integ v(dns) from=$&f2 to=$&f3
+meas tran su3 integ v(ups) from=$&f3 to=$&f4
+
+* boosts: tb from each flip-flop's first long pulse (DN in the first period, UP in the second),
+* and the boost widths of every case against its pulse less tb, or zero under tb
+let mid = v(vdd)[0] / 2
+meas tran tbd trig v(dnq) val=$&mid td=$&f1 rise=1 targ v(bdnon) val=$&mid td=$&f1 rise=1
+meas tran tbu trig v(upq) val=$&mid td=$&f2 rise=1 targ v(bupon) val=$&mid td=$&f2 rise=1
+meas tran bu1 integ v(bupon) from=$&f1 to=$&f2
+meas tran bd1 integ v(bdnon) from=$&f1 to=$&f2
+meas tran bu2 integ v(bupon) from=$&f2 to=$&f3
+meas tran bd2 integ v(bdnon) from=$&f2 to=$&f3
+meas tran bu3 integ v(bupon) from=$&f3 to=$&f4
+meas tran bd3 integ v(bdnon) from=$&f3 to=$&f4
+meas tran sbu1 integ v(bups) from=$&f1 to=$&f2
+meas tran sbd1 integ v(bdns) from=$&f1 to=$&f2
+meas tran sbu2 integ v(bups) from=$&f2 to=$&f3
+meas tran sbd2 integ v(bdns) from=$&f2 to=$&f3
+meas tran sbu3 integ v(bups) from=$&f3 to=$&f4
+meas tran sbd3 integ v(bdns) from=$&f3 to=$&f4
 
 * errors against the widths that each case defines, in us
 let k = 1e6 / v(vdd)[0]
 let e1u = u1 * k
 let e1d = d1 * k - 3
-let e2u = u2 * k - 4
+let e2u = u2 * k - 3
 let e2d = d2 * k
 let e3u = u3 * k - half * 1e6
 let e3d = d3 * k
@@ -97,6 +139,25 @@ let e8d = pd3 * k
 let e9u = pu4 * k - half * 1e6
 let e9d = pd4 * k
 let blank_ns = blank * 1e9
+let e10d = sd1 * k - 0.5
+let e10u = su1 * k
+let e11u = su2 * k - 0.5
+let e11d = sd2 * k
+let e12u = su3 * k
+let tbd_us = tbd * 1e6
+let tbu_us = tbu * 1e6
+let g1d = bd1 * k - (3 - tbd_us)
+let g1u = bu1 * k
+let g2u = bu2 * k - (3 - tbu_us)
+let g2d = bd2 * k
+let g3u = bu3 * k - (half * 1e6 - tbu_us)
+let g3d = bd3 * k
+let g10u = sbu1 * k
+let g10d = sbd1 * k
+let g11u = sbu2 * k
+let g11d = sbd2 * k
+let g12u = sbu3 * k
+let g12d = sbd3 * k
 echo "case early_up"
 echo "width_error_us = $&e1u"
 echo "case early_dn"
@@ -133,6 +194,42 @@ echo "case powerup_up_low_up"
 echo "width_error_us = $&e9u"
 echo "case powerup_up_low_dn"
 echo "width_error_us = $&e9d"
+echo "case short_dn_dn"
+echo "width_error_us = $&e10d"
+echo "case short_dn_up"
+echo "width_error_us = $&e10u"
+echo "case short_up_up"
+echo "width_error_us = $&e11u"
+echo "case short_up_dn"
+echo "width_error_us = $&e11d"
+echo "case override_up"
+echo "width_error_us = $&e12u"
 echo "blanking_ns = $&blank_ns"
+echo "tb_us = $&tbd_us"
+echo "tb_us = $&tbu_us"
+echo "case early_dn_boost_dn"
+echo "boost_error_us = $&g1d"
+echo "case early_dn_boost_up"
+echo "boost_error_us = $&g1u"
+echo "case late_up_boost_up"
+echo "boost_error_us = $&g2u"
+echo "case late_up_boost_dn"
+echo "boost_error_us = $&g2d"
+echo "case overflow_boost_up"
+echo "boost_error_us = $&g3u"
+echo "case overflow_boost_dn"
+echo "boost_error_us = $&g3d"
+echo "case short_dn_boost_up"
+echo "boost_error_us = $&g10u"
+echo "case short_dn_boost_dn"
+echo "boost_error_us = $&g10d"
+echo "case short_up_boost_up"
+echo "boost_error_us = $&g11u"
+echo "case short_up_boost_dn"
+echo "boost_error_us = $&g11d"
+echo "case override_boost_up"
+echo "boost_error_us = $&g12u"
+echo "case override_boost_dn"
+echo "boost_error_us = $&g12d"
 .endc
 .end

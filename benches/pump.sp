@@ -16,17 +16,30 @@ Riconst iconst 0 2.5meg
 
 * Vcont held by a source: the pump's current into Vcont flows on into the source
 Vcont vcont 0 {vc}
-Xpump vdd 0 vcont pgate ifloor upon upoff dnon dnoff pump
+Xpump vdd 0 vcont pgate ifloor upon upoff dnon dnoff bupon bupoff bdnon bdnoff pump
 
-* steering: UP for 1 us, then DN for 1 us, then UP and DN for 20 ns each
+* steering: UP for 1 us, then DN for 1 us, then UP and DN for 20 ns each, then UP and DN for
+* 1 us each with their boosts
 Vup upon 0 pwl(0 0 {start} 0 {start + 1n} {vdd} {start + width} {vdd} {start + width + 1n} 0
-+ {start + 10u} 0 {start + 10u + 1n} {vdd} {start + 10u + short} {vdd} {start + 10u + short + 1n} 0)
++ {start + 10u} 0 {start + 10u + 1n} {vdd} {start + 10u + short} {vdd} {start + 10u + short + 1n} 0
++ {start + 20u} 0 {start + 20u + 1n} {vdd} {start + 20u + width} {vdd} {start + 20u + width + 1n} 0)
 Vupb upoff 0 pwl(0 {vdd} {start} {vdd} {start + 1n} 0 {start + width} 0 {start + width + 1n} {vdd}
-+ {start + 10u} {vdd} {start + 10u + 1n} 0 {start + 10u + short} 0 {start + 10u + short + 1n} {vdd})
++ {start + 10u} {vdd} {start + 10u + 1n} 0 {start + 10u + short} 0 {start + 10u + short + 1n} {vdd}
++ {start + 20u} {vdd} {start + 20u + 1n} 0 {start + 20u + width} 0 {start + 20u + width + 1n} {vdd})
 Vdn dnon 0 pwl(0 0 {start + 5u} 0 {start + 5u + 1n} {vdd} {start + 5u + width} {vdd} {start + 5u + width + 1n} 0
-+ {start + 15u} 0 {start + 15u + 1n} {vdd} {start + 15u + short} {vdd} {start + 15u + short + 1n} 0)
++ {start + 15u} 0 {start + 15u + 1n} {vdd} {start + 15u + short} {vdd} {start + 15u + short + 1n} 0
++ {start + 25u} 0 {start + 25u + 1n} {vdd} {start + 25u + width} {vdd} {start + 25u + width + 1n} 0)
 Vdnb dnoff 0 pwl(0 {vdd} {start + 5u} {vdd} {start + 5u + 1n} 0 {start + 5u + width} 0 {start + 5u + width + 1n} {vdd}
-+ {start + 15u} {vdd} {start + 15u + 1n} 0 {start + 15u + short} 0 {start + 15u + short + 1n} {vdd})
++ {start + 15u} {vdd} {start + 15u + 1n} 0 {start + 15u + short} 0 {start + 15u + short + 1n} {vdd}
++ {start + 25u} {vdd} {start + 25u + 1n} 0 {start + 25u + width} 0 {start + 25u + width + 1n} {vdd})
+
+* boosted pulses: UP with the boost for 1 us, then DN with the boost for 1 us
+.param boosted = {start + 20u}
+Vbup bupon 0 pwl(0 0 {boosted} 0 {boosted + 1n} {vdd} {boosted + width} {vdd} {boosted + width + 1n} 0)
+Vbupb bupoff 0 pwl(0 {vdd} {boosted} {vdd} {boosted + 1n} 0 {boosted + width} 0 {boosted + width + 1n} {vdd})
+Vbdn bdnon 0 pwl(0 0 {boosted + 5u} 0 {boosted + 5u + 1n} {vdd} {boosted + 5u + width} {vdd} {boosted + 5u + width + 1n} 0)
+Vbdnb bdnoff 0 pwl(0 {vdd} {boosted + 5u} {vdd} {boosted + 5u + 1n} 0 {boosted + 5u + width} 0
++ {boosted + 5u + width + 1n} {vdd})
 
 * The default gmin stays: with gmin at 1e-15 the operating point at ss, -40 C, res and cap low
 * landed on a false solution with Rbias at kilovolts, where the kit's voltage coefficient makes
@@ -43,7 +56,7 @@ Vdnb dnoff 0 pwl(0 {vdd} {start + 5u} {vdd} {start + 5u + 1n} 0 {start + 5u + wi
 + v(xcore.tail)={vc + 0.4} v(xcore.pcas)={vdd - 0.55} v(xcore.xin)={vdd - 0.15}
 
 .control
-foreach point 0.24 0.62
+foreach point 0.24 0.62 0.92
   alterparam vc = $point
   reset
 
@@ -58,7 +71,7 @@ foreach point 0.24 0.62
   * the transient's operating point at ss, -40 C, res and cap low, at 0.62 V, was a false
   * solution with Rbias at 131 kV, while the op just before it had found the real point.
   reset
-  tran 1n 45u 0 50n
+  tran 1n 55u 0 50n
   meas tran idle avg i(vcont) from=10u to=19u
   meas tran qup integ i(vcont) from=19.5u to=22u
   meas tran qdn integ i(vcont) from=24.5u to=27u
@@ -78,6 +91,33 @@ foreach point 0.24 0.62
   echo "dn_charge_fc = $&dn_fc"
   echo "mismatch_pct = $&mismatch"
   echo "pair_error_ns = $&pair_ns"
+
+  * boosted pulses: each sense's current against 4 times its plain current of this run, and
+  * VDUM's furthest excursion from Vcont while each lasts
+  meas tran ibup avg i(vcont) from=40.5u to=40.9u
+  meas tran ibdn avg i(vcont) from=45.5u to=45.9u
+  meas tran vdum_up_hi max v(xpump.vdum) from=40.05u to=41u
+  meas tran vdum_up_lo min v(xpump.vdum) from=40.05u to=41u
+  meas tran vdum_dn_hi max v(xpump.vdum) from=45.05u to=46u
+  meas tran vdum_dn_lo min v(xpump.vdum) from=45.05u to=46u
+  let bup_na = (ibup - idle) * 1e9
+  let bdn_na = (idle - ibdn) * 1e9
+  let bup_pct = (bup_na / (4 * up_na) - 1) * 100
+  let bdn_pct = (bdn_na / (4 * dn_na) - 1) * 100
+  let offset_up = 1000 * vdum_up_hi - 1000 * $point
+  if 1000 * $point - 1000 * vdum_up_lo > offset_up
+    let offset_up = 1000 * $point - 1000 * vdum_up_lo
+  end
+  let offset_dn = 1000 * vdum_dn_hi - 1000 * $point
+  if 1000 * $point - 1000 * vdum_dn_lo > offset_dn
+    let offset_dn = 1000 * $point - 1000 * vdum_dn_lo
+  end
+  echo "boost_up_na = $&bup_na"
+  echo "boost_dn_na = $&bdn_na"
+  echo "boost_error_pct = $&bup_pct"
+  echo "boost_error_pct = $&bdn_pct"
+  echo "vdum_offset_mv = $&offset_up"
+  echo "vdum_offset_mv = $&offset_dn"
 
   * idle leakage into Vcont in constant-current mode, after the transient and without a reset,
   * which would undo the alter

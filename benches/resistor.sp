@@ -8,6 +8,8 @@ Vsense_biasgen top a5 0
 Xbiasgen a5 0 0 res_biasgen
 Vsense_cmpload top a6 0
 Xcmpload a6 0 0 res_cmpload
+Vsense_boost top a7 0
+Xboost a7 0 0 res_boost
 Vsense_short top a2 0
 Xshort a2 0 0 res_short
 Vsense_mid top a3 0
@@ -23,11 +25,13 @@ let r3 = 0.05 / i(Vsense_mid)
 let r4 = 0.05 / i(Vsense_wide)
 let r5 = 0.05 / i(Vsense_biasgen)
 let r6 = 0.05 / i(Vsense_cmpload)
+let r7 = 0.05 / i(Vsense_boost)
 echo "res_rbias_ohm = $&r1"
 echo "res_short_ohm = $&r2"
 echo "res_mid_ohm = $&r3"
 echo "res_wide_ohm = $&r4"
 echo "res_biasgen_ohm = $&r5"
 echo "res_cmpload_ohm = $&r6"
+echo "res_boost_ohm = $&r7"
 .endc
 .end

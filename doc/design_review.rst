@@ -418,6 +418,63 @@ as built. Its findings are T1 to T5.
        core's (9,808 um2) to 11,000 um2 and the trim (22 um2) to 100 um2. The area row waits for
        the layout.
 
+Fourth review, fast acquisition
+-------------------------------
+
+A reviewer worked the plan's acquisition boost through the startup bench's stop rules, the
+pump's devices and the Verilog-A model. Its findings are A1 to A4. The boost is built in
+pd_logic and the pump on the schematic (doc/pwll.rst, "Acquisition boost"); the startup bench
+and the model that test the rest are later parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 10 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1, with the boost, an open UP switch no longer stopped early and ran 200 periods a corner
+     - With the main UP switch open, the boost still raised Vcont and the loop rested with UP
+       just longer than tb, outside the 1% band at tb of 1 us and 2 us but inside it at 0.6 us
+       and 7,950 Hz, so the fault escaped and every corner ran to the 200-period cap.
+     - High
+     - tb at least 1.2% of the longest half period (0.75 us) at every corner and crossing; a
+       no-progress stop in the startup bench.
+     - Here: the pd bench prints tb from UP and from DN at every CI corner and crossing, with an
+       own row pd_tb of 0.75 us to 2 us: 1.114 us to 1.222 us at the CI corners and 0.897 us to 1.519 us
+       at the crossings (doc/pwll.rst, "Acquisition boost"). The stop rule, its unit test and the
+       pump_switch_open case belong to the startup bench, a later part.
+   * - A2, the VDUM follower could not carry the idle current of a boost
+     - While one sense is boosted, 4 Ip idles into VDUM (or out of it), against a follower tail
+       of about 1 Ip (the user guide said 26 nA; the kit model gives about 12 nA), so VDUM left
+       Vcont by 0.34 V to 0.58 V and the DN boost was lost.
+     - High
+     - A follower tail of twelve unit copies with an input pair of W = 16 um and L = 4 um (the
+       plan's six copies with the old W = 1 um, L = 1 um pair left VDUM 136 mV off Vcont at tt;
+       a short pair let the idle offset reach 15 mV, which made the off switches leak 13 pA at
+       ff, 125 C; a pair of W = 4 um left VDUM 183 mV off at sf, -40 C, 1.62 V and 0.92 V).
+     - The pump bench's boosted pulses at 0.24 V, 0.62 V and 0.92 V, with own rows pump_boost
+       (4 Ip within 10% in each sense) and pump_vdum (under 100 mV) at every CI corner and
+       crossing, and pump_leakage with the boost idle: 4 Ip within -2.9% to +2.4% and VDUM within
+       54 mV at the CI corners, within 57 mV at the crossings, leakage -7.6 pA to +3.9 pA at ff,
+       125 C (doc/pwll.rst, "Acquisition boost"); tests/test_pump_bench.py on a
+       stand-in pump; the boosted-charge test of tests/test_boost.py. pd_forced_fb's 10-period
+       stop belongs to the startup bench.
+   * - A3, the Verilog-A model had no boost
+     - A model without it would lock in about 76 periods at tt against about 30 for the boosted
+       block.
+     - Medium
+     - The model carries a tb timer, with tb from the transistor level at tt (1.15 us from the pd bench).
+     - The model bench, a later part; the pd bench prints tb at every corner.
+   * - A4, the preset UP of the start from above became a long boosted pulse
+     - With the state set through the operating point, BOOST_UP is high from t = 0 until the
+       first FB, which adds about 0.1 V.
+     - Low
+     - The startup case prints Vcont at the first FB and lowers its preset by the boosted rise.
+     - The startup bench at the crossings, a later part.
+
 Found while the primitives, the PWM core and the top level were built
 ---------------------------------------------------------------------
 
@@ -685,4 +742,5 @@ Found while the primitives, the PWM core and the top level were built
        takes the same file. A comparator load outside the supply, seen once at sf_hot while the
        fit lacked the process terms, counts as a false operating point and repeats the run.
      - The operating-point study of doc/pwll.rst (0 of 2,016 points over the five CI corners and
-       two res and cap corners with the committed nodesets); signoff sim of the lock bench over 30 samples at tt with no ngspice error; tests/test_nodesets.py.
+       two res and cap corners with the committed nodesets); signoff sim of the lock bench over
+       30 samples at tt with no ngspice error; tests/test_nodesets.py.

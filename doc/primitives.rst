@@ -54,6 +54,10 @@ Sweep
    * - res_cmpload
      - 20 segments at 0.35 um, solved for 3.2 Mohm (the comparator's first-stage loads)
      - 634
+   * - res_boost
+     - 2 segments at 0.35 um, l 120 um (1.77 Mohm, the acquisition boost's delay; added with the
+       boost, and its area is from the sign-off run of the block with the boost, 2026-12-22)
+     - 808
    * - res_short
      - 1 segment at 0.69 um, l 1 um
      - 62

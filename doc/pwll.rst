@@ -369,7 +369,8 @@ flip-flops are low, so it lasts until the first of them has latched clear, and f
 more, in which the other and both ARM nodes have cleared too (N10 and N14 in the design review).
 
 The falling REFCLK edge starts a pulse CLR, which lasts until a copy of REFCLK delayed by
-res_biasgen and a 0.46 pF MiM capacitor has followed (327 ns to 381 ns over the CI corners and 268 ns to 487 ns over the crossings).
+res_biasgen and a 0.46 pF MiM capacitor has followed (333 ns to 378 ns over the CI corners and 270 ns to 493 ns over the crossings,
+in the runs with the boost of "Acquisition boost").
 CLR clears both flip-flops, sets PHI and holds both ramps at 0 V, so both start together at its
 end. FB clocks the DN flip-flop directly, and CLR holds that flip-flop reset, so an FB edge
 during CLR is lost and a crossing of the previous ramp never counts in the new period. An FB
@@ -379,6 +380,17 @@ resets the comparator, follows PHI through a long-channel inverter (W = 0.42 um,
 that FB lasts a few nanoseconds after PHI clears and the DN flip-flop always latches before the
 comparator output falls. Without it FB lasted 0.83 ns at ss, -40 C, 1.8 V, and closed-loop runs
 lost the DN flip-flop's set near the lock point (N18 in the design review).
+
+The acquisition boost (xschem/boostdly.sch, one for UP and one for DN) follows each flip-flop
+output. While Q is high, a pfet switch charges a node D through res_boost (two res_xhigh_po
+segments of 120 um, 1.77 Mohm typical) into a 25 um by 25 um MiM capacitor (1.27 pF); a
+long-channel inverter (pMOS W = 1 um, nMOS W = 0.42 um, both L = 4 um, threshold about 0.70 V
+at tt) watches D, and a nor3 of QB, the inverter's output and OVERRIDE gives the boost. The
+boost therefore rises tb after Q, falls with Q within a gate delay, and OVERRIDE holds it low;
+an nfet empties D while Q is low, so every pulse times tb from zero. The resistor has two long
+segments rather than the ten of res_biasgen because every segment of the kit's res_xhigh_po is
+two behavioural elements in ngspice: with res_biasgen in both delays the pd bench took 8 min
+42 s at tt on one thread, against 2 min 25 s before the boost.
 
 .. list-table::
    :header-rows: 1
@@ -397,6 +409,10 @@ lost the DN flip-flop's set near the lock point (N18 in the design review).
      - both cleared; the reset holds until one has latched clear, and five gate delays more
    * - No FB before the next falling edge
      - UP stays on for the whole high half, then CLR clears it
+   * - UP (or DN) has lasted tb
+     - BOOST_UP (or BOOST_DN) set, unless OVERRIDE is high
+   * - UP (or DN) cleared
+     - BOOST_UP (or BOOST_DN) cleared with it
 
 .. list-table::
    :header-rows: 1
@@ -432,23 +448,36 @@ lost the DN flip-flop's set near the lock point (N18 in the design review).
      - output
      - The detector's flip-flop outputs, brought out so that they are nets of the top level,
        where benches preset them
+   * - BUPON, BUPOFF, BDNON, BDNOFF
+     - output
+     - BOOST_UP and BOOST_DN with their complements, steering the pump's boost branches
 
 ``benches/pd.sp`` drives REFCLK and B and integrates UPON and DNON over each period. The cases
-are FB 3 us early, 4 us late, missing, 50 ns after the falling edge and held high for 1 us, so
+are FB 3 us early, 3 us late, missing, 50 ns after the falling edge and held high for 1 us, so
 that it outlasts CLR at every corner, and 2 us after the falling edge, and four
 more instances that power up with the UP or the DN flip-flop set, with REFCLK high or low, and
-no FB. Each case defines its UP and DN widths, and in ``signoff run signoff/pwll.toml`` every
+no FB. A second instance takes FB 0.5 us early and 0.5 us late, both under tb, and a period with
+no FB while OVERRIDE is high. The bench prints tb from the first 3 us DN and from the first 3 us
+UP, and the widths of BOOST_UP and BOOST_DN in each of those cases against the case's pulse less
+tb (3 us less tb, the high half less tb when FB is missing) or against none (the other sense,
+the 0.5 us pulses and OVERRIDE). Each case defines its UP and DN widths, and in
+``signoff run signoff/pwll.toml`` with the boost (2026-12-22) every
 width lies within -1.0 ns to +10.9 ns of them at the CI corners, against an own limit of 100 ns;
 ``signoff sim signoff/crossings/pwll_cross.toml pd`` gives -1.5 ns to +11.2 ns over the nine
-crossings. The largest errors are at the hot corners, where an off output sits about 0.15 mV
+crossings (2026-12-22, with the boost). The largest errors are at the hot corners, where an off output sits about 0.15 mV
 above VSS by leakage, which the integral over a window of about 100 us counts as about 8 ns. The planted fault
 tests/faults/pd_forced_fb.patch takes the falling-edge clear off and forces an FB edge on
 overflow, and the power-up cases must then fail.
 
-The bench steps at most 50 ns. Runs of it at tt, ss_cold and ff_hot with time steps of 20 ns,
-50 ns and 200 ns (2026-12-22, outside CI) gave every width error within 0.02 ns of each other
-and blanking figures within 18 ns; at ss_cold the blanking read 370.7 ns, 381.4 ns and 388.4 ns,
-so the 50 ns step of the sign-off run reads it up to 7 ns short of the finer step.
+The bench steps at most 100 ns. Runs of it before the boost at tt, ss_cold and ff_hot with time
+steps of 20 ns, 50 ns and 200 ns (2026-12-22, outside CI) gave every width error within 0.02 ns
+of each other and blanking figures within 18 ns; at ss_cold the blanking read 370.7 ns,
+381.4 ns and 388.4 ns. With the boost delays the bench took 6 min 10 s at tt with a 50 ns step,
+and 3 min 26 s with 100 ns; against the 50 ns step at tt, ss_cold and ff_hot, every width moved by
+less than 0.02 ns, tb by less than 4 ns, every boost width by less than 8 ns, and the blanking
+read up to 8 ns shorter (378.3 ns against 386.1 ns at ss_cold), so the sign-off step reads it
+up to about 15 ns short of the finest step (runs of 2026-12-22, outside CI, single runs of the
+bench with ngspice).
 
 Charge pump
 -----------
@@ -457,8 +486,11 @@ The pump (xschem/pump.sch) takes a 1:20 copy of Ibias from PGATE (a pfet_01v8_lv
 and L = 20 um against the 4 by 20 um by 20 um fingers of a mirror branch), adds the bias
 generator's 2 nA floor as a sink on its pMOS reference diode, and copies the sum into an UP
 source and a DN sink. Both currents are steered by nfet switches of L = 0.15 um either into
-Vcont or into VDUM, which a 26 nA follower holds near Vcont, so no switch that touches Vcont has
-more than a few millivolts across it. The switches sit in a p-well tied to VDUM, which the
+Vcont or into VDUM, which a follower holds near Vcont, so no switch that touches Vcont has
+more than a few millivolts across it. This guide once gave the follower's tail as 26 nA; the
+kit model gave about 12 nA for the two unit copies that it then had. For the acquisition boost
+the tail is twelve unit copies and the input pair pfet_01v8_lvt of W = 16 um and L = 4 um (see
+"Acquisition boost"). The switches sit in a p-well tied to VDUM, which the
 layout must isolate with deep n-well: with the well on VSS, the reverse-biased junctions on Vcont
 leaked 14 pA at ff, 125 C against the 10 pA limit.
 
@@ -480,53 +512,62 @@ leaked 14 pA at ff, 125 C against the 10 pA limit.
    * - UPON, UPOFF, DNON, DNOFF
      - input
      - Steering from pd_logic
+   * - BUPON, BUPOFF, BDNON, BDNOFF
+     - input
+     - Steering of the boost branches from pd_logic
 
-``benches/pump.sp`` holds Vcont with a source at 0.24 V and 0.62 V, takes PGATE from the PWM
+``benches/pump.sp`` holds Vcont with a source at 0.24 V, 0.62 V and 0.92 V, takes PGATE from the PWM
 core and the floor from the bias generator, and reads the pump current as the source current.
+The figures below come from ``signoff run signoff/pwll.toml --only spec`` on the build with the
+acquisition boost (2026-12-22), on the schematic; the boosted pulses are in "Acquisition boost".
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - UP, DN at 0.24 V (nA)
-     - UP, DN at 0.62 V (nA)
+     - UP at 0.24, 0.62, 0.92 V (nA)
+     - DN (nA)
      - 20 ns pair (ns)
      - Leakage (pA)
    * - tt, 27 C, 1.8 V
-     - 8.7, 8.3
-     - 17.8, 18.4
-     - -9.4, -0.8
-     - -0.02 to +0.02
+     - 8.7, 17.9, 24.8
+     - 8.4, 18.2, 26.1
+     - +8.9, +3.0, +0.7
+     - -0.03 to +0.02
    * - ss, -40 C, 1.62 V
-     - 7.7, 6.9
-     - 16.1, 16.3
-     - -0.8, +1.8
-     - -0.01 to +0.03
+     - 7.8, 16.4, 22.3
+     - 7.3, 16.5, 23.4
+     - +10.1, +3.7, -4.2
+     - -0.03 to +0.03
    * - ff, 125 C, 1.98 V
-     - 9.7, 9.0
-     - 19.5, 19.6
-     - -15.8, -6.7
-     - -4.1 to +1.5
+     - 9.7, 19.4, 26.6
+     - 9.5, 19.9, 28.0
+     - +8.4, +1.5, +0.8
+     - -7.6 to +3.9
    * - sf, 125 C, 1.62 V
-     - 8.6, 8.1
-     - 17.4, 17.5
-     - -11.5, -3.3
-     - -3.9 to +1.0
+     - 8.6, 17.3, 23.8
+     - 8.5, 17.8, 25.1
+     - +7.5, +1.7, +0.0
+     - -8.1 to +3.1
    * - fs, -40 C, 1.98 V
-     - 9.1, 8.0
-     - 19.2, 18.8
-     - -6.4, +0.8
-     - -0.01 to +0.03
+     - 9.1, 19.3, 26.7
+     - 8.5, 19.4, 28.0
+     - +10.8, +4.2, +1.3
+     - -0.03 to +0.03
 
-The figures are from ``signoff sim signoff/pwll.toml pump`` on the schematic; the pump_leakage
-row itself is judged at ff, 125 C only, and the other corners are printed here for reference.
-The mismatch lies between -3.1% and +13.4% over the CI corners (largest at fs, -40 C, 1.98 V,
-at 0.24 V), against the pump_mismatch row of 20% (runs of 2026-12-22, with the copy device at
-2.8 um).
+The pump_leakage row itself is judged at ff, 125 C only, and the other corners are printed here
+for reference; the largest leakage is at 0.92 V, above the locked range of Vcont, and at 0.24 V
+and 0.62 V it stays within -4.0 pA to +3.9 pA. The mismatch lies between -5.3% and +6.5% over
+the CI corners, against the pump_mismatch row of 20%. Before the boost, with the follower of two
+unit copies, the 20 ns pair figure read -15.8 ns to +1.8 ns and the mismatch -3.1% to +13.4%
+(runs of 2026-12-22).
 Over the nine corners of signoff/crossings/pwll_cross.toml (``signoff sim
-signoff/crossings/pwll_cross.toml pump``, 2026-12-22) the pair figure lies between -11.8 ns and
-+1.9 ns, the mismatch between -3.1% and +11.7%, and the leakage between -4.7 pA and +4.3 pA
-(largest at fs, 125 C, 1.62 V).
+signoff/crossings/pwll_cross.toml pump``, 2026-12-22, with the boost) the pair figure lies
+between -4.3 ns and +11.4 ns, the mismatch between -5.3% and +6.3%, and the leakage between
+-9.3 pA and +9.7 pA, the largest at fs, 125 C, 1.62 V at 0.24 V in constant-current mode, 0.3 pA
+inside the row; before the boost the leakage there was within -4.7 pA to +4.3 pA. The boost's
+wider switches on Vcont and the follower's idle offset have taken most of the leakage margin at
+the hot crossings, and the layout's own junctions will add to it.
 
 Three things in this bench and cell came out of the crossing runs. The follower's nfet mirror is
 nfet_01v8_lvt: with nfet_01v8 its input pair went into triode at 0.24 V at fs, 125 C and the
@@ -567,6 +608,147 @@ at 0.4 V was 1.01 times the sizing at tt and 0.90 to 1.09 times it over the CI c
 tests/test_pump_charge.py holds the charge of a 1 us pulse to the pump current times 1 us at tt,
 and both currents at 0.24 V and 0.62 V to the sizing's Vcont / Rbias / 20 plus the floor,
 within 10%.
+
+Acquisition boost
+-----------------
+
+The loop alone locks in 6 to 9 ms from power-up. The acquisition boost of the plan adds, once UP
+or DN has lasted tb, a second pair of pump branches of three times the pump current, so that a
+large phase error is corrected at four times the normal rate, while the locked loop, whose UP and
+DN times stay far under tb, never sees it (design review A1 to A4). pd_logic gives BOOST_UP and
+BOOST_DN from two boost delays (see "Phase detector and ramp logic"). The pump's boost branches
+are three separate unit devices each, a pfet_01v8 of W = 1 um and L = 4 um on IFLOOR for UP and
+an nfet_01v8 of the same size on NDN for DN, each steered into Vcont or VDUM by nfet switches of
+W = 1.26 um and L = 0.15 um, three times the main switches, in the VDUM well. One device of three
+fingers in their place gave a boost ratio that moved with the process corner by up to 11% in the
+kit model (+10.9% at fs_cold on DN), where three separate devices hold it within 0.2% at every
+CI corner but ss_cold at 0.92 V. While one sense is boosted, the other sense's main and boost
+branches, 4 Ip, idle into VDUM or out of it, so the VDUM follower's tail is twelve unit copies
+and its input pair pfet_01v8_lvt of W = 16 um and L = 4 um. The plan's six copies with the old
+pair (W = 1 um, L = 1 um) left VDUM up to 136 mV off Vcont during a boosted DN at tt; twelve
+copies with W = 4 um and L = 1 um held the boost within 69 mV but left an idle offset of 15 mV at
+0.92 V and ff, 125 C, across which the off switches leaked 13.5 pA; a pair of L = 4 um brought
+the idle offset to 7.5 mV and that leakage to 8.1 pA (single pump-bench runs of 2026-12-22,
+outside CI). With W = 4 um, the crossing run at sf, -40 C, 1.62 V found VDUM 183 mV above Vcont
+during a boosted DN at 0.92 V, where the pair's source-gate voltage left the tail too little
+headroom to sink the idle 4 Ip; W = 16 um lowers that voltage and held it at 53 mV in a single
+run of that crossing.
+
+.. list-table:: Timing of the boost
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - UP or DN rises
+     - The delay's node D starts to charge
+   * - tb later (1.15 us at tt)
+     - BOOST_UP or BOOST_DN rises: the pump current into Vcont or out of it is 4 Ip
+   * - UP or DN falls
+     - The boost falls within a gate delay, and D is emptied
+   * - A locked period
+     - UP and DN last 24 ns to 61 ns, far under tb: no boost
+
+The figures below come from ``signoff run signoff/pwll.toml --only spec`` on the build with the
+boost (2026-12-22), on the schematic; a full sign-off run of the build before the follower's
+pair was widened from 4 um to 16 um passed all four planted cases. tb is printed from the first 3 us DN and from the first 3 us UP
+of the pd bench; the boosted currents are each sense's at 0.24 V, 0.62 V and 0.92 V; the VDUM
+offset is VDUM's furthest excursion from Vcont during a boosted UP or DN pulse; the leakage is
+the pump's idle current into Vcont with the boost branches idle, in both modes, at all three
+points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tb (us)
+     - Boosted UP at 0.24, 0.62, 0.92 V (nA)
+     - Boosted DN (nA)
+     - Boost error (%)
+     - VDUM offset (mV)
+     - Leakage (pA)
+   * - tt, 27 C, 1.8 V
+     - 1.150, 1.152
+     - 34.8, 71.8, 99.2
+     - 33.4, 72.8, 104.1
+     - -0.2 to +0.0
+     - 30 to 46
+     - -0.03 to +0.02
+   * - ss, -40 C, 1.62 V
+     - 1.193, 1.194
+     - 31.0, 65.7, 91.4
+     - 29.1, 65.9, 90.8
+     - -2.9 to +2.4
+     - 24 to 41
+     - -0.03 to +0.03
+   * - ff, 125 C, 1.98 V
+     - 1.222, 1.222
+     - 38.8, 77.7, 106.4
+     - 38.0, 79.4, 111.8
+     - -0.4 to +0.0
+     - 38 to 54
+     - -7.6 to +3.9
+   * - sf, 125 C, 1.62 V
+     - 1.115, 1.114
+     - 34.6, 69.2, 95.2
+     - 33.9, 70.9, 100.2
+     - -0.3 to +0.1
+     - 33 to 48
+     - -8.1 to +3.1
+   * - fs, -40 C, 1.98 V
+     - 1.210, 1.211
+     - 36.5, 77.3, 107.0
+     - 34.1, 77.4, 111.8
+     - -0.2 to +0.1
+     - 30 to 46
+     - -0.03 to +0.03
+
+Over the nine crossings (``signoff sim signoff/crossings/pwll_cross.toml pd`` and ``pump``,
+2026-12-22) tb lies between 0.897 us (ff, 125 C, res and cap low) and 1.519 us (ff, 125 C, res
+and cap high), every boost width within -1.0 ns to +15.2 ns of its case's, the boosted current
+within -2.9% to +2.4% of 4 Ip, and VDUM within 22 mV to 57 mV of Vcont.
+
+The rows are pd_tb (0.75 us to 2 us), pd_boost (each boost width within 100 ns of its case's:
+-2.0 ns to +16.8 ns, the largest at ff_hot, where an off boost output sits a fraction of a
+millivolt above VSS by leakage and the integral over the OVERRIDE period counts it), pump_boost
+(4 Ip of its sense within 10%), pump_vdum (under 100 mV) and, on the lock bench, lock_pulse: the
+UP or DN time of the locked period, whichever is longer, under 375 ns, half of the shortest tb
+that pd_tb allows. The locked period's longest pulse is 31.0 ns at tt, 23.8 ns at ss_cold,
+60.3 ns at ff_hot, 34.9 ns at sf_hot and 30.7 ns at fs_cold, and at most 45.0 ns over the 30
+mismatch samples at tt. The ss_cold boost error of -2.9% and +2.4% is at 0.92 V, where the UP
+branches have 0.70 V of headroom at 1.62 V.
+
+The supply current at tt from the lock bench was 2.571 uA before the boost and is 2.748 uA with
+it (+177 nA), most of it the follower's tail of twelve unit copies where it had two (ten more
+copies of about 13 nA at tt); the rest was not broken down. The plan's six copies would have
+cost about 60 nA, but did not hold VDUM within the row (see above).
+
+On the lock bench the boost moved the figures a little (sign-off runs before and after): at tt
+loop_factor went from 0.943 to 0.930, the ramp time error from +0.104% to +0.062% and the
+converter peak at 35 fF and 65 fF from +0.276% and -0.014% to +0.318% and +0.029%; the
+difference between the two loads stays at 0.29%. The changed follower changed the pump's
+20 ns pair figure, and with it the static phase error.
+
+Two tests compare the boost with a hand calculation at tt (tests/test_boost.py). tb of the delay
+alone, 1.153 us, against R C ln(VDD / (VDD - Vm)) with R the generator's 1.770 Mohm, C the MiM's
+plate capacitance of 1.265 pF and the inverter threshold Vm = 0.702 V read where its output
+crosses half VDD, 1.107 us, within 15%. The charge of one 3 us UP pulse through pd_logic and the
+pump into a held Vcont of 0.4 V, 107.4 fC, against Ip 3 us + 3 Ip (3 us - tb) = 101.9 fC with Ip
+from a 0.5 us pulse of the same run (11.9 nA) and tb from the same run (1.148 us), within 10%.
+A missing boost would give about 36 fC, a doubled one about 168 fC and a boost of the wrong sense
+about -30 fC.
+
+res_boost, as two long segments, takes 776 um2 by its bounding box (808 um2 by signoff's area
+figure) against 355 um2 for the ten segments of
+res_biasgen, so pd_logic's three resistors take 1,906 um2 of the plan's 2,500 um2 entry for the
+phase detector, its logic and the boost (tests/test_area.py), before any gate is placed. A
+serpentine of more, shorter segments would be smaller but slower to simulate; the layout of
+pd_logic will have to choose.
+
+tb rests on res_xhigh_po, to which ngspice applies no temperature coefficient. On silicon the
+kit's tc1 lowers the resistor by about a quarter at 125 C, so tb at ff, 125 C with res low would
+be near 0.70 us (0.93 us in simulation times about 0.75), under the 0.75 us that design review
+A1 asks for; no simulation here shows it, and the startup bench's stop rule and the
+pump_switch_open case at the REFCLK-scaled crossing are where it would matter.
 
 Top level
 ---------
@@ -663,6 +845,9 @@ no figure, so every row of the bench fails. The figures come from the last run:
    * - loop_factor
      - One plus the slope of the change of Vcont over a period against Vcont, from the last two
        runs: the contraction of a Vcont error in one period
+   * - widest_pulse_ns
+     - The UP time or the DN time of the period (the integral of UPQ or DNQ over VDD), whichever
+       is longer
 
 An operating point with Rbias's top more than 0.1 V from Vcont is a false solution of the
 kit's res_xhigh_po (Rbias at about 100 kV, with the mirror gate above VDD). The run is then
@@ -778,12 +963,11 @@ committed file to catch that.
 Lock figures
 ~~~~~~~~~~~~
 
-The figures below come from ``signoff run signoff/pwll.toml`` on the build of the commit that
-added the top level, re-run with the fitted nodesets (2026-12-22; against the first run, only the converter
-peak at ss_cold moved, from +0.299% and +0.010%), on the schematics of the block and its sub-blocks with the
-extracted primitives. ramp_time, supply_current and loop_factor are taken at each corner's own
-supply, and converter_peak at 1.8 V with the corner's process and temperature, at RAMP loads of
-35 fF and 65 fF.
+The figures below come from ``signoff run signoff/pwll.toml --only spec`` on the build with the
+acquisition boost and the fitted nodesets (2026-12-22), on the schematics of the block and its
+sub-blocks with the extracted primitives. ramp_time, supply_current and loop_factor are taken at
+each corner's own supply, and converter_peak at 1.8 V with the corner's process and temperature,
+at RAMP loads of 35 fF and 65 fF.
 
 .. list-table::
    :header-rows: 1
@@ -795,46 +979,51 @@ supply, and converter_peak at 1.8 V with the corner's process and temperature, a
      - converter_peak at 35 fF, 65 fF (%)
      - Supply (uA)
    * - tt, 27 C, 1.8 V
-     - 0.4000
-     - 0.943
-     - +0.104
-     - +0.276, -0.014
-     - 2.57
-   * - ss, -40 C, 1.62 V
-     - 0.4006
-     - 0.952
-     - +0.068
-     - +0.297, +0.007
-     - 1.99
-   * - ff, 125 C, 1.98 V
-     - 0.3929
+     - 0.4002
      - 0.930
-     - +0.174
-     - +0.252, -0.037
-     - 4.71
+     - +0.062
+     - +0.318, +0.029
+     - 2.75
+   * - ss, -40 C, 1.62 V
+     - 0.4007
+     - 0.938
+     - +0.048
+     - +0.333, +0.043
+     - 2.16
+   * - ff, 125 C, 1.98 V
+     - 0.3933
+     - 0.922
+     - +0.081
+     - +0.305, +0.015
+     - 4.94
    * - sf, 125 C, 1.62 V
-     - 0.3994
-     - 0.937
-     - +0.113
-     - +0.246, -0.044
-     - 3.15
+     - 0.3996
+     - 0.930
+     - +0.068
+     - +0.296, +0.006
+     - 3.34
    * - fs, -40 C, 1.98 V
-     - 0.4000
-     - 0.943
-     - +0.108
-     - +0.304, +0.015
-     - 2.28
+     - 0.4002
+     - 0.926
+     - +0.062
+     - +0.337, +0.047
+     - 2.45
+
+Before the boost, the sign-off run of the top level with the fitted nodesets gave at tt 0.4000 V,
+0.943, +0.104%, +0.276% and -0.014%, 2.57 uA, and at the other corners loop factors of 0.930 to
+0.952 and ramp times of +0.068% to +0.174%.
 
 The specification allows 1% for ramp_time and converter_peak and 5 uA of supply current at tt;
 loop_factor is an own row between 0 and 0.98. The supply current is specified at tt only, and
 the other corners are printed for reference. Over 30 fixed-seed mismatch samples at tt the
-converter peak has a sigma of 0.66% (mean +0.02%, from -1.32% to +1.61%) against the
-specification's 1.5%, in the sign-off run with the fitted nodesets of "Operating point of the
-lock bench" (2026-12-22), where no run repeated for a false operating point and none printed an
-ngspice error. The first timed CI run, with the hand nodesets, lost three of the 30 samples to
-the error; a run of the same bench before that gave a sigma of 0.55% over 30 samples, with
-three samples repeating one run for a false operating point, so the samples' search paths, not
-only the seeds, move the figure by about 0.1%.
+converter peak has a sigma of 0.66% (mean +0.07%, from -1.25% to +1.69%) against the
+specification's 1.5%, in the sign-off run with the boost and the fitted nodesets of "Operating
+point of the lock bench" (2026-12-22), where no run repeated for a false operating point and none
+printed an ngspice error; before the boost it was 0.66% as well (mean +0.02%). The first timed CI
+run, with the hand nodesets, lost three of the 30 samples to the error; a run of the same bench
+before that gave a sigma of 0.55% over 30 samples, with three samples repeating one run for a
+false operating point, so the samples' search paths, not only the seeds, move the figure by
+about 0.1%.
 
 The converter peak lies above VREF by about the comparator's delay over the ramp time (about
 0.2% at 100 ns) at 50 fF, and the two ends of the load window lie 0.29% apart. At tt the
@@ -903,10 +1092,12 @@ a period of it costs 6.2 s at tt (1,470 time points), and a lock search of three
 Lock at the crossings
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/crossings/pwll_cross.toml lock --schematic`` ran the lock bench at the
-nine crossings (2026-12-22, the last corner again after the search was given a fifth run). The
-lock Vcont spans 0.230 V to 0.621 V, the silicon range of the sizing, and every search ended in
-three to five runs.
+``signoff sim signoff/crossings/pwll_cross.toml lock --schematic --samples 0`` ran the lock bench
+at the nine crossings on the build with the acquisition boost (2026-12-22). The lock Vcont spans
+0.230 V to 0.621 V, the silicon range of the sizing, every search ended, and no run repeated for
+a false operating point or printed an ngspice error. The longest UP or DN time of a locked
+period was 17.9 ns to 53.7 ns (lock_pulse). Before the boost the same crossings gave loop
+factors of 0.889 to 0.967 and ramp times of +0.054% to +0.140%.
 
 .. list-table::
    :header-rows: 1
@@ -917,44 +1108,44 @@ three to five runs.
      - ramp_time (%)
      - converter_peak at 35 fF, 65 fF (%)
    * - ss, -40 C, 1.62 V, R and C high
-     - 0.5242
-     - 0.966
-     - +0.054
-     - +0.359, +0.104
+     - 0.5243
+     - 0.953
+     - +0.042
+     - +0.375, +0.120
    * - ss, -40 C, 1.62 V, R and C low
-     - 0.2970
-     - 0.920
-     - +0.098
-     - +0.249, -0.082
+     - 0.2971
+     - 0.914
+     - +0.060
+     - +0.288, -0.043
    * - ff, 125 C, 1.62 V, R and C low
-     - 0.2911
-     - 0.901
-     - +0.100
-     - +0.249, -0.082
+     - 0.2913
+     - 0.896
+     - +0.039
+     - +0.302, -0.029
    * - ff, 125 C, 1.62 V, R and C high
-     - 0.5160
-     - 0.954
-     - +0.140
-     - +0.249, -0.006
-   * - sf, -40 C, 1.62 V
-     - 0.4002
-     - 0.944
-     - +0.076
-     - +0.289, -0.000
-   * - fs, 125 C, 1.62 V
-     - 0.3839
+     - 0.5163
      - 0.946
-     - +0.134
-     - +0.232, -0.057
+     - +0.078
+     - +0.318, +0.063
+   * - sf, -40 C, 1.62 V
+     - 0.4004
+     - 0.932
+     - +0.046
+     - +0.331, +0.042
+   * - fs, 125 C, 1.62 V
+     - 0.3843
+     - 0.932
+     - +0.041
+     - +0.323, +0.034
    * - ss, -40 C, R and C high, 11,817 Hz
-     - 0.6206
-     - 0.967
-     - +0.073
+     - 0.6208
+     - 0.961
+     - +0.043
      - not judged
    * - ff, 125 C, R and C low, 7,950 Hz
-     - 0.2302
-     - 0.889
-     - +0.102
+     - 0.2305
+     - 0.861
+     - -0.005
      - not judged
 
 The tt row of the crossings repeats the CI run. At the two REFCLK-scaled corners the lock
@@ -1005,3 +1196,6 @@ rules must hold there:
   (case S1), which the pd bench already holds at the level of the detector.
 * The layout must keep the two ramps' wiring equal, or the trim must take up the difference,
   because the trim is balanced for the primitives' own extracted wiring only.
+* The startup bench runs on the boosted block: its no-progress stop, the start from above lowered
+  by the preset UP's boosted rise (A4), and the pump_switch_open case that the boost would
+  otherwise let rest just outside tb (A1).

@@ -38,7 +38,7 @@ TEMPS = (-40, 27, 125)
 SHIFT_V = 0.03
 
 # cells of the lock bench besides the schematic netlist of pwll, which holds its own subcells
-PRIMITIVES = ("res_biasgen", "diffpair_plvt_ota", "res_rbias", "mirror_plvt_pwll", "diffpair_n_comp",
+PRIMITIVES = ("res_biasgen", "res_boost", "diffpair_plvt_ota", "res_rbias", "mirror_plvt_pwll", "diffpair_n_comp",
               "res_cmpload", "mim_cramp", "mim_cp", "ramp_trim")
 
 INCLUDE = ".include benches/lock_nodesets.inc"

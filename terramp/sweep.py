@@ -24,6 +24,9 @@ PRIMITIVES = [
     Resistor("res_rbias", w_um=sizing.RBIAS_WIDTH_UM, segments=sizing.RBIAS_SEGMENTS,
              value_ohm=round(sizing.size().rbias_ohm)),
     Resistor("res_biasgen", w_um=0.35, segments=10, l_um=20.0),
+    # the boost delay's resistor: two long segments, so that a simulation carries four of the
+    # kit's behavioural elements for it rather than twenty
+    Resistor("res_boost", w_um=0.35, segments=2, l_um=120.0),
     Resistor("res_cmpload", w_um=0.35, segments=20, value_ohm=3.2e6),
     Resistor("res_short", w_um=0.69, segments=1, l_um=1.0),
     Resistor("res_mid", w_um=1.41, segments=2, l_um=10.0),

@@ -47,6 +47,9 @@ SUB_BLOCKS_UM2 = {
     "comparator": (2500.0, ["res_cmpload", "res_cmpload", "diffpair_n_comp"]),
     "pwm_core": (11000.0, ["mirror_plvt_pwll", "diffpair_plvt_ota", "res_rbias"]),
     "ramp_trim": (100.0, ["ramp_trim"]),
+    # the blanking resistor and the two boost delays' resistors; the MiM capacitors of pd_logic
+    # are drawn over its gates
+    "pd_logic": (2500.0, ["res_biasgen", "res_boost", "res_boost"]),
 }
 
 

@@ -16,13 +16,14 @@ STANDIN = Path("tests/cases/lock_standin.sp")
 
 
 def run_standin(tmp_path, q=0.93, target=0.4023, law=0, late="100n", peak=1.005, phi_end="0", false=0,
-                cmpfalse=0):
+                cmpfalse=0, up_w="40n", dn_w="20n"):
     title, body = DECK.read_text().split("\n", 1)
     # the stand-in has none of the block's inner nets that the generated nodesets name
     assert nodesets.INCLUDE in body
     body = body.replace(nodesets.INCLUDE, "")
     params = (f".temp 27\n.param sw_sky130_fd_pr__res_xhigh_po_rs=2000 sw_cap_mim_ca=2e-15 sw_cap_mim_dw=0.15e-6\n"
               f".param sw_vth0_sky130_fd_pr__nfet_01v8=0 sw_vth0_sky130_fd_pr__pfet_01v8=0 cmpfalse_standin={cmpfalse}\n"
+              f".param up_w_standin={up_w} dn_w_standin={dn_w}\n"
               f".param vdd=1.8 refclk_hz=10000 ramp_load=50f q_standin={q} v_standin={target} "
               f"law_standin={law} fb_late_standin={late} peak_standin={peak} phi_end_standin={phi_end} "
               f"false_standin={false}")
@@ -47,6 +48,13 @@ def test_search_finds_a_stable_equilibrium_from_either_side(tmp_path, target):
     assert single(log, "ramp_time_error_pct") == pytest.approx(0.2, abs=0.005)
     assert single(log, "peak_error_pct") == pytest.approx(0.5, abs=0.01)
     assert single(log, "supply_current_ua") == pytest.approx(1.8, abs=0.01)
+
+
+@pytest.mark.parametrize("up_w, dn_w, widest", [("40n", "20n", 40), ("20n", "300n", 300), ("376n", "10n", 376)])
+def test_widest_pulse_is_the_longer_of_up_and_dn(tmp_path, up_w, dn_w, widest):
+    # either order, and one just past the lock_pulse row (375 ns), which the bench prints as it is
+    log = run_standin(tmp_path, up_w=up_w, dn_w=dn_w)
+    assert single(log, "widest_pulse_ns") == pytest.approx(widest, abs=2)
 
 
 def test_contraction_just_past_the_row_is_reported_as_it_is(tmp_path):
@@ -130,7 +138,7 @@ def test_deck_keeps_the_step_settings_of_the_study():
 
 
 BLOCK = ["pwll", "biasgen", "pwm_core", "comparator", "pd_logic", "pump", "mim_cramp", "mim_cp", "ramp_trim",
-         "mirror_plvt_pwll", "diffpair_plvt_ota", "diffpair_n_comp", "res_rbias", "res_biasgen", "res_cmpload"]
+         "mirror_plvt_pwll", "diffpair_plvt_ota", "diffpair_n_comp", "res_rbias", "res_biasgen", "res_boost", "res_cmpload"]
 
 
 def test_ramp_load_window_against_hand_calculation(tmp_path):

@@ -34,10 +34,10 @@ def test_charge_of_one_pulse_is_the_current_times_its_width(log):
 
 
 def test_pump_current_is_the_sizing_current(log):
-    # Vcont / Rbias / 20 plus the floor, with the typical Rbias of the sizing, at both points
+    # Vcont / Rbias / 20 plus the floor, with the typical Rbias of the sizing, at every point
     size = sizing.size()
     points = figure(log, "vcont_v")
-    assert points == [0.24, 0.62]
+    assert points == [0.24, 0.62, 0.92]
     for point, up_na, dn_na in zip(points, figure(log, "up_na"), figure(log, "dn_na")):
         planned = (point / size.rbias_ohm / size.spec.pump_ratio + size.spec.floor_a) * 1e9
         print(f"Vcont {point} V: UP {up_na:.2f} nA, DN {dn_na:.2f} nA, sizing {planned:.2f} nA")
@@ -49,5 +49,5 @@ def test_constant_current_mode_turns_the_follower_off(log):
     # the second leakage figure of each Vcont is taken with OVERRIDE high, where Rbias carries no
     # current; an alter that did not take effect would leave Vcont across it
     across = figure(log, "override_rbias_v")
-    assert len(across) == 2
+    assert len(across) == 3
     assert all(abs(value) < 0.01 for value in across), across

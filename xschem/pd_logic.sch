@@ -262,3 +262,22 @@ C {lab_pin.sym} 570 150 0 0 {name=l134 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 570 170 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 130 0 0 {name=l136 sig_type=std_logic lab=DNON}
 C {lab_pin.sym} 730 130 0 1 {name=l137 sig_type=std_logic lab=DNOFF}
+C {iopin.sym} -900 -300 0 0 {name=p_bupon lab=BUPON}
+C {iopin.sym} -900 -260 0 0 {name=p_bupoff lab=BUPOFF}
+C {iopin.sym} -900 -220 0 0 {name=p_bdnon lab=BDNON}
+C {iopin.sym} -900 -180 0 0 {name=p_bdnoff lab=BDNOFF}
+T {acquisition boost: BOOST_UP once UP has lasted tb, cleared with UP; BOOST_DN likewise from DN; OVERRIDE holds both low} -400 250 0 0 0.3 0.3 {}
+C {boostdly.sym} -300 350 0 0 {name=XBU}
+C {lab_pin.sym} -380 310 0 0 {name=l138 sig_type=std_logic lab=UPQ}
+C {lab_pin.sym} -380 330 0 0 {name=l139 sig_type=std_logic lab=OVERRIDE}
+C {lab_pin.sym} -220 310 0 1 {name=l140 sig_type=std_logic lab=BUPON}
+C {lab_pin.sym} -220 330 0 1 {name=l141 sig_type=std_logic lab=BUPOFF}
+C {lab_pin.sym} -380 370 0 0 {name=l142 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -380 390 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {boostdly.sym} 100 350 0 0 {name=XBD}
+C {lab_pin.sym} 20 310 0 0 {name=l144 sig_type=std_logic lab=DNQ}
+C {lab_pin.sym} 20 330 0 0 {name=l145 sig_type=std_logic lab=OVERRIDE}
+C {lab_pin.sym} 180 310 0 1 {name=l146 sig_type=std_logic lab=BDNON}
+C {lab_pin.sym} 180 330 0 1 {name=l147 sig_type=std_logic lab=BDNOFF}
+C {lab_pin.sym} 20 370 0 0 {name=l148 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 390 0 0 {name=l149 sig_type=std_logic lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -90 60 -90 {}
-L 4 -60 90 60 90 {}
-L 4 -60 -90 -60 90 {}
-L 4 60 -90 60 90 {}
+L 4 -60 170 60 170 {}
+L 4 -60 -90 -60 170 {}
+L 4 60 -90 60 170 {}
 B 5 -82.5 -72.5 -77.5 -67.5 {name=VDD dir=inout}
 B 5 -82.5 -52.5 -77.5 -47.5 {name=VSS dir=inout}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=REFCLK dir=inout}
@@ -26,6 +26,10 @@ B 5 77.5 47.5 82.5 52.5 {name=CONVRST dir=inout}
 B 5 77.5 67.5 82.5 72.5 {name=COMPRST dir=inout}
 B 5 -82.5 47.5 -77.5 52.5 {name=UPQ dir=inout}
 B 5 -82.5 67.5 -77.5 72.5 {name=DNQ dir=inout}
+B 5 77.5 87.5 82.5 92.5 {name=BUPON dir=inout}
+B 5 77.5 107.5 82.5 112.5 {name=BUPOFF dir=inout}
+B 5 77.5 127.5 82.5 132.5 {name=BDNON dir=inout}
+B 5 77.5 147.5 82.5 152.5 {name=BDNOFF dir=inout}
 L 7 -80 -70 -60 -70 {}
 T {VDD} -55 -76 0 0 0.15 0.15 {}
 L 7 -80 -50 -60 -50 {}
@@ -56,5 +60,13 @@ L 7 -80 50 -60 50 {}
 T {UPQ} -55 44 0 0 0.15 0.15 {}
 L 7 -80 70 -60 70 {}
 T {DNQ} -55 64 0 0 0.15 0.15 {}
+L 7 80 90 60 90 {}
+T {BUPON} 55 84 0 1 0.15 0.15 {}
+L 7 80 110 60 110 {}
+T {BUPOFF} 55 104 0 1 0.15 0.15 {}
+L 7 80 130 60 130 {}
+T {BDNON} 55 124 0 1 0.15 0.15 {}
+L 7 80 150 60 150 {}
+T {BDNOFF} 55 144 0 1 0.15 0.15 {}
 T {pd_logic} -55 -112 0 0 0.2 0.2 {}
-T {@name} -55 95 0 0 0.2 0.2 {}
+T {@name} -55 175 0 0 0.2 0.2 {}

@@ -233,11 +233,11 @@ C {lab_pin.sym} 70 -80 0 1 {name=l45 sig_type=std_logic lab=XDN}
 C {lab_pin.sym} 30 -50 0 0 {name=l46 sig_type=std_logic lab=DNOFF}
 C {lab_pin.sym} 70 -20 0 1 {name=l47 sig_type=std_logic lab=VDUM}
 C {lab_pin.sym} 70 -50 0 1 {name=l48 sig_type=std_logic lab=VDUM}
-T {VDUM follower: an lvt mirror keeps the input pair saturated at 0.24 V} -400 100 0 0 0.3 0.3 {}
+T {VDUM follower: an lvt mirror keeps the input pair saturated at 0.24 V; its tail of twelve unit copies (12 Ip) sinks or sources the 4 Ip that idles into VDUM during a boost within 0.1 V, with an input pair of W = 16 um, L = 4 um deep in weak inversion: long, so that its drain voltages, which differ by up to 0.6 V, move its currents little, and wide, so that its source-gate voltage leaves the tail in saturation at 0.92 V, -40 C and 1.62 V} -400 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 200 0 0 {name=MBT
 L=4
-W=2
-nf=1
+W=12
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -253,8 +253,8 @@ C {lab_pin.sym} -420 200 0 0 {name=l50 sig_type=std_logic lab=IFLOOR}
 C {lab_pin.sym} -380 170 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -380 200 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 200 0 0 {name=MBA
-L=1
-W=1
+L=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -271,8 +271,8 @@ C {lab_pin.sym} -270 200 0 0 {name=l54 sig_type=std_logic lab=VCONT}
 C {lab_pin.sym} -230 170 0 1 {name=l55 sig_type=std_logic lab=BT}
 C {lab_pin.sym} -230 200 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 200 0 0 {name=MBB
-L=1
-W=1
+L=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -324,3 +324,189 @@ C {lab_pin.sym} 220 170 0 1 {name=l65 sig_type=std_logic lab=VDUM}
 C {lab_pin.sym} 180 200 0 0 {name=l66 sig_type=std_logic lab=BD}
 C {lab_pin.sym} 220 230 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {iopin.sym} -700 -240 0 0 {name=p_bupon lab=BUPON}
+C {iopin.sym} -700 -200 0 0 {name=p_bupoff lab=BUPOFF}
+C {iopin.sym} -700 -160 0 0 {name=p_bdnon lab=BDNON}
+C {iopin.sym} -700 -120 0 0 {name=p_bdnoff lab=BDNOFF}
+T {acquisition boost: a second UP source and DN sink of three unit copies each (3 Ip), steered and held at VDUM like the main branches, through switches three times as wide} -400 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 380 0 0 {name=MSUB1
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -80 350 0 1 {name=l77 sig_type=std_logic lab=XUPB}
+C {lab_pin.sym} -120 380 0 0 {name=l78 sig_type=std_logic lab=BUPON}
+C {lab_pin.sym} -80 410 0 1 {name=l79 sig_type=std_logic lab=VCONT}
+C {lab_pin.sym} -80 380 0 1 {name=l80 sig_type=std_logic lab=VDUM}
+C {sky130_fd_pr/nfet_01v8.sym} 50 380 0 0 {name=MSUB2
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 70 350 0 1 {name=l81 sig_type=std_logic lab=XUPB}
+C {lab_pin.sym} 30 380 0 0 {name=l82 sig_type=std_logic lab=BUPOFF}
+C {lab_pin.sym} 70 410 0 1 {name=l83 sig_type=std_logic lab=VDUM}
+C {lab_pin.sym} 70 380 0 1 {name=l84 sig_type=std_logic lab=VDUM}
+C {sky130_fd_pr/nfet_01v8.sym} 200 380 0 0 {name=MSDB1
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 350 0 1 {name=l85 sig_type=std_logic lab=XDNB}
+C {lab_pin.sym} 180 380 0 0 {name=l86 sig_type=std_logic lab=BDNON}
+C {lab_pin.sym} 220 410 0 1 {name=l87 sig_type=std_logic lab=VCONT}
+C {lab_pin.sym} 220 380 0 1 {name=l88 sig_type=std_logic lab=VDUM}
+C {sky130_fd_pr/nfet_01v8.sym} 350 380 0 0 {name=MSDB2
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 370 350 0 1 {name=l89 sig_type=std_logic lab=XDNB}
+C {lab_pin.sym} 330 380 0 0 {name=l90 sig_type=std_logic lab=BDNOFF}
+C {lab_pin.sym} 370 410 0 1 {name=l91 sig_type=std_logic lab=VDUM}
+C {lab_pin.sym} 370 380 0 1 {name=l92 sig_type=std_logic lab=VDUM}
+C {sky130_fd_pr/pfet_01v8.sym} -400 520 0 0 {name=MUPB1
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -380 490 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -420 520 0 0 {name=l94 sig_type=std_logic lab=IFLOOR}
+C {lab_pin.sym} -380 550 0 1 {name=l95 sig_type=std_logic lab=XUPB}
+C {lab_pin.sym} -380 520 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -400 650 0 0 {name=MDNB1
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -380 620 0 1 {name=l97 sig_type=std_logic lab=XDNB}
+C {lab_pin.sym} -420 650 0 0 {name=l98 sig_type=std_logic lab=NDN}
+C {lab_pin.sym} -380 680 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -380 650 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -550 520 0 0 {name=MUPB2
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -530 490 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -570 520 0 0 {name=l102 sig_type=std_logic lab=IFLOOR}
+C {lab_pin.sym} -530 550 0 1 {name=l103 sig_type=std_logic lab=XUPB}
+C {lab_pin.sym} -530 520 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -550 650 0 0 {name=MDNB2
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -530 620 0 1 {name=l105 sig_type=std_logic lab=XDNB}
+C {lab_pin.sym} -570 650 0 0 {name=l106 sig_type=std_logic lab=NDN}
+C {lab_pin.sym} -530 680 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -530 650 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -700 520 0 0 {name=MUPB3
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -680 490 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -720 520 0 0 {name=l110 sig_type=std_logic lab=IFLOOR}
+C {lab_pin.sym} -680 550 0 1 {name=l111 sig_type=std_logic lab=XUPB}
+C {lab_pin.sym} -680 520 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -700 650 0 0 {name=MDNB3
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -680 620 0 1 {name=l113 sig_type=std_logic lab=XDNB}
+C {lab_pin.sym} -720 650 0 0 {name=l114 sig_type=std_logic lab=NDN}
+C {lab_pin.sym} -680 680 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -680 650 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {boost source and sink: three separate unit devices each; one device of three fingers gave a ratio that moved by up to 11% with the process corner in the kit model} -400 460 0 0 0.3 0.3 {}

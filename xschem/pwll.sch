@@ -121,3 +121,11 @@ C {lab_pin.sym} 720 -230 0 1 {name=l61 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 680 -200 0 0 {name=l62 sig_type=std_logic lab=CONVRST}
 C {lab_pin.sym} 720 -170 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -200 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 -510 0 1 {name=l900 sig_type=std_logic lab=BUPON}
+C {lab_pin.sym} 420 -510 0 0 {name=l901 sig_type=std_logic lab=BUPON}
+C {lab_pin.sym} 180 -490 0 1 {name=l902 sig_type=std_logic lab=BUPOFF}
+C {lab_pin.sym} 420 -490 0 0 {name=l903 sig_type=std_logic lab=BUPOFF}
+C {lab_pin.sym} 180 -470 0 1 {name=l904 sig_type=std_logic lab=BDNON}
+C {lab_pin.sym} 420 -470 0 0 {name=l905 sig_type=std_logic lab=BDNON}
+C {lab_pin.sym} 180 -450 0 1 {name=l906 sig_type=std_logic lab=BDNOFF}
+C {lab_pin.sym} 420 -450 0 0 {name=l907 sig_type=std_logic lab=BDNOFF}

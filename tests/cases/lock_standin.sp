@@ -14,8 +14,11 @@ Rramp rampsrc RAMP 1
 Rfb FB VSS 1meg
 Rsupply VDD VSS 1meg
 Xpd VDD VSS pdstub
-Rupq upq VSS 1meg
-Rdnq dnq VSS 1meg
+* UP from the rising edge for up_w_standin, DN for dn_w_standin before it
+Vupq upq VSS pwl(0 0 {fall + half} 0 {fall + half + 1n} {vdd} {fall + half + up_w_standin} {vdd}
++ {fall + half + up_w_standin + 1n} 0)
+Vdnq dnq VSS pwl(0 0 {fall + half - dn_w_standin} 0 {fall + half - dn_w_standin + 1n} {vdd} {fall + half} {vdd}
++ {fall + half + 1n} 0)
 
 * the nets that the bench presets or gives nodesets, each on its own resistor
 Rgate gate VSS 1meg

@@ -1,0 +1,27 @@
+* stand-in for the pump bench's cells: a pump whose plain currents are ip_standin, whose boost
+* multiplies each sense by (1 + 3 b), and whose VDUM moves from Vcont by a set step during
+* each boosted pulse
+.subckt biasgen VDD VSS ICN ICP IOTA IFLOOR
+Rif IFLOOR VSS 1meg
+Rota IOTA VSS 1meg
+Rnb nb VSS 1meg
+Rpb pb VSS 1meg
+.ends biasgen
+
+.subckt pwm_core VDD VSS VCONT IBOTA OTAOUT GATE OVERRIDE ICONST PGATE IRAMP ICONV
+Evr vr VSS VCONT VSS 1
+Rpgate PGATE VSS 1meg
+Rgate GATE VSS 1meg
+Rx x VSS 1meg
+Rd1 d1 VSS 1meg
+Rtail tail VSS 1meg
+Rpcas pcas VSS 1meg
+Rxin xin VSS 1meg
+.ends pwm_core
+
+.subckt pump VDD VSS VCONT PGATE IFLOOR UPON UPOFF DNON DNOFF BUPON BUPOFF BDNON BDNOFF
+Bpump VSS VCONT I = {ip_standin} * (v(upon) / {vdd} * (1 + 3 * {bup_standin} * v(bupon) / {vdd})
++ - v(dnon) / {vdd} * (1 + 3 * {bdn_standin} * v(bdnon) / {vdd}))
+Bvdum vdum VSS V = v(vcont) + {upoff_standin} * v(bupon) / {vdd} + {dnoff_standin} * v(bdnon) / {vdd}
+Rnref nref VSS 1meg
+.ends pump

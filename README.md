@@ -1,6 +1,6 @@
 # terramp
 
-terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows. The block's layout, the startup, drift and model benches, and the Verilog-A model are not built yet.
+terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump with its acquisition boost (a second pair of pump branches of three times the pump current, switched once UP or DN has lasted a delay tb of about 1.15 us) and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows. The block's layout, the startup, drift and model benches, and the Verilog-A model are not built yet.
 
 Every layout is drawn by Python that writes Magic 8.3 Tcl, and every block schematic is drawn in xschem 3.4 (xschem/), which `make` netlists into build/spice. Magic runs in batch, one run folder for each cell, and writes the GDS. Each generator also writes the SPICE subcircuit of its cell from the same parameters, without reading the layout, so LVS compares two independent views. Devices are repeated rather than multiplied (no `m=`), and dummies appear as shorted devices. Nothing that is built is committed.
 
@@ -116,9 +116,9 @@ The resistor and pnp benches print raw figures, and `python -m terramp post-resi
 | benches/comparator.sp | the comparator from the bias generator, and a copy at the bias currents that the bias resistor's silicon drift gives, on a 20 mV/us ramp | delay_ns, reset_b_v, supply_ua |
 | benches/comparator_trip.sp | the same two comparators on a 0.25 mV/us ramp, also over 30 mismatch samples | offset_mv, offset_silicon_mv, hysteresis_mv |
 | benches/bias.sp | the bias generator from VDD ramped in 10 us out of its zero-current state | supply_ua, and from `python -m terramp post-bias` start_us and each output current |
-| benches/pd.sp | pd_logic with REFCLK and B from the bench, in nine cases | width_error_us of UP and DN in each case, blanking_ns |
-| benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V and 0.62 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa, override_rbias_v |
-| benches/lock.sp | the whole block (pwll), one-period closed-loop runs from a preset Vcont, a secant search for the Vcont whose change over a period is zero; its nodesets are benches/lock_nodesets.inc | ramp_time_error_pct, peak_error_pct, supply_current_ua, vcont_v, loop_factor |
+| benches/pd.sp | pd_logic with REFCLK and B from the bench, in twelve cases on two instances and four power-up instances, 0.5 us and 3 us pulses among them | width_error_us of UP and DN in each case, blanking_ns, tb_us from UP and from DN, boost_error_us of BOOST_UP and BOOST_DN in each case |
+| benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V, 0.62 V and 0.92 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa, override_rbias_v, boost_up_na, boost_dn_na, boost_error_pct (against 4 Ip of its sense), vdum_offset_mv during each boosted pulse |
+| benches/lock.sp | the whole block (pwll), one-period closed-loop runs from a preset Vcont, a secant search for the Vcont whose change over a period is zero; its nodesets are benches/lock_nodesets.inc | ramp_time_error_pct, peak_error_pct, supply_current_ua, vcont_v, loop_factor, widest_pulse_ns (the longer of the UP and DN time of the locked period) |
 | benches/ramp_charge.sp | the comparator from the bias generator, its input taken from 0 V to VREF | input_charge_fc, which the RAMP trim is sized for |
 
 benches/lock_nodesets.inc is generated by `python -m terramp nodesets --jobs 8` (84 operating points of pwll, about a minute on 8 cores) and committed; make it again whenever a schematic of the block changes, because a nodeset on a net that the block has lost stops ngspice (doc/pwll.rst, "Operating point of the lock bench"). With `--fresh` it starts from the bench's hand nodesets only.
