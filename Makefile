@@ -58,14 +58,28 @@ crossings: layouts netlists
 
 check: test signoff
 
-# loop_factor of the lock bench against a plain 20-period settling run at tt, outside CI
+# Outside CI, at tt: loop_factor of the lock bench against a plain 20-period settling run; Tinf
+# of the start from below against the lock bench's ramp time (design review T3); and the starts
+# with the other pairings of flip-flop and REFCLK phase (below: DN with REFCLK low, UP with
+# REFCLK high, UP with REFCLK low; above: DN with REFCLK high, DN with REFCLK low, UP with
+# REFCLK high)
 LOCK_LOG = build/full/lock/spec/lock/tt/run.log
+PAIRINGS = 0,0,0,1 1,1,0,0 1,0,1,1
 
 full: layouts netlists
 	signoff sim signoff/pwll.toml lock --corner tt --schematic --samples 0 --out build/full/lock
 	signoff sim signoff/full/pwll_full.toml settle --corner tt --schematic --out build/full/settle \
 		--at vfound=$$($(PY) -m terramp figure $(LOCK_LOG) vcont_v)
 	$(PY) -m terramp loop-check $(LOCK_LOG) $$(ls build/full/settle/spec/settle/tt*/run.log)
+	signoff sim signoff/pwll.toml startup --corner tt --schematic --samples 0 --out build/full/startup
+	$(PY) -m terramp tinf-check $(LOCK_LOG) build/full/startup/spec/startup/tt/run.log
+	@for pairing in $(PAIRINGS); do \
+		set -- $$(echo $$pairing | tr , ' '); \
+		echo "== startup with below_up=$$1 below_high=$$2 above_up=$$3 above_high=$$4"; \
+		signoff sim signoff/pwll.toml startup --corner tt --schematic --samples 0 \
+			--at below_up=$$1 --at below_high=$$2 --at above_up=$$3 --at above_high=$$4 \
+			--out build/full/startup_$$1$$2$$3$$4 || exit 1; \
+	done
 
 # time from parameters to GDS, one instance at a time
 bench: venv

@@ -33,20 +33,18 @@ Vbs bs 0 pwl(0 0
 Vovs overs 0 pwl(0 0 {2.5 * period} 0 {2.5 * period + 2n} {vdd} {3.5 * period} {vdd} {3.5 * period + 2n} 0)
 Xs vdd 0 refclk bs overs fbs ups upsb dns dnsb ds cs rs upqs dnqs bups bupsb bdns bdnsb pd_logic
 
-* Power-up with one flip-flop set, in either REFCLK phase, and no crossing (Vcont at 0 V):
-* UP must take the whole high half of the first full period.
+* Power-up with one flip-flop set and no crossing (Vcont at 0 V): UP must take the whole high
+* half of the first full period. The startup bench starts the block from below with the DN
+* flip-flop set and REFCLK high, and from above with the UP flip-flop set and REFCLK low, at
+* every CI corner, so this bench holds the two other pairings: DN set with REFCLK low, and UP set
+* with REFCLK high (doc/pwll.rst, "Run time").
 Vclkl refclkl 0 pulse(0 {vdd} {half} 2n 2n {half - 2n} {period})
 Vlow blow 0 0
-Xdnh vdd 0 refclk blow override fb1 up1 up1b dn1 dn1b d1 c1 r1 upq1 dnq1
-+ bu1 bu1b bd1 bd1b pd_logic
 Xdnl vdd 0 refclkl blow override fb2 up2 up2b dn2 dn2b d2 c2 r2 upq2 dnq2
 + bu2 bu2b bd2 bd2b pd_logic
 Xuph vdd 0 refclk blow override fb3 up3 up3b dn3 dn3b d3 c3 r3 upq3 dnq3
 + bu3 bu3b bd3 bd3b pd_logic
-Xupl vdd 0 refclkl blow override fb4 up4 up4b dn4 dn4b d4 c4 r4 upq4 dnq4
-+ bu4 bu4b bd4 bd4b pd_logic
-.ic v(dnq1)={vdd} v(xdnh.dfqb)=0 v(dnq2)={vdd} v(xdnl.dfqb)=0
-+ v(upq3)={vdd} v(xuph.ufqb)=0 v(upq4)={vdd} v(xupl.ufqb)=0
+.ic v(dnq2)={vdd} v(xdnl.dfqb)=0 v(upq3)={vdd} v(xuph.ufqb)=0
 
 .option method = gear trtol = 1
 
@@ -56,10 +54,10 @@ Xupl vdd 0 refclkl blow override fb4 up4 up4b dn4 dn4b d4 c4 r4 upq4 dnq4
 * corners, even with a 1 ns time step. With trtol = 1, runs of this deck at tt, ss_cold and
 * ff_hot with time steps of 20 ns, 50 ns and 200 ns gave every width error within 0.02 ns of each
 * other, and blanking figures within 18 ns: 370.7 ns, 381.4 ns and 388.4 ns at ss_cold (runs of
-* 2026-12-22, before the boost). With the boost delays the bench took 6 min at tt with a 50 ns
-* step, and a 100 ns step (this one) halves that; against the 50 ns step at tt, ss_cold and
-* ff_hot, every width moved by less than 0.02 ns, tb by less than 4 ns, every boost width by
-* less than 8 ns, and the blanking read up to 8 ns shorter (378.3 ns against 386.1 ns at
+* 2026-12-22, before the boost). With the boost delays the bench took 6 min 10 s at tt with a
+* 50 ns step, and a 100 ns step (this one) 3 min 26 s, on one thread; against the 50 ns step
+* at tt, ss_cold and ff_hot, every width moved by less than 0.02 ns, tb by less than 4 ns, every
+* boost width by less than 8 ns, and the blanking read up to 8 ns shorter (378.3 ns against 386.1 ns at
 * ss_cold), which with the 50 ns step's own 7 ns puts it up to 15 ns short of the finest step.
 tran 5n 700u 0 100n uic
 
@@ -85,14 +83,10 @@ meas tran u4 integ v(upon) from=$&f4 to=$&f5
 meas tran d4 integ v(dnon) from=$&f4 to=$&f5
 meas tran u5 integ v(upon) from=$&f5 to=$&f6
 meas tran d5 integ v(dnon) from=$&f5 to=$&f6
-meas tran pu1 integ v(up1) from=$&f1 to=$&f2
-meas tran pd1 integ v(dn1) from=$&f1 to=$&f2
 meas tran pu2 integ v(up2) from=$&g1 to=$&g2
 meas tran pd2 integ v(dn2) from=$&g1 to=$&g2
 meas tran pu3 integ v(up3) from=$&f1 to=$&f2
 meas tran pd3 integ v(dn3) from=$&f1 to=$&f2
-meas tran pu4 integ v(up4) from=$&g1 to=$&g2
-meas tran pd4 integ v(dn4) from=$&g1 to=$&g2
 meas tran blank trig v(xdut.clr) val=0.9 rise=1 targ v(xdut.clr) val=0.9 fall=1
 meas tran su1 integ v(ups) from=$&f1 to=$&f2
 meas tran sd1 integ v(dns) from=$&f1 to=$&f2
@@ -130,14 +124,10 @@ let e4u = u4 * k - half * 1e6
 let e4d = d4 * k
 let e5u = u5 * k
 let e5d = d5 * k - (half * 1e6 - 2)
-let e6u = pu1 * k - half * 1e6
-let e6d = pd1 * k
 let e7u = pu2 * k - half * 1e6
 let e7d = pd2 * k
 let e8u = pu3 * k - half * 1e6
 let e8d = pd3 * k
-let e9u = pu4 * k - half * 1e6
-let e9d = pd4 * k
 let blank_ns = blank * 1e9
 let e10d = sd1 * k - 0.5
 let e10u = su1 * k
@@ -178,10 +168,6 @@ echo "case unblanked_up"
 echo "width_error_us = $&e5u"
 echo "case unblanked_dn"
 echo "width_error_us = $&e5d"
-echo "case powerup_dn_high_up"
-echo "width_error_us = $&e6u"
-echo "case powerup_dn_high_dn"
-echo "width_error_us = $&e6d"
 echo "case powerup_dn_low_up"
 echo "width_error_us = $&e7u"
 echo "case powerup_dn_low_dn"
@@ -190,10 +176,6 @@ echo "case powerup_up_high_up"
 echo "width_error_us = $&e8u"
 echo "case powerup_up_high_dn"
 echo "width_error_us = $&e8d"
-echo "case powerup_up_low_up"
-echo "width_error_us = $&e9u"
-echo "case powerup_up_low_dn"
-echo "width_error_us = $&e9d"
 echo "case short_dn_dn"
 echo "width_error_us = $&e10d"
 echo "case short_dn_up"

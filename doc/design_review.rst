@@ -42,9 +42,12 @@ runs of the primitives, of ``signoff run signoff/pwll.toml`` and of
        lvs and spec:startup_lock. The startup bench starts from 0 V and from
        1.2 V, prints the worse case and stops once the outcome is known. A
        companion patch of the project opens the DN switch.
-     - Not built yet. The PWLL block brings it, and
-       ``signoff run signoff/pwll.toml`` must report both faults caught while
-       the clean build passes.
+     - In part. The startup bench starts from 0 V and from 0.3 V above the lock value
+       (the plan's 1.2 V became this after S8) and stops a case early once its outcome is
+       known. The DN companion is tests/faults/pump_dn_open.patch on the schematic, an own
+       test at tt (tests/test_startup_dn_open.py): the start from above ended by the
+       no-progress rule in period 6 (doc/pwll.rst, "Planted cases of the start-up").
+       pump_switch_open itself needs the pump's layout, not built yet.
    * - R2, the lock bench measured its own preset
      - The loop time constant is 16 periods at tt and about 25 at the top of
        the Vcont range, so a 20-period window shows only 62% to 73% of a
@@ -248,13 +251,14 @@ Second review
      - High
      - Both flip-flops are cleared on every falling REFCLK edge, and no FB
        edge is forced on overflow.
-     - In part. benches/pd.sp powers pd_logic up with either flip-flop set in
-       either REFCLK phase and no FB, and UP takes the whole high half of the
-       first full period at every CI corner (pd_width). The planted fault
-       tests/faults/pd_forced_fb.patch restores the forced edge and removes
-       the falling-edge clear, and ``signoff run signoff/pwll.toml`` reports it
-       caught by pd_width. The startup bench of the block comes with the
-       block.
+     - Built. The startup bench's start from below (DN set, REFCLK high, Vcont 0 V)
+       locks at every CI corner in 28 to 36 periods, and its power-up case (VDD and REFCLK
+       ramped in 10 us) has UP high for the whole high half of its third period;
+       ``make full`` runs the other pairings at tt, and benches/pd.sp holds DN set with
+       REFCLK low and UP set with REFCLK high at every corner. tests/faults/pd_forced_fb.patch
+       is caught by pd_width and, as pd_forced_fb_startup, by startup_lock: in runs of the
+       patched block at the five CI corners the power-up case held UP for 0% and the start
+       from below ended at its floor stop in period 10.
    * - S2, the converter peak was right only for a RAMP load near 50 fF
      - RAMP is the bare converter capacitor, so 100 fF of load moves the
        peak by about 1%. A comparator with its wiring of 100 fF gives -0.5%
@@ -307,10 +311,11 @@ Second review
      - High
      - The stop comes from the floor alone, twice 2 Cp V15 / Ifloor, and
        terramp/sizing.py states the floor.
-     - In part. terramp/sizing.py states a 2 nA floor and gives the stop for
-       every PWLL corner (8.75 ms at the typical R and C), held to a hand
-       calculation in tests/test_sizing.py. The startup bench is not built
-       yet.
+     - Built. terramp/sizing.py states the 2 nA floor; the startup bench stops a case
+       before its first crossing when Vcont rose by less than half of what the floor alone
+       gives in ten periods (22.85 mV at tt), and tests/test_startup_bench.py holds the printed
+       figure to the hand calculation from the sizing within 0.1%, with cases 0.4 mV either
+       side. No healthy start was stopped at any CI corner.
    * - S6, the REFCLK-scaled corners kept the lock in periods, not in
        milliseconds
      - The loop time constant is 40 Rbias Cp in absolute time, so the
@@ -319,9 +324,10 @@ Second review
      - Medium
      - The lock time is the count of periods times 100 us at every corner, and
        converter_peak is not judged at the two scaled corners (both locked).
-     - In part. The lock bench at the two REFCLK-scaled crossings meets
-       ramp_time (+0.073% and +0.102%), and converter_peak is not judged there
-       (locked). The lock time in periods comes with the startup bench.
+     - In part. The lock bench at the two REFCLK-scaled crossings meets ramp_time,
+       and converter_peak is not judged there (locked). The startup bench prints the lock
+       time as periods times 100 us at every corner; its run at the crossings is in the
+       closing note of the commit.
    * - S7, the run-time table undercounted
      - Its total of 93 core-minutes was already above the 90 that two cores
        give, and the fault reruns and long startup runs brought it to about
@@ -330,7 +336,11 @@ Second review
      - Early stops in both directions, a run that ends once either case
        fails, the DN companion as an own test at tt, and the first CI run with
        the block timed on two cores.
-     - Not built yet. The block's first CI run brings the timing.
+     - In part. Early stops in both directions (a floor stop and a no-progress stop,
+       and a run that ends at the first failed case), the DN companion as an own test at tt,
+       and the pd bench's two power-up instances that the startup bench covers removed. The
+       fresh-clone CI on two cores is timed in doc/pwll.rst ("Run time"), where it runs
+       over the 60 minutes that two cores allow.
    * - S8, the start from 1.2 V could not hold its preset while VDD ramps
      - A pfet with gate, source and well on VDD pulls a 20 pF node preset to
        1.2 V down to 0.55 V to 0.90 V within 1 us of a 10 us VDD ramp, so at
@@ -338,8 +348,9 @@ Second review
      - Medium
      - The start from above runs with VDD already at its value and Vcont
        0.3 V above the corner's lock value from terramp/sizing.py.
-     - In part. terramp/sizing.py gives the lock Vcont of every PWLL corner
-       (doc/pwll_sizing.rst). The startup bench is not built yet.
+     - Built. The start from above runs with VDD up, its state set through the
+       operating point, and prints Vcont at its first FB: 0.697 V to 0.700 V at the CI corners
+       for a lock value of 0.4 V plus 0.3 V. The open DN switch fails it at tt.
    * - S9, the pwm bench's 0.24 V point overflowed at the res-high corners
      - At ss, -40 C with res and cap high, T2 at 0.24 V is about 110 us,
        longer than the period, so overflow logic would reset the ramp first.
@@ -399,16 +410,21 @@ as built. Its findings are T1 to T5.
      - Medium
      - The last ten ramp times are fitted to Tinf + A q^n with q from the lock bench, in a run
        with the lock bench's settings, in ``make full``.
-     - Not built yet. The startup bench brings it. ``make full`` so far compares loop_factor
-       with a 20-period settling run instead (doc/pwll.rst).
+     - In part. ``python -m terramp tinf-check`` fits the last ten ramp times of the
+       start from below to Tinf + A q^n, with q the lock bench's loop_factor, and fails
+       outside 0.05%; tests/test_tinf.py holds it on synthetic sequences, a copy offset by 0.1%
+       and offsets 0.049% and 0.051% either way among them. ``make full`` runs it at tt; the
+       result is in the closing note of the commit.
    * - T4, a DN preset did not survive the VDD ramp of the start from below
      - pd_logic at ss, -40 C with VDD and REFCLK ramped in 10 us lost a DN preset within
        0.1 us and powered up with UP set, so the planted case for S1 could not fail.
      - Medium
      - Both start cases run with VDD up and the state set through the operating point, on
        flip-flop nets that carry labels at the top level, and a third case ramps VDD.
-     - In part. UPQ and DNQ are ports of pd_logic and nets of the top level, and the lock bench
-       presets them through the operating point. The startup bench is not built yet.
+     - Built. Both start cases run with VDD up and their state set through the
+       operating point (.ic without uic), and the power-up case ramps VDD and REFCLK and must
+       show UP for 90% of the high half and the bias started. The labels of the flip-flop
+       nets in the top cell come with the layout.
    * - T5, the comparator and PWM core area entries were below their own primitives
      - Two res_cmpload and diffpair_n_comp took 1,581 um2 against 1,500 um2, and Rbias sat in
        pwm_core in the schematic but under Cp in the floorplan.
@@ -442,10 +458,11 @@ and the model that test the rest are later parts.
      - High
      - tb at least 1.2% of the longest half period (0.75 us) at every corner and crossing; a
        no-progress stop in the startup bench.
-     - Here: the pd bench prints tb from UP and from DN at every CI corner and crossing, with an
-       own row pd_tb of 0.75 us to 2 us: 1.114 us to 1.222 us at the CI corners and 0.897 us to 1.519 us
-       at the crossings (doc/pwll.rst, "Acquisition boost"). The stop rule, its unit test and the
-       pump_switch_open case belong to the startup bench, a later part.
+     - In part. tb: the pd bench's pd_tb row, 1.114 us to 1.222 us at the CI corners
+       and 0.897 us to 1.519 us at the crossings. The no-progress stop is in the startup
+       bench, with a unit test on a healthy contraction of 0.96 a period (not stopped) and a
+       rest at 2% (stopped) in tests/test_startup_bench.py. pump_switch_open needs the pump's
+       layout.
    * - A2, the VDUM follower could not carry the idle current of a boost
      - While one sense is boosted, 4 Ip idles into VDUM (or out of it), against a follower tail
        of about 1 Ip (the user guide said 26 nA; the kit model gives about 12 nA), so VDUM left
@@ -473,15 +490,10 @@ and the model that test the rest are later parts.
        first FB, which adds about 0.1 V.
      - Low
      - The startup case prints Vcont at the first FB and lowers its preset by the boosted rise.
-     - The startup bench at the crossings, a later part.
-
-Found while the primitives, the PWM core and the top level were built
----------------------------------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 28 10 26 22
-
+     - Built. The start from above measures the lift of its preset in a first run
+       (0.095 V to 0.112 V at the CI corners) and starts that much lower; it printed 0.697 V
+       to 0.700 V at its first FB. Its first rising edge then sets UP for a whole high half,
+       which the plan did not foresee (doc/pwll.rst, "Start-up at the CI corners").
    * - Finding
      - Failing case
      - Severity

@@ -1178,24 +1178,249 @@ Settling run
 20 closed-loop periods from 20 mV above the Vcont that the lock bench found, with a plain 50 ns
 step and no breakpoints, and ``python -m terramp loop-check`` requires the error left after 20
 periods to lie within a factor of 1.5 of loop_factor to the 20th power.
-In its run of 2026-12-22 the lock bench found 0.40005 V with loop_factor 0.9433, and the 20 mV
-error fell to 4.95 mV in 20 periods, a ratio of 0.248 against 0.311 from loop_factor (0.80
-times, a contraction of 0.933 a period). The error shrinks a little faster far from the lock
-point, where the pump pulses are long.
+In its run of 2026-12-22 on the build before the acquisition boost the lock bench found
+0.40005 V with loop_factor 0.9433, and the 20 mV error fell to 4.95 mV in 20 periods, a ratio of
+0.248 against 0.311 from loop_factor (0.80 times, a contraction of 0.933 a period). In the run on
+the build with the boost (commit 222e9cb) the ratio was 0.164 against 0.234 from loop_factor
+(0.70 times). The error shrinks a little faster far from the lock point, where the pump pulses
+are long.
+
+Start-up bench
+~~~~~~~~~~~~~~
+
+``benches/startup.sp`` holds one pwll block and runs three cases in turn at each corner, each
+from its own operating point:
+
+* Power-up: VDD and REFCLK (high) ramp from 0 V in 10 us with no preset, for three periods. The
+  case prints the flip-flop states that it reached and its own rows hold it: UP must be high
+  for at least 90% of REFCLK's high half in the third period (startup_powerup_up), and the bias
+  generator's two gate voltages must lie within 10 mV of those of the block started from its
+  operating point (startup_powerup_bias).
+* From below: Vcont at 0 V, the DN flip-flop set, REFCLK high.
+* From above: the UP flip-flop set, REFCLK low, the internal ramp running from 0 V, and Vcont
+  preset so that it is 0.3 V above the corner's lock value from the sizing at the case's first
+  FB. A first run to the rising edge measures the lift of the preset UP, boosted from t = 0
+  (design review A4), and the case starts that much lower. The case prints Vcont at its first
+  FB as its start value.
+
+The state is set through the operating point (.ic without uic), with VDD up, and the lock
+bench's fitted nodesets at the case's own start Vcont. Every operating point is checked for
+the false solutions of the kit's res_xhigh_po as in the lock bench.
+
+Each period is judged by its ramp time, from the falling REFCLK edge to the clearing of PHI, as
+in the lock bench; a PHI cleared while the internal ramp is still below half of VREF is no
+crossing (the forced FB of design review S1 clears it at the falling edge). A case is locked
+once ten periods in a row lie within 1%, and its lock time is the first of them, counted from
+1, times the specified 100 us. It fails early:
+
+* before its first crossing, when Vcont has risen over ten periods by less than half of what
+  the 2 nA floor alone gives into Cp while on for half of each period: 0.5 x 10 x 2 nA x 50 us /
+  Cp, 22.85 mV with the 21.88 pF of Cp at the typical MiM (tests/test_startup_bench.py holds the
+  bench's printed figure to this hand calculation from terramp/sizing.py within 0.1%);
+* after it, when the error lies outside the 1% band and has shrunk by less than 10% over the
+  last five periods;
+* at 200 periods.
+
+A run ends once any case has failed, and lock_time_ms, the worse of the two start cases, is
+printed only when every case has locked, so a failed case leaves the row without a value.
+
+How a run ends. ngspice can pause a transient with ``stop`` and continue it with ``resume``,
+which would let the script judge each period as it ends. In runs at tt, ss_cold, sf_hot and
+fs_cold (2026-12-22) a run resumed in this way set the DN flip-flop, or moved Vcont by up to
+90 mV, in its first step after the resume; the same periods simulated without a pause did
+neither. The bench therefore never resumes: a case runs for 50 periods (200 if it has neither
+locked nor failed by then), and two stop conditions end a run where it can end for good: the
+floor stop at the tenth period, and a lock monitor of ideal bench elements (two samples of PHI
+per period, 0.99% of a half period either side of the ramp time of half a period, and a count
+on a capacitor) once ten periods in a row have crossed inside its band. The control section
+then judges every period from the waveforms; if it disagrees with the monitor, the case runs
+again without it. tests/test_startup_bench.py runs the control section on a stand-in block
+whose Vcont and PHI follow sequences written by the test.
+
+Simulator settings. The lock bench's settings (a 2 us maximum step, breakpoints every 100 ns
+from 4 us before to 2 us after each REFCLK edge, reltol = 1e-4, trtol = 1, gear) were chosen for
+a locked period, where the comparator trips inside the breakpoint windows. Far from lock it
+trips anywhere in the half period, and with 2 us steps there the DN flip-flop at times missed
+FB: the start from above at tt then took a boosted UP of a whole half period every five periods
+and was stopped as resting. Six periods of that start at tt (2026-12-22, one thread each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step outside the windows
+     - Vcont at the ends of periods 1 to 6 (V)
+     - Time points over 5.6 periods
+   * - 20 ns (reference)
+     - 0.899, 0.782, 0.690, 0.620, 0.566, 0.525
+     - 35,255
+   * - 200 ns
+     - 0.899, 0.782, 0.690, 0.620, 0.566, 0.525
+     - 11,230
+   * - 500 ns (kept)
+     - 0.899, 0.779, 0.688, 0.618, 0.564, 0.524
+     - 9,658
+   * - 1 us
+     - 0.899, 0.782, 0.690, 0.620, 0.566, 0.521
+     - 9,359
+   * - 2 us (the lock bench's)
+     - 0.989, 0.852, 0.745, 0.659, 0.596, then a boosted UP in period 6
+     - 8,333
+
+The startup bench keeps the windows, reltol, trtol and gear of the lock bench and a 500 ns
+step, within 2 mV of the reference in these six periods for 16% more time points than 2 us.
+This departs from the issue's instruction to use the lock bench's settings, for the reason
+above. Its last periods, which the Tinf fit of ``make full`` reads, lie inside the windows,
+where the two settings are alike.
+
+Two instances side by side. The plan's second lever runs both start cases as two instances in
+one deck, sharing time points. Measured at tt (2026-12-22), a period of the two instances took
+about 46 s against about 8 s for one instance in the lock bench: each Newton iteration cost 3.7
+times as much for twice the circuit, and the two cases needed 1.7 times the iterations of one.
+The bench runs the cases one after the other instead.
+
+Start-up at the CI corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/pwll.toml startup --schematic --samples 0`` at the five CI corners, one
+run each, on this commit's bench (2026-12-22; the five runs and eight others shared an
+eight-core machine and took 825 s to 980 s each). Every case locked with no early stop, and no
+operating point was false.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - From below: lock period
+     - From above: lift of the preset, start value (V), lock period
+     - lock_time_ms (startup_lock, lock_time)
+     - Power-up: UP in the third period, bias
+   * - tt
+     - 31
+     - 0.104, 0.7001, 31
+     - 3.1
+     - 100%, 0 mV
+   * - ss, -40 C, 1.62 V
+     - 36
+     - 0.095, 0.6971, 35
+     - 3.6
+     - 100%, 0 mV
+   * - ff, 125 C, 1.98 V
+     - 28
+     - 0.111, 0.7004, 29
+     - 2.9
+     - 100%, 0 mV
+   * - sf, 125 C, 1.62 V
+     - 31
+     - 0.100, 0.7000, 31
+     - 3.1
+     - 100%, 0 mV
+   * - fs, -40 C, 1.98 V
+     - 30
+     - 0.112, 0.7004, 30
+     - 3.0
+     - 100%, 0 mV
+
+At the end of every power-up case UP and DN were clear and PHI set, the state just before a
+rising edge with the ramp running. The bias generator's gates matched those of the block
+started from its operating point to the seventh digit, as a block whose bias has started
+should: the bias generator does not depend on Vcont.
+
+The loop model of the plan gives 2.3 ms to 3.4 ms from 0 V and 2.2 ms to 2.9 ms from 0.3 V above
+the lock point, over the corners and the res and cap corners. The transistor level locks from
+below in 2.8 ms to 3.6 ms, within that span but for ss_cold. From above it takes 2.9 ms to 3.5 ms,
+longer than the model, because the preset UP with REFCLK low re-arms the UP flip-flop after the
+first FB, so the first rising edge sets UP for a whole high half: Vcont rose from 0.70 V to
+0.89 V to 0.90 V in the first period at every corner before it came down, a start about 0.5 V
+above lock rather than 0.3 V. The plan's model did not have that first period.
+
+The first period from above has a ramp-time error of -37% to -40%, less than the second
+(-54% to -56%) because Vcont rises in it. The no-progress rule compares period 6 with period 1:
+the clean block shrank its error by 24% to 26% over those five periods at every corner.
+
+Planted cases of the start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* pd_forced_fb_startup (tests/faults/pd_forced_fb.patch, run by signoff as a fault): in runs of
+  the startup bench on the patched schematic at the five CI corners (2026-12-22), the power-up
+  case ended with DN set and UP clear and held UP for 0% of the high half, and the start from
+  below ended at the floor stop of its tenth period at every corner, Vcont having risen -0.02 mV
+  to 0.92 mV in ten periods against 22.85 mV. The forced FB clears PHI at each falling edge with
+  the ramp at 0 V, which the bench does not count as a crossing. Runs of an earlier version of
+  the bench without that rule ended in period 7 by the no-progress rule, reading the forced FB as
+  a ramp time error of -100%.
+* pump_dn_open (tests/faults/pump_dn_open.patch, an own test at tt in
+  tests/test_startup_dn_open.py): the start from above ended by the no-progress rule in period
+  6, its error of -35.5% having shrunk by 6% since period 1 (-37.7%). With the DN boost branch
+  alone, Vcont fell from 0.894 V to 0.583 V over periods 2 to 6, against 0.894 V to 0.523 V
+  with the main switch (the clean run at tt above). The run of 2026-12-22 took 11.5 min on an
+  eight-core machine shared with twelve other runs.
+
+Run time
+~~~~~~~~
+
+CI must end within 60 minutes on two cores. The plan's run-time table counted about 132
+core-minutes at 5.5 s a period, and the plan's levers in their order are the simulator
+settings, the start cases side by side, fewer cases in the sub-block benches that closed-loop
+rows now cover, c parasitics on the top cell, and the DN companion as an own test at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Plan (core-minutes)
+     - Fresh-clone CI of 222e9cb, two cores (s, as CI printed each check)
+     - This commit
+   * - Build, pytest, primitives (drc, lvs, pex, spec, faults)
+     - 36
+     - pytest 200, primitives 76 (the build was not timed on its own)
+     - pytest adds the startup stand-in and Tinf tests (about 20 s) and the DN test at tt
+       (one run of the startup bench, 11.5 min on a shared machine)
+   * - pwll drc, lvs, pex
+     - 8
+     - 102
+     - unchanged
+   * - pwll spec: lock, sub-block benches
+     - 12 (lock only)
+     - 1,559 (with the pd bench at 5 corners)
+     - the pd bench runs four instances, not six
+   * - pwll spec: startup at 5 corners
+     - 42.5
+     - not built
+     - about 80 periods and 3 of power-up a corner; 825 s to 980 s a corner on a shared
+       eight-core machine (2026-12-22)
+   * - pwll faults
+     - 28.5
+     - 1,690
+     - adds pd_forced_fb_startup at 5 corners (13 periods each); the pd bench in pd_forced_fb
+       runs four instances
+   * - Total
+     - about 132
+     - 3,506 (58.4 min)
+     - timed in the closing note of the commit
+
+Levers used, in the plan's order. The simulator settings: the lock bench's step study was kept,
+and the startup bench needs a finer step than it far from lock (500 ns, not 2 us; "Start-up
+bench"), which costs 16% more time points. The start cases side by side: measured and not used,
+because two instances cost about six times one a period. Fewer sub-block cases: the pd bench
+dropped its power-up instances with the DN flip-flop set and REFCLK high and with the UP
+flip-flop set and REFCLK low, which the startup bench's two start cases judge at every CI corner
+in closed loop. c parasitics: the top cell has no layout yet. The DN companion runs as an own
+test at tt. No corner or row was dropped. With the startup bench the run is expected above the
+60 minutes that two cores allow; the closing note of the commit gives the timed run.
 
 Parts not built yet
 -------------------
 
-The block's layout and LEF, the startup, drift and model benches, the Verilog-A model and the
-pump_switch_open fault with its DN companion, which needs the layout, are not built yet. These
-rules must hold there:
+The block's layout and LEF, the drift and model benches, the Verilog-A model and the
+pump_switch_open fault, which needs the layout, are not built yet (its DN companion stands on
+the schematic as tests/test_startup_dn_open.py). These rules must hold there:
 
 * Vcont sees at most 10 pA at ff, 125 C and 1.98 V in both modes, with every device on it,
   the top-level wiring included (R5).
-* The start from below must lock with the DN flip-flop set and VDD rising while REFCLK is high
-  (case S1), which the pd bench already holds at the level of the detector.
 * The layout must keep the two ramps' wiring equal, or the trim must take up the difference,
   because the trim is balanced for the primitives' own extracted wiring only.
-* The startup bench runs on the boosted block: its no-progress stop, the start from above lowered
-  by the preset UP's boosted rise (A4), and the pump_switch_open case that the boost would
+* The flip-flop nets that the startup bench presets (UPQ, DNQ and, inside pd_logic, PHI, PHIB,
+  UFQB, DFQB and the UP flip-flop's ARM) must carry labels in the top cell, so that the preset
+  reaches them in the extracted netlist (design review T4).
+* pump_switch_open must fail the start from below by the no-progress rule, which the boost would
   otherwise let rest just outside tb (A1).

@@ -79,6 +79,11 @@ def _loop_check(args) -> int:
     return post_settle(args.lock_log, args.settle_log)
 
 
+def _tinf_check(args) -> int:
+    from .measure import post_tinf
+    return post_tinf(args.lock_log, args.startup_log)
+
+
 def _figure(args) -> int:
     from .measure import MeasureError, read_figure
     try:
@@ -140,6 +145,12 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("lock_log")
     check.add_argument("settle_log")
     check.set_defaults(run=_loop_check)
+
+    check = commands.add_parser("tinf-check", help="fit the last ten ramp times of a startup run and compare Tinf "
+                                "with the lock bench's ramp time")
+    check.add_argument("lock_log")
+    check.add_argument("startup_log")
+    check.set_defaults(run=_tinf_check)
 
     single = commands.add_parser("figure", help="print the single value of a figure in an ngspice log")
     single.add_argument("log")

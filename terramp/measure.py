@@ -285,3 +285,76 @@ def post_settle(lock_path: str, settle_path: str) -> int:
         return 1
     print("loop-check: loop_factor agrees with the settling run")
     return 0
+
+
+# make full: the last ten ramp times of a start-up against the lock bench's (design review T3)
+TINF_PERIODS = 10
+TINF_TOLERANCE_PCT = 0.05
+PERIOD_LINE = re.compile(rf"case (\d) period (\d+): Vcont ({NUMBER}) V to ({NUMBER}) V, "
+                         rf"ramp time error ({NUMBER}) %")
+
+
+def startup_errors(log: str, case: int = 0) -> list[float]:
+    """The ramp-time error of every period of one case of a startup bench log, in percent."""
+    errors: list[float] = []
+    for line in log.split("\n"):
+        if not line.startswith(f"case {case} period"):
+            continue
+        found = PERIOD_LINE.fullmatch(line.strip())
+        if not found:
+            raise MeasureError(f"unreadable period line: {line.strip()!r}")
+        number = int(found.group(2))
+        if number != len(errors) + 1:
+            raise MeasureError(f"period {number} of case {case} follows period {len(errors)}")
+        errors.append(float(found.group(5)))
+    if not errors:
+        raise MeasureError(f"the startup log has no period of case {case}")
+    return errors
+
+
+def fit_tinf(errors: list[float], factor: float) -> float:
+    """Ramp time over half the period, extrapolated from the last ten periods as Tinf + A q^n."""
+    if not 0 < factor < 1:
+        raise MeasureError(f"loop_factor = {factor:g} describes no settling loop")
+    if len(errors) < TINF_PERIODS:
+        raise MeasureError(f"{len(errors)} periods; the fit takes the last {TINF_PERIODS}")
+    last = errors[-TINF_PERIODS:]
+    if any(abs(error) >= 100 for error in last):
+        raise MeasureError("a period of the last ten has no crossing")
+    rows = [(1.0, factor ** n) for n in range(TINF_PERIODS)]
+    times = [1 + error / 100 for error in last]
+    # least squares in two unknowns, by the normal equations
+    s11 = sum(a * a for a, _ in rows)
+    s12 = sum(a * b for a, b in rows)
+    s22 = sum(b * b for _, b in rows)
+    t1 = sum(a * t for (a, _), t in zip(rows, times))
+    t2 = sum(b * t for (_, b), t in zip(rows, times))
+    determinant = s11 * s22 - s12 * s12
+    return (t1 * s22 - t2 * s12) / determinant
+
+
+def tinf_figures(lock_log: str, startup_log: str) -> dict[str, float]:
+    factor = read_figure(lock_log, "loop_factor")
+    lock_pct = read_figure(lock_log, "ramp_time_error_pct")
+    if "lock_time_ms = " not in startup_log:
+        raise MeasureError("the startup run did not lock")
+    tinf = fit_tinf(startup_errors(startup_log, 0), factor)
+    return {"tinf_error_pct": (tinf - 1) * 100, "lock_ramp_error_pct": lock_pct,
+            "tinf_delta_pct": (tinf / (1 + lock_pct / 100) - 1) * 100}
+
+
+def post_tinf(lock_path: str, startup_path: str) -> int:
+    """Print Tinf of the startup run and fail unless it lies within 0.05% of the lock bench's ramp time."""
+    try:
+        figures = tinf_figures(Path(lock_path).read_text(), Path(startup_path).read_text())
+    except (OSError, ValueError) as error:
+        print(f"tinf-check: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if abs(figures["tinf_delta_pct"]) > TINF_TOLERANCE_PCT:
+        print(f"tinf-check: Tinf lies {figures['tinf_delta_pct']:+.4f}% from the lock bench's ramp time, outside "
+              f"{TINF_TOLERANCE_PCT}%", file=sys.stderr)
+        return 1
+    print("tinf-check: the start-up settles to the lock bench's ramp time")
+    return 0
