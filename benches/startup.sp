@@ -181,6 +181,8 @@ let lock_ms = 0
 * a measure that fails leaves these, which read as a false operating point
 let rtop = 1e3
 let rmax = 0
+let va = 0
+let vb = 0
 let o1m = -1
 let o1p = -1
 save v(xdut.vcont) v(xdut.upq) v(xdut.dnq) v(xdut.xpd.phi) v(xdut.xbias.nb) v(xdut.xbias.pb) v(mon_cnt)
@@ -311,12 +313,16 @@ while case < 2
     while n <= last & decided = 0
       let t0 = first + (n - 1) * period
       let t1 = t0 + period
-      if t1 > tend - 1n
-        let t1 = tend - 1n
-      end
       let edge = t0 + 1n
       meas tran va find v(xdut.vcont) at=$&t0
-      meas tran vb find v(xdut.vcont) at=$&t1
+      * the period that a stop of the monitor cuts short has no end value; a measure at the very
+      * end of a stopped run at times found nothing (a pairing of make full at tt)
+      if t1 > tend - 20n
+        let t1 = tend - 20n
+        let vb = va
+      else
+        meas tran vb find v(xdut.vcont) at=$&t1
+      end
       let m = n - 1
       let vs[$&m] = va
       let vs[$&n] = vb
