@@ -6,9 +6,9 @@ PY := $(VENV)/bin/python
 JOBS ?= 2
 SOURCES := $(shell find terramp -name '*.py') pyproject.toml
 
-.PHONY: all venv layouts netlists geometry test check signoff crossings full bench clean
+.PHONY: all venv layouts netlists blocks geometry plots test check signoff crossings full bench clean
 
-all: layouts netlists
+all: layouts netlists blocks
 
 venv: $(VENV)/.installed
 
@@ -40,19 +40,30 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(SCH
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@! grep -n "IS MISSING" $@ || { echo "$<: a symbol was not found" >&2; rm -f $@; exit 1; }
 
+# block cells, drawn from their netlisted schematics over the primitives' GDS
+blocks: build/.blocks
+
+build/.blocks: build/.layouts $(NETLISTS)
+	$(PY) -m terramp blocks --jobs $(JOBS)
+	touch $@
+
 geometry: layouts
 	$(PY) -m terramp geometry --sweep build/gds
 
-test: venv layouts netlists
+# pictures of the block cells for the documents, committed with them
+plots: blocks
+	$(PY) -m terramp.plots --gds build/gds --out doc
+
+test: venv layouts netlists blocks
 	$(PY) -m pytest
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layouts netlists
+signoff: layouts netlists blocks
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # the benches at the corner crossings, outside CI
-crossings: layouts netlists
+crossings: layouts netlists blocks
 	-signoff run signoff/crossings/primitives.toml --only spec
 	-signoff run signoff/crossings/pwll_cross.toml --only spec
 
@@ -66,7 +77,7 @@ check: test signoff
 LOCK_LOG = build/full/lock/spec/lock/tt/run.log
 PAIRINGS = 0,0,0,1 1,1,0,0 1,0,1,1
 
-full: layouts netlists
+full: layouts netlists blocks
 	signoff sim signoff/pwll.toml lock --corner tt --schematic --samples 0 --out build/full/lock
 	signoff sim signoff/full/pwll_full.toml settle --corner tt --schematic --out build/full/settle \
 		--at vfound=$$($(PY) -m terramp figure $(LOCK_LOG) vcont_v)

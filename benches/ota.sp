@@ -26,17 +26,50 @@ Xdut vdd 0 vcont ibota otaout gate override iconst pgate iramp iconv pwm_core
 + v(xbias.nb)=0.5 v(xbias.pb)={vdd - 0.9}
 
 .control
+* Rbias's top is judged by its headroom inside the supply, which turns negative on a false
+* solution of the kit's res_xhigh_po, and stays at -1 kV if the net is never read.
+let rbias_top = -1e3
+let rbias_headroom = -1e3
+let probed = 0
+let regulated = 1
+
 * run both injections at the ends and the middle of the silicon Vcont range
 foreach point 0.24 0.4 0.62
-  alterparam vc = $point
-  reset
+
+  * A false solution is left by starting again 10 uV higher, up to three runs in all: the
+  * extracted pwm_core at sf, -40 C, 1.62 V and 0.4 V settled with Rbias's top at 125 kV, and
+  * at 0.40001 V on the real point (runs of 2026-12-23).
+  let tries = 0
+  let settled = 0
+  while settled = 0
+    let vcnow = $point + tries * 1e-5
+    alterparam vc = $&vcnow
+    reset
+    op
+    let top = v(xdut.vr)
+    let tries = tries + 1
+    if abs(top - vcnow) <= 0.01 | tries >= 3
+      let settled = 1
+    end
+  end
+
+  * keep the point whose Rbias top is nearest a rail
+  let headroom = top
+  if v(vdd) - top < headroom
+    let headroom = v(vdd) - top
+  end
+  if probed = 0 | headroom < rbias_headroom
+    let rbias_headroom = headroom
+    let rbias_top = top
+    let probed = 1
+  end
 
   * stop if ngspice settled anywhere but the regulated point
-  op
-  let offset = abs(v(xdut.vr) - $point)
+  let offset = abs(top - vcnow)
   if offset > 0.01
     echo "ota: no regulated operating point at vcont = $point V"
-    quit 1
+    let regulated = 0
+    break
   end
 
   * voltage injection
@@ -65,6 +98,13 @@ foreach point 0.24 0.4 0.62
   echo "loop_gain_db = $&gain_low"
   echo "unity_gain_khz = $&unity_khz"
   echo "phase_margin_deg = $&margin"
+end
+
+* Print the point nearest a rail before a stop, so that the row also reads a false point.
+echo "rbias_top_v = $&rbias_top"
+echo "rbias_headroom_v = $&rbias_headroom"
+if regulated = 0
+  quit 1
 end
 .endc
 .end

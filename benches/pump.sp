@@ -60,8 +60,16 @@ foreach point 0.24 0.62 0.92
   alterparam vc = $point
   reset
 
-  * idle leakage into Vcont in PWLL mode
+  * idle leakage into Vcont in PWLL mode; stop on a false solution of the kit's res_xhigh_po,
+  * which an extracted pwm_core with rc parasitics met at fs, -40 C, 0.24 V with Rbias's top
+  * at 133 kV and the pump at a sixth of its current (run of 2026-12-23). The bound is 0.1 V,
+  * because at ss, -40 C, 1.62 V the follower holds Rbias's top 18 mV below 0.92 V.
   op
+  if abs(v(xcore.vr) - $point) > 0.1
+    let top = v(xcore.vr)
+    echo "pump: no regulated operating point at vcont = $point V, Rbias top at $&top V"
+    quit 1
+  end
   let leak = i(vcont) * 1e12
   echo "vcont_v = $point"
   echo "leakage_pa = $&leak"
@@ -72,6 +80,11 @@ foreach point 0.24 0.62 0.92
   * solution with Rbias at 131 kV, while the op just before it had found the real point.
   reset
   tran 1n 55u 0 50n
+  meas tran rtop find v(xcore.vr) at=0
+  if abs(rtop - $point) > 0.1
+    echo "pump: the transient started from a false operating point, Rbias top at $&rtop V"
+    quit 1
+  end
   meas tran idle avg i(vcont) from=10u to=19u
   meas tran qup integ i(vcont) from=19.5u to=22u
   meas tran qdn integ i(vcont) from=24.5u to=27u

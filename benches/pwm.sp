@@ -24,6 +24,13 @@ Sconv conv 0 reset 0 discharge
 
 .option method = gear
 .control
+* Rbias's top is read at the release, the first point where the block has settled with the
+* supply on. Its headroom inside the supply turns negative on a false solution of the kit's
+* res_xhigh_po, and stays at -1 kV if the net is never read.
+let rbias_top = -1e3
+let rbias_headroom = -1e3
+let probed = 0
+
 * five points over the silicon Vcont range for equation 7
 foreach point 0.24 0.32 0.40 0.50 0.62
   alterparam vc = $point
@@ -32,6 +39,20 @@ foreach point 0.24 0.32 0.40 0.50 0.62
   meas tran start when v(reset)=0.9 fall=1
   meas tran cross when v(ramp)=1.0 rise=1
   let t2 = (cross - start) * 1e6
+
+  * keep the run whose Rbias top is nearest a rail
+  meas tran vr_release find v(xdut.vr) at=start
+  meas tran vdd_release find v(vdd) at=start
+  let headroom = vr_release
+  if vdd_release - vr_release < headroom
+    let headroom = vdd_release - vr_release
+  end
+  if probed = 0 | headroom < rbias_headroom
+    let rbias_headroom = headroom
+    let rbias_top = vr_release
+    let probed = 1
+  end
+
   meas tran follow avg v(xdut.vr) from=start to=cross
   let error_mv = (follow - $point) * 1000
   echo "vcont_v = $point"
@@ -47,8 +68,26 @@ foreach point 0.39 0.41
   meas tran start when v(reset)=0.9 fall=1
   meas tran cross when v(ramp)=1.0 rise=1
   let t2 = (cross - start) * 1e6
+
+  * keep the run whose Rbias top is nearest a rail
+  meas tran vr_release find v(xdut.vr) at=start
+  meas tran vdd_release find v(vdd) at=start
+  let headroom = vr_release
+  if vdd_release - vr_release < headroom
+    let headroom = vdd_release - vr_release
+  end
+  if probed = 0 | headroom < rbias_headroom
+    let rbias_headroom = headroom
+    let rbias_top = vr_release
+    let probed = 1
+  end
+
   echo "slope_vcont_v = $point"
   echo "slope_t2_us = $&t2"
 end
+
+* print the run nearest a rail
+echo "rbias_top_v = $&rbias_top"
+echo "rbias_headroom_v = $&rbias_headroom"
 .endc
 .end

@@ -27,6 +27,9 @@
 * from_above_only = 1 leaves out the start from below, for the test of the open DN switch, which
 * only the start from above can fail (tests/test_startup_dn_open.py)
 .param from_above_only = 0
+* the periods of a case's first run; a case that has neither locked nor failed by then runs again
+* for 200 (tests/test_startup_dn_open.py shortens it for a case that the rule ends in period 6)
+.param first_periods = 100
 .param vstart = 0 up = 0 high = 1 ramping = 0 pup = 0
 
 Vdd vdd 0 pwl(0 {vdd * (1 - pup)} 10u {vdd})
@@ -41,7 +44,8 @@ Xdut vdd 0 refclk vref override iconst ramp fb pwll
 * values that the control section reads
 Vlock nlock 0 {vlock}
 Vfloorstop nfloorstop 0 {floorstop}
-Vpairs npairs 0 pwl(0 {below_up} 1 {below_high} 2 {above_up} 3 {above_high} 4 {from_above_only})
+Vpairs npairs 0 pwl(0 {below_up} 1 {below_high} 2 {above_up} 3 {above_high} 4 {from_above_only}
++ 5 {first_periods})
 
 * A monitor of the lock, which ends a run once ten periods in a row have held the ramp time
 * within 1% (the control section judges every period again from the waveforms, and runs a case
@@ -124,13 +128,14 @@ echo "floor_stop_mv = $&floorstop_mv"
 let pairs = @vpairs[pwl]
 let nmax = 200
 let held = 10
-* A case runs for 50 periods, and again for 200 if it has neither locked nor failed by then;
-* the runs are judged period by period after they end. ngspice can stop a run and resume it,
+* A case runs for first_periods (100; 50 until the res-high crossings needed a run again, doc/pwll.rst),
+* and again for 200 if it has neither locked nor failed by then; the runs are judged period by
+* period after they end. ngspice can stop a run and resume it,
 * but a run resumed after a stop moved Vcont by up to 90 mV or set the DN flip-flop in its
 * first step (runs at ss_cold, sf_hot and fs_cold against runs without a stop), so a run stops
 * only where it ends: at the floor stop, or at its count of periods.
 let stages = vector(2)
-let stages[0] = 50
+let stages[0] = pairs[11]
 let stages[1] = nmax
 
 * every variable of the script is made here, before the first analysis, so that it lives in
@@ -176,6 +181,7 @@ let rise_mv = 0
 let below = 0
 let above = 0
 let above_v = 0
+let start_err = 0
 let worst = 0
 let lock_ms = 0
 * a measure that fails leaves these, which read as a false operating point
@@ -369,10 +375,15 @@ while case < 2
           end
         else
           let inband = 0
+          * A loop rests when neither its error nor Vcont's distance from the lock value has
+          * shrunk by 10% in five periods. The distance is there because above about 0.9 V at
+          * ss, -40 C and 1.62 V the follower runs out of headroom and the ramp time stands
+          * still while Vcont falls 40 mV a period (the start from above at ss_cold_rc_high at
+          * 11,817 Hz, doc/pwll.rst), which the error alone read as a loop at rest.
           if n - 5 >= firstfb
             let j = n - 5
-            if abs(e) > 0.9 * abs(err[$&j])
-              echo "startup: case $&case stopped early in period $&n: ramp time error $&e % outside the 1% band and shrunk by less than 10% in five periods"
+            if abs(e) > 0.9 * abs(err[$&j]) & abs(vb - vlock) > 0.9 * abs(vs[$&j] - vlock)
+              echo "startup: case $&case stopped early in period $&n: ramp time error $&e % outside the 1% band and shrunk by less than 10% in five periods, as has Vcont's distance from the lock value"
               let failed = 1
               let decided = 1
             end
@@ -412,6 +423,8 @@ if failed = 0 & pairs[9] = 1
   let above_v = startv[1]
   echo "case from_above"
   echo "start_v = $&above_v"
+  let start_err = (above_v - vabove) * 1e3
+  echo "start_error_mv = $&start_err"
   echo "lock_periods = $&above"
   echo "startup: the start from below was left out"
 end
@@ -424,6 +437,8 @@ if failed = 0 & pairs[9] = 0
   echo "lock_periods = $&below"
   echo "case from_above"
   echo "start_v = $&above_v"
+  let start_err = (above_v - vabove) * 1e3
+  echo "start_error_mv = $&start_err"
   echo "lock_periods = $&above"
   let worst = below
   if above > worst

@@ -326,8 +326,9 @@ Second review
        converter_peak is not judged at the two scaled corners (both locked).
      - In part. The lock bench at the two REFCLK-scaled crossings meets ramp_time,
        and converter_peak is not judged there (locked). The startup bench prints the lock
-       time as periods times 100 us at every corner; its run at the crossings is in the
-       closing note of the commit.
+       time as periods times 100 us at every corner, and at the two scaled crossings it locked
+       in 68 and 60 periods at 11,817 Hz and in 11 and 14 at 7,950 Hz (doc/pwll.rst, "Start-up
+       at the crossings", runs of 2026-12-23).
    * - S7, the run-time table undercounted
      - Its total of 93 core-minutes was already above the 90 that two cores
        give, and the fault reruns and long startup runs brought it to about
@@ -338,9 +339,9 @@ Second review
        the block timed on two cores.
      - In part. Early stops in both directions (a floor stop and a no-progress stop,
        and a run that ends at the first failed case), the DN companion as an own test at tt,
-       and the pd bench's two power-up instances that the startup bench covers removed. The
-       fresh-clone CI on two cores is timed in doc/pwll.rst ("Run time"), where it runs
-       over the 60 minutes that two cores allow.
+       and the pd bench's two power-up instances that the startup bench covers removed, and c
+       parasitics on the three laid-out cells. The CI service ran 2fde226, with the startup
+       bench, in 2,753 s (doc/pwll.rst, "Run time").
    * - S8, the start from 1.2 V could not hold its preset while VDD ramps
      - A pfet with gate, source and well on VDD pulls a 20 pF node preset to
        1.2 V down to 0.55 V to 0.90 V within 1 us of a 10 us VDD ramp, so at
@@ -350,7 +351,9 @@ Second review
        0.3 V above the corner's lock value from terramp/sizing.py.
      - Built. The start from above runs with VDD up, its state set through the
        operating point, and prints Vcont at its first FB: 0.697 V to 0.700 V at the CI corners
-       for a lock value of 0.4 V plus 0.3 V. The open DN switch fails it at tt.
+       for a lock value of 0.4 V plus 0.3 V, and within 0.5 mV of its lock value plus 0.3 V at
+       the nine crossings; the startup_start row holds it within 20 mV. The open DN switch
+       fails it at tt.
    * - S9, the pwm bench's 0.24 V point overflowed at the res-high corners
      - At ss, -40 C with res and cap high, T2 at 0.24 V is about 110 us,
        longer than the period, so overflow logic would reset the ramp first.
@@ -431,8 +434,10 @@ as built. Its findings are T1 to T5.
      - Low
      - The area table was rebuilt from the primitives as built, with Rbias in pwm_core.
      - tests/test_area.py holds the comparator's primitives (1,580 um2) to 2,500 um2, the PWM
-       core's (9,808 um2) to 11,000 um2 and the trim (22 um2) to 100 um2. The area row waits for
-       the layout.
+       core's (9,808 um2) to 11,000 um2 and the trim (22 um2) to 100 um2. With the cells drawn,
+       it holds the bias generator and the pump, stacked, to Cp's footprint (both fit), and lists
+       pwm_core as drawn (20,589 um2) over its 11,000 um2 entry as a strict xfail with a misses
+       row. The area row of the block waits for the top cell.
 
 Fourth review, fast acquisition
 -------------------------------
@@ -461,8 +466,11 @@ and the model that test the rest are later parts.
      - In part. tb: the pd bench's pd_tb row, 1.114 us to 1.222 us at the CI corners
        and 0.897 us to 1.519 us at the crossings. The no-progress stop is in the startup
        bench, with a unit test on a healthy contraction of 0.96 a period (not stopped) and a
-       rest at 2% (stopped) in tests/test_startup_bench.py. pump_switch_open needs the pump's
-       layout.
+       rest at 2% (stopped) in tests/test_startup_bench.py, which also runs the rule's second
+       half (Vcont's distance from the lock value) either side of 10%. The open DN switch on the
+       schematic (tests/test_startup_dn_open.py) ends by the rule in period 33 at tt, resting
+       2.4% off. pump_switch_open is a fault on the pump's layout that pump_mismatch catches
+       (-188% at tt); the start from below with it needs the top cell.
    * - A2, the VDUM follower could not carry the idle current of a boost
      - While one sense is boosted, 4 Ip idles into VDUM (or out of it), against a follower tail
        of about 1 Ip (the user guide said 26 nA; the kit model gives about 12 nA), so VDUM left
@@ -626,7 +634,12 @@ and the model that test the rest are later parts.
        layout must isolate that well with deep n-well.
      - pump_leakage at ff_hot in ``signoff run signoff/pwll.toml``, and at
        every corner of signoff/crossings/pwll_cross.toml, where it read
-       -4.7 pA to +4.3 pA (2026-12-22). In an earlier crossing run the follower's plain
+       -4.7 pA to +4.3 pA (2026-12-22). The pump is laid out with its
+       switches in a p-well on VDUM over deep n-well and an n-well ring on VDD
+       (terramp/blocks/cells.py), clean in DRC and LVS; on its extracted
+       netlist pump_leakage read -7.20 pA at ff_hot (-7.63 pA on the
+       schematic) and 9.44 pA at the fs_hot crossing (9.72 pA on the
+       schematic), runs of 2026-12-23 with the boost branches in the pump. In an earlier crossing run the follower's plain
        nfet_01v8 mirror went into triode at 0.24 V at fs, 125 C, 1.62 V, the
        follower fell off Vcont and the wells leaked 19.8 pA; the mirror is
        now nfet_01v8_lvt.

@@ -1218,8 +1218,18 @@ once ten periods in a row lie within 1%, and its lock time is the first of them,
   Cp, 22.85 mV with the 21.88 pF of Cp at the typical MiM (tests/test_startup_bench.py holds the
   bench's printed figure to this hand calculation from terramp/sizing.py within 0.1%);
 * after it, when the error lies outside the 1% band and has shrunk by less than 10% over the
-  last five periods;
+  last five periods, and Vcont's distance from the corner's lock value has shrunk by less than
+  10% over the same periods;
 * at 200 periods.
+
+The second condition of the no-progress rule came from the start from above at
+ss_cold_rc_high at 11,817 Hz. At ss, -40 C and 1.62 V the follower runs out of headroom above
+about 0.9 V, so the ramp time stands still while Vcont is still falling: in a run of the bench
+of 6b948a9 (2026-12-22) the error read -31.3% for three periods while Vcont fell 40 mV a
+period from 1.01 V, and the rule on the error alone stopped the case in period 6 as resting. A
+loop that rests at a wrong point holds Vcont as well as its error, so the pump_dn_open case
+still ends by the rule (below). tests/test_startup_bench.py runs both halves of the rule just
+either side of 10%.
 
 A run ends once any case has failed, and lock_time_ms, the worse of the two start cases, is
 printed only when every case has locked, so a failed case leaves the row without a value.
@@ -1228,7 +1238,7 @@ How a run ends. ngspice can pause a transient with ``stop`` and continue it with
 which would let the script judge each period as it ends. In runs at tt, ss_cold, sf_hot and
 fs_cold (2026-12-22) a run resumed in this way set the DN flip-flop, or moved Vcont by up to
 90 mV, in its first step after the resume; the same periods simulated without a pause did
-neither. The bench therefore never resumes: a case runs for 50 periods (200 if it has neither
+neither. The bench therefore never resumes: a case runs for 100 periods (200 if it has neither
 locked nor failed by then), and two stop conditions end a run where it can end for good: the
 floor stop at the tenth period, and a lock monitor of ideal bench elements (two samples of PHI
 per period, 0.99% of a half period either side of the ramp time of half a period, and a count
@@ -1282,9 +1292,10 @@ Start-up at the CI corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/pwll.toml startup --schematic --samples 0`` at the five CI corners, one
-run each, on this commit's bench (2026-12-22; the five runs and eight others shared an
-eight-core machine and took 825 s to 980 s each). Every case locked with no early stop, and no
-operating point was false.
+run each, on the bench of 6b948a9 (2026-12-22; the five runs and eight others shared an
+eight-core machine and took 825 s to 980 s each). The CI run of 2fde226 printed the same
+figures, and a run of this commit's bench at tt (2026-12-23) locked in the same periods. Every
+case locked with no early stop, and no operating point was false.
 
 .. list-table::
    :header-rows: 1
@@ -1337,6 +1348,74 @@ The first period from above has a ramp-time error of -37% to -40%, less than the
 (-54% to -56%) because Vcont rises in it. The no-progress rule compares period 6 with period 1:
 the clean block shrank its error by 24% to 26% over those five periods at every corner.
 
+Start-up at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/pwll_cross.toml startup --schematic --samples 0`` at the nine
+corner crossings, one run each (2026-12-23; ss_cold_rc_high, ff_hot_rc_high and
+ss_cold_rc_high_rdrift on the bench with a first run of 100 periods and before the
+startup_start row, the other six on this commit's bench). Every case locked, no run stopped
+early, and every power-up case held UP for 100% of the high half with the bias started (0 mV to
+0.0001 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - From below: lock period
+     - From above: lift, start value (V), lock period
+     - lock_time_ms
+   * - tt
+     - 31
+     - 0.104, 0.7001, 31
+     - 3.1
+   * - ss_cold_rc_high
+     - 52
+     - 0.095, 0.8224, 48
+     - 5.2
+   * - ss_cold_rc_low
+     - 22
+     - 0.096, 0.5968, 24
+     - 2.4
+   * - ff_hot_rc_low
+     - 18
+     - 0.107, 0.5973, 20
+     - 2.0
+   * - ff_hot_rc_high
+     - 45
+     - 0.105, 0.8227, 42
+     - 4.5
+   * - sf_cold
+     - 30
+     - 0.100, 0.7000, 31
+     - 3.1
+   * - fs_hot
+     - 32
+     - 0.102, 0.7001, 33
+     - 3.3
+   * - ss_cold_rc_high at 11,817 Hz
+     - 68
+     - 0.093, 0.9173, 60
+     - 6.8
+   * - ff_hot_rc_low at 7,950 Hz
+     - 11
+     - 0.110, 0.5366, 14
+     - 1.4
+
+Every start from above lies within 0.5 mV of the sizing's lock value plus 0.3 V, read from each
+run's "preset lift" line; the startup_start row now holds that difference within 20 mV at every
+corner that signoff runs. At the res-high crossings the start from below needs more than 50
+periods, which the bench's first run once was, and the second run of 200 periods took the two
+cases past the bench's 60 minutes; the first run is 100 periods since. The start from above at
+ss_cold_rc_high at 11,817 Hz was stopped in period 6 by the no-progress rule on the error alone
+(run of 2026-12-22, "Start-up bench"); with the rule on Vcont's distance as well it locked in
+period 60.
+
+The plan's loop model gives no figure at the res-high crossings, where the transistor level
+locks in 4.2 ms to 6.8 ms, inside the 20 ms of startup_lock. At ss_cold_rc_high (5.2 ms) and
+at 11,817 Hz (6.8 ms) that is above the 5 ms of lock_time, a stretch row that is printed and
+gates nothing.
+
 Planted cases of the start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1349,11 +1428,13 @@ Planted cases of the start-up
   the bench without that rule ended in period 7 by the no-progress rule, reading the forced FB as
   a ramp time error of -100%.
 * pump_dn_open (tests/faults/pump_dn_open.patch, an own test at tt in
-  tests/test_startup_dn_open.py): the start from above ended by the no-progress rule in period
-  6, its error of -35.5% having shrunk by 6% since period 1 (-37.7%). With the DN boost branch
-  alone, Vcont fell from 0.894 V to 0.583 V over periods 2 to 6, against 0.894 V to 0.523 V
-  with the main switch (the clean run at tt above). The run of 2026-12-22 took 11.5 min on an
-  eight-core machine shared with twelve other runs.
+  tests/test_startup_dn_open.py): the DN boost branch alone brings Vcont down from 0.894 V to
+  0.410 V over periods 2 to 33, where the loop rests with DN just longer than tb, a ramp time
+  error of -2.40%; the no-progress rule ends the case in period 33, where neither the error nor
+  Vcont's distance from the lock value has shrunk by 10% in five periods (run of 2026-12-23, 14
+  min on an eight-core machine shared with seven other runs). The test runs 40 periods and at
+  most 60 more. With the rule on the error alone the case had ended in period 6 (-35.5% after
+  -37.7% in period 1), while Vcont was still falling 40 mV a period.
 
 Run time
 ~~~~~~~~
@@ -1361,7 +1442,7 @@ Run time
 CI must end within 60 minutes on two cores. The plan's run-time table counted about 132
 core-minutes at 5.5 s a period, and the plan's levers in their order are the simulator
 settings, the start cases side by side, fewer cases in the sub-block benches that closed-loop
-rows now cover, c parasitics on the top cell, and the DN companion as an own test at tt.
+rows now cover, c parasitics, and the DN companion as an own test at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1369,34 +1450,35 @@ rows now cover, c parasitics on the top cell, and the DN companion as an own tes
    * - Check
      - Plan (core-minutes)
      - Fresh-clone CI of 222e9cb, two cores (s, as CI printed each check)
-     - This commit
-   * - Build, pytest, primitives (drc, lvs, pex, spec, faults)
-     - 36
-     - pytest 200, primitives 76 (the build was not timed on its own)
-     - pytest adds the startup stand-in and Tinf tests (about 20 s) and the DN test at tt
-       (one run of the startup bench, 11.5 min on a shared machine)
+     - Fresh-clone CI of 2fde226, four cores (s)
+   * - pytest
+     - 36 with the build and the primitives
+     - 200
+     - 937 (the DN test alone about 11 min)
+   * - primitives drc, lvs, pex, spec, faults
+     -
+     - 76
+     - 41
    * - pwll drc, lvs, pex
      - 8
      - 102
-     - unchanged
-   * - pwll spec: lock, sub-block benches
-     - 12 (lock only)
-     - 1,559 (with the pd bench at 5 corners)
-     - the pd bench runs four instances, not six
-   * - pwll spec: startup at 5 corners
-     - 42.5
-     - not built
-     - about 80 periods and 3 of power-up a corner; 825 s to 980 s a corner on a shared
-       eight-core machine (2026-12-22)
+     - 58
+   * - pwll spec: lock, sub-block benches, startup at 5 corners
+     - 12 + 42.5
+     - 1,559 (no startup bench)
+     - 2,194
    * - pwll faults
      - 28.5
      - 1,690
-     - adds pd_forced_fb_startup at 5 corners (13 periods each); the pd bench in pd_forced_fb
-       runs four instances
+     - 854
    * - Total
      - about 132
      - 3,506 (58.4 min)
-     - timed in the closing note of the commit
+     - 4,030 (67 min)
+
+The CI service ran 2fde226 in 2,753 s (45.9 min) and passed. A fresh-clone run of 6b948a9 on
+two cores of this machine (``taskset -c 0,1``), shared with two other CI runs and four
+simulations, took 5,739 s, so the machine's own two-core figure was not a clean measurement.
 
 Levers used, in the plan's order. The simulator settings: the lock bench's step study was kept,
 and the startup bench needs a finer step than it far from lock (500 ns, not 2 us; "Start-up
@@ -1404,16 +1486,269 @@ bench"), which costs 16% more time points. The start cases side by side: measure
 because two instances cost about six times one a period. Fewer sub-block cases: the pd bench
 dropped its power-up instances with the DN flip-flop set and REFCLK high and with the UP
 flip-flop set and REFCLK low, which the startup bench's two start cases judge at every CI corner
-in closed loop. c parasitics: the top cell has no layout yet. The DN companion runs as an own
-test at tt. No corner or row was dropped. With the startup bench the run is expected above the
-60 minutes that two cores allow; the closing note of the commit gives the timed run.
+in closed loop. c parasitics: the PWM core, the bias generator and the pump are extracted with c
+("Layout of the cells"), and their four benches take 3 s to 14 s a corner. The DN companion runs
+as an own test at tt. No corner or row was dropped.
+
+This change adds to CI the three cells' DRC, LVS and extraction (seconds), their four benches on
+the extracted netlists at five corners (about 30 s a corner on c), the pump_switch_open fault
+(the pump bench at five corners) and the startup_start row, which costs no simulation. The DN
+test runs 60 periods at most, against 50 before. The first run of a start case is 100 periods,
+which costs nothing where a case locks, because the lock monitor ends the run.
+
+Layout of the cells
+-------------------
+
+The PWM core, the bias generator and the pump are drawn from their netlisted schematics by
+``python -m terramp blocks`` (``make blocks``), so a device size lives in the schematic only and
+LVS compares the layout with the same file. terramp/netlist.py reads build/spice/CELL.spice into
+devices (model, W, L, finger count, terminals) and subcell instances. terramp/blocks/draw.py
+places the MOS devices of one bulk net in a row inside their own tap ring, splits a device into
+fingers of at most 10 um, places the primitives (mirror_plvt_pwll, diffpair_plvt_ota, res_rbias,
+res_biasgen) from their own GDS and draws the OTA's Miller MiM on its own plate. Every row is
+wired on metal1 tracks in a channel above it, which takes the gates, and one below it, which takes
+sources, drains and bulks, through metal2 stubs; a net that reaches more than one channel is
+joined by a metal2 column right of the rows. Every net carries its schematic name on its track,
+and the ports are metal1 labels there. terramp/blocks/cells.py gives each cell's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rows, lowest first
+     - Size (um)
+     - Area (um2) against the plan's area table
+     - Ports
+   * - pwm_core
+     - mirror_plvt_pwll, res_rbias and the Miller MiM; the pfets (OTA current sources,
+       cascodes and their bias), diffpair_plvt_ota and the nfets
+     - 227.7 x 90.4
+     - 20,589 against 11,000, a listed miss
+     - VDD, VSS, VCONT, IBOTA, OTAOUT, GATE, OVERRIDE, ICONST, PGATE, IRAMP, ICONV
+   * - biasgen
+     - the pfets; the nfets and res_biasgen
+     - 82.9 x 47.4
+     - 3,933, under Cp with the pump
+     - VDD, VSS, ICN, ICP, IOTA, IFLOOR
+   * - pump
+     - the pump's pfets, the switches in a p-well on VDUM over deep n-well, the pump's
+       nfets; the VDUM follower and its load
+     - 119.3 x 39.4
+     - 4,694, under Cp with the bias generator
+     - VDD, VSS, VCONT, PGATE, IFLOOR, UPON, UPOFF, DNON, DNOFF, BUPON, BUPOFF, BDNON, BDNOFF
+
+.. figure:: layout_pwm_core.png
+
+   pwm_core, drawn by ``make plots`` (terramp/plots.py) from build/gds/pwm_core.gds.
+
+.. figure:: layout_biasgen.png
+
+   biasgen, drawn by ``make plots``.
+
+.. figure:: layout_pump.png
+
+   pump, drawn by ``make plots``.
+
+The areas are signoff's figures (``signoff run signoff/pwll.toml --only drc,lvs,pex``,
+2026-12-23). tests/test_area.py holds the bias generator and the pump, stacked, to Cp's footprint
+(123.9 um x 93.1 um; 82.9 um wide and 86.8 um high together) and lists pwm_core over its entry as
+a strict xfail. The mirror alone is 173 um wide and takes 8,951 um2, and the drawer gives every
+row two channels of one track per net, so pwm_core is almost twice its entry. The block's
+60,000 um2 limit is judged when the top cell is drawn; the stacked cap_mim_m3_2 over Cp is the
+plan's lever if it is needed.
+
+Floorplan rules that the cells keep. The pump and the bias generator use li1, metal1 and metal2
+only (tests/test_blocks.py), because they go under Cp. The pump's eight switch nfets sit in a
+p-well tied to VDUM over deep n-well, with an n-well ring on VDD (design review N11). The pump's
+current sources sit beside their switches, and the switch nodes (XUP, XDN, XUPB, XDNB) take the
+tracks nearest the row with an empty track beside them, because the charge that their wiring
+holds goes into Vcont at every pulse. In a first arrangement with the switch nodes routed like
+any other net, XUP held 26.7 fF and XDN 17.8 fF of wiring; the arrangement above holds 6.1 fF
+and 6.0 fF (Magic's extraction of the cell alone, all coupling counted). The 20 ns pulse pair
+reads 7 ns to 17 ns after extraction at the CI corners, against 7.5 ns to 10.8 ns on the
+schematic ("Rows after extraction").
+
+DRC (Magic and KLayout decks), LVS and extraction are clean for the three cells in
+``signoff run signoff/pwll.toml --only drc,lvs,pex`` (2026-12-23).
+
+Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+The cells' rows are judged on their extracted netlists with c parasitics (below). Each figure
+is the worst over the bench's points, from ``signoff sim signoff/pwll.toml BENCH --corner C``
+with and without ``--schematic`` (2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt: schematic, extracted
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - loop_phase_margin (>= 45 deg)
+     - 73.4, 66.4
+     - 73.6, 66.8
+     - 72.4, 65.2
+     - 72.3, 65.1
+     - 73.1, 66.1
+   * - ota_unity_gain (>= 100 kHz)
+     - 432, 419
+     - 382, 371
+     - 487, 471
+     - 455, 441
+     - 444, 431
+   * - pwm_formula (within 5%)
+     - -1.30, 0.17
+     - -1.29, 0.19
+     - -3.79, -2.36
+     - -1.55, 0.13
+     - -1.37, 0.10
+   * - follow_error (within 1 mV)
+     - -0.156, -0.156
+     - -0.165, -0.165
+     - -0.150, -0.150
+     - -0.151, -0.151
+     - -0.160, -0.161
+   * - pwm_gain (within 10%, tt)
+     - -1.23, 0.23
+     -
+     -
+     -
+     -
+   * - bias_start (<= 20 us)
+     - 11.26, 11.78
+     - 14.08, 15.26
+     - 11.34, 11.94
+     - 10.66, 10.74
+     - 11.56, 12.28
+   * - bias_supply (<= 0.4 uA, tt)
+     - 0.263, 0.263
+     -
+     -
+     -
+     -
+   * - pump_pair (within 50 ns)
+     - 8.9, 12.0
+     - 10.1, 17.3
+     - 8.4, 8.3
+     - 7.5, 7.1
+     - 10.8, 16.9
+   * - pump_mismatch (within 20%)
+     - -5.0, -4.9
+     - 6.3, 6.3
+     - -5.1, -5.0
+     - -5.3, -5.3
+     - 6.5, 6.5
+   * - pump_boost (within 10%)
+     - -0.16, 0.83
+     - -2.86, 2.65
+     - -0.37, 0.64
+     - -0.34, 0.72
+     - -0.17, 0.69
+   * - pump_vdum (<= 100 mV)
+     - 46.1, 44.6
+     - 40.7, 42.1
+     - 53.9, 50.2
+     - 47.9, 50.4
+     - 45.6, 38.3
+   * - pump_leakage (within 10 pA, ff_hot)
+     -
+     -
+     - -7.63, -7.20
+     -
+     -
+   * - ota_rbias_headroom, pwm_rbias_headroom (>= 0 V)
+     - 0.240, 0.240
+     - 0.240, 0.240
+     - 0.240, 0.240
+     - 0.240, 0.240
+     - 0.240, 0.240
+
+Every row is met after extraction at the five CI corners. The loop phase margin loses about 7
+degrees to the wiring of the OTA, and the pulse pair gains up to 7 ns from the charge that the
+switch nodes' wiring takes into Vcont. At the nine corner crossings (``signoff sim
+signoff/crossings/pwll_cross.toml BENCH --corner C``, 2026-12-23) every row of the three cells
+is met on the extracted netlists; pwm_gain, which only tt judges, reads -27% to +31% at the res
+and cap crossings as on the schematic. pump_leakage at fs_hot reads 9.44 pA (9.72 pA on the
+schematic), the thinnest margin of the pump.
+
+False operating points. The kit's res_xhigh_po lets ngspice settle with Rbias's top at about
+100 kV. The OTA and pwm benches print Rbias's top and its headroom inside the supply
+(rbias_top_v, rbias_headroom_v) with own rows (ota_rbias_headroom, pwm_rbias_headroom) that hold
+it between VSS and VDD; the pwm bench reads it in each of its seven runs at the ramp's release
+and keeps the run nearest a rail, and the OTA bench reads it at each of its three points. The
+bias bench holds the bias generator alone, without Rbias, and has no probe. On the extracted
+pwm_core the OTA bench at the sf_cold crossing settled with Rbias's top at 125 kV at 0.4 V, and
+the pump bench with rc parasitics at fs_cold with 133 kV at 0.24 V, where the pump then gave a
+sixth of its current. The OTA bench now starts such a point again 10 uV higher, up to three runs
+(0.40001 V settled), and the pump bench stops when Rbias's top lies more than 0.1 V from Vcont,
+at its operating point or at the start of its transient. tests/test_rbias_probe.py and
+tests/test_pump_bench.py run both on stand-in blocks just either side of their bounds.
+
+Run time and parasitics
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench of the three cells at tt, in seconds of ``signoff sim`` (2026-12-23, on an
+eight-core machine shared with four to eight other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic
+     - rc
+     - c (kept)
+   * - ota
+     - 1.3
+     - 11.4
+     - 2.9
+   * - pwm
+     - 12.1
+     - 46.6
+     - 13.9
+   * - bias
+     - 3.2
+     - 8.8
+     - 3.3
+   * - pump
+     - 5.4
+     - 32.6
+     - 9.2
+
+Every bench ran more than twice as long on rc as on the schematic, so c was tried, as the plan
+asks. At the five CI corners every figure of the four benches agreed between rc and c within a
+tenth of its limit: the largest differences were 1.9 ns in pump_pair (a tenth of the limit is
+5 ns), 0.03% in pwm_formula and 0.03% in pwm_gain. The pump bench with rc met the false
+operating point above at fs_cold and gave no comparison there. The three cells are extracted with
+c parasitics. The lock and startup benches hold the whole block, whose top cell has no layout,
+so they run on the schematic and their time does not change (lock at tt: 31.6 s on the
+schematic and 33.7 s in the same run set).
+
+Vcont's wiring in the pump. tests/test_blocks.py draws Vcont's tracks, stubs and vias of the
+pump cell alone and extracts them with Magic: 15.21 fF, against 17.56 fF that the test computes
+from their metal1 and metal2 areas and perimeters with the kit's area (25.78 and 17.5 aF/um2) and
+perimeter (40.57 and 37.76 aF/um) capacitances. The computed figure counts the overlaps of stubs
+and tracks twice, so it is high; the test holds the extracted figure within 0.75 to 1.05 of it.
+In the whole cell Vcont holds 40.1 fF, most of it to VDUM (11.0 fF), VSS (7.9 fF), IFLOOR
+(5.3 fF) and VDD (5.0 fF), and 1.5 fF to XUP and 0.7 fF to XDN, the switch nodes that move at
+every pulse.
+
+Planted case. pump_switch_open (tests/faults/pump_switch_open.patch, a signoff fault) leaves
+out the via1 between the drain of the main UP switch and its wire in the drawer. In a run of the
+pump bench on the patched cell at tt (2026-12-23) pump_mismatch read -188% and pump_boost
+2,314%, against -4.9% and 0.8% on the clean cell. The plan's target for the fault, the start
+from below ended by the no-progress rule, needs the top cell, because the startup bench holds
+the whole block.
 
 Parts not built yet
 -------------------
 
-The block's layout and LEF, the drift and model benches, the Verilog-A model and the
-pump_switch_open fault, which needs the layout, are not built yet (its DN companion stands on
-the schematic as tests/test_startup_dn_open.py). These rules must hold there:
+The layouts of the comparator, pd_logic and the top cell, the LEF, the drift and model benches,
+the Verilog-A model and the DN companion of pump_switch_open on the layout are not built yet
+(the companion stands on the schematic as tests/test_startup_dn_open.py). These rules must hold
+there:
 
 * Vcont sees at most 10 pA at ff, 125 C and 1.98 V in both modes, with every device on it,
   the top-level wiring included (R5).
@@ -1422,5 +1757,5 @@ the schematic as tests/test_startup_dn_open.py). These rules must hold there:
 * The flip-flop nets that the startup bench presets (UPQ, DNQ and, inside pd_logic, PHI, PHIB,
   UFQB, DFQB and the UP flip-flop's ARM) must carry labels in the top cell, so that the preset
   reaches them in the extracted netlist (design review T4).
-* pump_switch_open must fail the start from below by the no-progress rule, which the boost would
-  otherwise let rest just outside tb (A1).
+* pump_switch_open must also fail the start from below by the no-progress rule, which the boost
+  would otherwise let rest just outside tb (A1).

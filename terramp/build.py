@@ -19,8 +19,14 @@ def build_one(generator, out: Path) -> tuple[str, float]:
     subcircuit = generator.subcircuit()
     (out / "spice").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{generator.name}.spice").write_text(subcircuit.text())
-    gds = magic.run(cell, out / "magic" / generator.name, port_order=subcircuit.ports)
+
+    # a block's netlist is its schematic's, which xschem writes
+    if subcircuit is None:
+        ports = generator.ports()
+    else:
+        (out / "spice" / f"{generator.name}.spice").write_text(subcircuit.text())
+        ports = subcircuit.ports
+    gds = magic.run(cell, out / "magic" / generator.name, port_order=ports)
     shutil.copyfile(gds, out / "gds" / f"{generator.name}.gds")
     return generator.name, time.monotonic() - start
 

@@ -26,6 +26,17 @@ def _build(args) -> int:
     return 0
 
 
+def _blocks(args) -> int:
+    from .blocks.cells import blocks
+    from .build import build
+    chosen = [block for block in blocks() if not args.cells or block.name in args.cells]
+    unknown = set(args.cells) - {block.name for block in chosen}
+    if unknown:
+        raise SystemExit(f"no block cell named {', '.join(sorted(unknown))}; see terramp/blocks/cells.py")
+    build(chosen, Path(args.out), jobs=args.jobs)
+    return 0
+
+
 def _cells(args) -> int:
     for generator in sweep.every_cell():
         print(generator.name)
@@ -115,6 +126,12 @@ def main(argv: list[str] | None = None) -> int:
     build.add_argument("--ramp-load", type=float, default=None, metavar="FARAD",
                        help="RAMP load that ramp_trim balances (default: the sizing's 50 fF)")
     build.set_defaults(run=_build)
+
+    blocks = commands.add_parser("blocks", help="write the GDS of block cells from their netlisted schematics")
+    blocks.add_argument("cells", nargs="*", help="block names (default: every block)")
+    blocks.add_argument("--out", default="build")
+    blocks.add_argument("--jobs", type=int, default=2)
+    blocks.set_defaults(run=_blocks)
 
     cells = commands.add_parser("cells", help="list the sweep instances")
     cells.set_defaults(run=_cells)

@@ -7,6 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from terramp import nodesets
+
+# the kit parameters that the lock and startup benches read, at their typical values
+KIT_PARAMS = (".param sw_sky130_fd_pr__res_xhigh_po_rs=2000 sw_cap_mim_ca=2e-15 sw_cap_mim_dw=0.15e-6\n"
+              ".param sw_vth0_sky130_fd_pr__nfet_01v8=0 sw_vth0_sky130_fd_pr__pfet_01v8=0\n")
+
 
 def header(netlists, corner="tt", vdd=1.8, params=""):
     root = os.environ.get("PDK_ROOT")
@@ -45,3 +51,20 @@ def figure(log, name):
     found = re.findall(rf"^{name} = (\S+)", log, re.M)
     assert found and all(found), log[-2000:]
     return [float(value) for value in found]
+
+
+def single(log, name):
+    values = figure(log, name)
+    assert len(values) == 1, values
+    return values[0]
+
+
+def block_deck(bench, params, standin, deck):
+    """Write a block bench on a stand-in: its generated nodesets left out, the kit's typical
+    parameters and the test's own put in front of the stand-in's text."""
+    title, body = Path(bench).read_text().split("\n", 1)
+    # the stand-in has none of the block's inner nets that the generated nodesets name
+    assert nodesets.INCLUDE in body
+    body = body.replace(nodesets.INCLUDE, "")
+    deck.write_text(f"{title}\n.temp 27\n{KIT_PARAMS}{params}\n{standin}\n{body}")
+    return deck

@@ -59,3 +59,29 @@ def test_sub_block_primitives_fit_their_entry(block):
     total = sum(bbox_um2(name) for name in parts)
     print(f"{block}: primitives take {total:.0f} um2 of its {limit:.0f} um2")
     assert total <= limit
+
+
+# block cells against their entries: pwm_core has its own, and the bias generator and the pump
+# go under Cp, stacked
+def block_box(name):
+    from terramp.blocks.cells import blocks
+    block = next(block for block in blocks() if block.name == name)
+    return block.layout().bbox()
+
+
+@pytest.mark.xfail(strict=True, reason="pwm_core takes 20,589 um2 against 11,000 um2 in the plan's area table")
+def test_pwm_core_fits_its_entry():
+    box = block_box("pwm_core")
+    area = box.width * box.height / 1e6
+    print(f"pwm_core {box.width / 1000:.1f} um x {box.height / 1000:.1f} um, {area:.0f} um2 against 11000 um2")
+    assert area <= 11000.0
+
+
+def test_bias_generator_and_pump_fit_under_cp():
+    cp = sweep.by_name("mim_cp").layout().bbox()
+    boxes = [block_box(name) for name in ("biasgen", "pump")]
+    for name, box in zip(("biasgen", "pump"), boxes):
+        print(f"{name} {box.width / 1000:.1f} um x {box.height / 1000:.1f} um")
+    print(f"mim_cp {cp.width / 1000:.1f} um x {cp.height / 1000:.1f} um")
+    assert max(box.width for box in boxes) <= cp.width
+    assert sum(box.height for box in boxes) <= cp.height

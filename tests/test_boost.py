@@ -10,18 +10,12 @@ import pytest
 
 from terramp import sizing, sweep
 from tests import decks
-from tests.decks import figure
+from tests.decks import single
 
 DELAY = Path("tests/cases/boost_delay.sp")
 CHARGE = Path("tests/cases/boost_charge.sp")
 BLOCK = ["pd_logic", "pump", "biasgen", "pwm_core", "res_biasgen", "res_boost", "res_rbias", "diffpair_plvt_ota",
          "mirror_plvt_pwll"]
-
-
-def single(log, name):
-    values = figure(log, name)
-    assert len(values) == 1, values
-    return values[0]
 
 
 def boost_mim_um():

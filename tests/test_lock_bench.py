@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from terramp import nodesets, sizing
+from terramp import sizing
 from tests import decks
-from tests.decks import figure
+from tests.decks import figure, single
 
 DECK = Path("benches/lock.sp")
 STANDIN = Path("tests/cases/lock_standin.sp")
@@ -17,27 +17,14 @@ STANDIN = Path("tests/cases/lock_standin.sp")
 
 def run_standin(tmp_path, q=0.93, target=0.4023, law=0, late="100n", peak=1.005, phi_end="0", false=0,
                 cmpfalse=0, up_w="40n", dn_w="20n"):
-    title, body = DECK.read_text().split("\n", 1)
-    # the stand-in has none of the block's inner nets that the generated nodesets name
-    assert nodesets.INCLUDE in body
-    body = body.replace(nodesets.INCLUDE, "")
-    params = (f".temp 27\n.param sw_sky130_fd_pr__res_xhigh_po_rs=2000 sw_cap_mim_ca=2e-15 sw_cap_mim_dw=0.15e-6\n"
-              f".param sw_vth0_sky130_fd_pr__nfet_01v8=0 sw_vth0_sky130_fd_pr__pfet_01v8=0 cmpfalse_standin={cmpfalse}\n"
-              f".param up_w_standin={up_w} dn_w_standin={dn_w}\n"
+    params = (f".param cmpfalse_standin={cmpfalse} up_w_standin={up_w} dn_w_standin={dn_w}\n"
               f".param vdd=1.8 refclk_hz=10000 ramp_load=50f q_standin={q} v_standin={target} "
               f"law_standin={law} fb_late_standin={late} peak_standin={peak} phi_end_standin={phi_end} "
               f"false_standin={false}")
-    deck = tmp_path / "lock.sp"
-    deck.write_text(f"{title}\n{params}\n.include {STANDIN.resolve()}\n{body}")
+    deck = decks.block_deck(DECK, params, f".include {STANDIN.resolve()}", tmp_path / "lock.sp")
     log = decks.ngspice(deck, timeout=300)
     print(log[-1500:])
     return log
-
-
-def single(log, name):
-    values = figure(log, name)
-    assert len(values) == 1, values
-    return values[0]
 
 
 @pytest.mark.parametrize("target", [0.4023, 0.3961])

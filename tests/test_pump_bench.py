@@ -12,13 +12,13 @@ DECK = Path("benches/pump.sp")
 STANDIN = Path("tests/cases/pump_standin.sp")
 
 
-def run_standin(tmp_path, bup=1.0, bdn=1.0, upoff=0.05, dnoff=-0.05, drop_vdum=False):
+def run_standin(tmp_path, bup=1.0, bdn=1.0, upoff=0.05, dnoff=-0.05, drop_vdum=False, vroff=0.0):
     title, body = DECK.read_text().split("\n", 1)
     standin = STANDIN.read_text()
     if drop_vdum:
         standin = standin.replace("Bvdum vdum VSS", "Bvdum vdumx VSS")
     params = (f".temp 27\n.param vdd=1.8 ip_standin=10n bup_standin={bup} bdn_standin={bdn} "
-              f"upoff_standin={upoff} dnoff_standin={dnoff}")
+              f"upoff_standin={upoff} dnoff_standin={dnoff} vroff_standin={vroff}")
     deck = tmp_path / "pump.sp"
     (tmp_path / "standin.sp").write_text(standin)
     deck.write_text(f"{title}\n{params}\n.include {(tmp_path / 'standin.sp').resolve()}\n{body}")
@@ -63,3 +63,14 @@ def test_bench_without_vdum_prints_no_offset(tmp_path):
     log = run_standin(tmp_path, drop_vdum=True)
     assert re.search(r"error", log, re.I)
     assert not re.search(r"^vdum_offset_mv = \d", log, re.M)
+
+
+@pytest.mark.parametrize("vroff, regulated", [(0.099, True), (-0.099, True), (0.101, False), (-0.101, False)])
+def test_rbias_top_off_vcont_stops_the_bench(tmp_path, vroff, regulated):
+    # a false solution of the kit's resistor puts Rbias's top far from Vcont; 0.1 V is the bound
+    log = run_standin(tmp_path, vroff=vroff)
+    assert ("no regulated operating point at vcont = 0.24 V" in log) != regulated
+    if regulated:
+        assert len(figure(log, "pair_error_ns")) == 3
+    else:
+        assert "pair_error_ns = " not in log

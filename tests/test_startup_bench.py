@@ -9,7 +9,7 @@ import pytest
 
 from terramp import nodesets, sizing
 from tests import decks
-from tests.decks import figure
+from tests.decks import figure, single
 
 DECK = Path("benches/startup.sp")
 STANDIN = Path("tests/cases/startup_standin.sp")
@@ -46,6 +46,11 @@ def errors_from(start_error, ratio, count, no_fb=0):
     return [None] * no_fb + [start_error * ratio ** k for k in range(count - no_fb)]
 
 
+def resting(errors, value):
+    """Vcont of a loop at rest: 0 V at the start, then value from the end of period 3 on."""
+    return [0.0, 0.1, 0.2] + [value] * (len(errors) - 2)
+
+
 def vcont_for(errors, start=0.0, step=0.02):
     values = [start]
     for _ in errors:
@@ -64,24 +69,12 @@ def run_standin(tmp_path, errors_a, errors_b, vcont_a=None, vcont_b=None, up_pct
     include = tmp_path / "standin_sequences.inc"
     include.write_text(sequences)
     text = standin.read_text().replace("standin_sequences.inc", str(include))
-    title, body = DECK.read_text().split("\n", 1)
-    assert nodesets.INCLUDE in body
-    body = body.replace(nodesets.INCLUDE, "")
-    params = (".temp 27\n.param sw_sky130_fd_pr__res_xhigh_po_rs=2000 sw_cap_mim_ca=2e-15 sw_cap_mim_dw=0.15e-6\n"
-              ".param sw_vth0_sky130_fd_pr__nfet_01v8=0 sw_vth0_sky130_fd_pr__pfet_01v8=0\n"
-              f".param vdd={VDD} refclk_hz=10000 ramp_load=50f bias_shift_standin={bias_shift} "
-              f"false_standin={false} forced_standin={forced}\n")
-    deck = tmp_path / "startup.sp"
-    deck.write_text(f"{title}\n{params}{text}\n{body}")
+    params = (f".param vdd={VDD} refclk_hz=10000 ramp_load=50f bias_shift_standin={bias_shift} "
+              f"false_standin={false} forced_standin={forced}")
+    deck = decks.block_deck(DECK, params, text, tmp_path / "startup.sp")
     log = decks.ngspice(deck, timeout=600)
     print(log[-3000:])
     return log
-
-
-def single(log, name):
-    values = figure(log, name)
-    assert len(values) == 1, values
-    return values[0]
 
 
 def lock_period(errors):
@@ -134,7 +127,7 @@ def test_rest_near_tb_outside_the_band_is_stopped(tmp_path):
     # first crossing in period 4; in period 14 the error of 2% has shrunk by less than 10% since
     # period 9
     errors_a = [None] * 3 + [10, 6, 4, 3, 2.5] + [2.0] * 100
-    log = run_standin(tmp_path, errors_a, errors_from(-3, 0.9, 60))
+    log = run_standin(tmp_path, errors_a, errors_from(-3, 0.9, 60), vcont_a=resting(errors_a, 0.39))
     assert "case 0 stopped early in period 14" in log
     assert not figure_present(log, "lock_time_ms")
 
@@ -143,9 +136,24 @@ def test_rest_near_tb_outside_the_band_is_stopped(tmp_path):
 def test_no_progress_rule_just_either_side_of_ten_percent(tmp_path, shrink, stops):
     ratio = (1 - shrink) ** (1 / 5)
     errors_a = errors_from(3, ratio, 150, no_fb=2)
-    log = run_standin(tmp_path, errors_a, errors_from(-3, 0.9, 60))
+    log = run_standin(tmp_path, errors_a, errors_from(-3, 0.9, 60), vcont_a=resting(errors_a, 0.37))
     assert ("case 0 stopped early in period 8" in log) == stops
     assert figure_present(log, "lock_time_ms") != stops
+
+
+@pytest.mark.parametrize("shrink, stops", [(0.095, True), (0.105, False)])
+def test_vcont_moving_to_the_lock_value_is_not_at_rest(tmp_path, shrink, stops):
+    # the start from above at ss_cold_rc_high at 11,817 Hz: the follower out of headroom holds the
+    # ramp time at -31.3% while Vcont falls; its distance from the lock value (0.4 V in the
+    # stand-in) shrinks by 9.5% in five periods (a rest) or by 10.5% (progress, which never locks
+    # here and ends at 200 periods)
+    errors_b = [-31.3] * 260
+    ratio = (1 - shrink) ** (1 / 5)
+    vcont_b = [0.4 + 0.3 * ratio ** k for k in range(261)]
+    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_b, vcont_b=vcont_b)
+    assert ("case 1 stopped early in period 6" in log) == stops
+    assert ("case 1 not locked in 200 periods" in log) != stops
+    assert not figure_present(log, "lock_time_ms")
 
 
 @pytest.mark.parametrize("step_mv, stops", [(2.2, True), (2.4, False)])
@@ -163,7 +171,7 @@ def test_band_edge_of_one_percent(tmp_path, edge, locked):
     # ten periods just inside the band lock; just outside they never enter it and, shrinking by
     # less than 10%, stop
     errors_a = [None] * 2 + [4, 3, 2] + [edge] * 40
-    log = run_standin(tmp_path, errors_a, errors_from(-3, 0.9, 60))
+    log = run_standin(tmp_path, errors_a, errors_from(-3, 0.9, 60), vcont_a=resting(errors_a, 0.39))
     assert figure_present(log, "lock_time_ms") == locked
     if locked:
         assert figure(log, "lock_periods")[0] == 6
@@ -172,7 +180,7 @@ def test_band_edge_of_one_percent(tmp_path, edge, locked):
 def test_nine_periods_in_band_do_not_count_as_lock(tmp_path):
     # periods 6 to 14 in the band, then 1.5% in period 15, which has grown since period 10
     errors_a = [None] * 2 + [4, 3, 2] + [0.5] * 9 + [1.5] + [0.5] * 30
-    log = run_standin(tmp_path, errors_a, errors_from(-3, 0.9, 60))
+    log = run_standin(tmp_path, errors_a, errors_from(-3, 0.9, 60), vcont_a=resting(errors_a, 0.39))
     assert "case 0 stopped early in period 15" in log
     assert not figure_present(log, "lock_time_ms")
 
@@ -198,8 +206,17 @@ def test_start_value_from_above_is_vcont_at_its_first_fb(tmp_path):
     errors_b = errors_from(-30, 0.8, 60)
     vcont_b = vcont_for(errors_b, start=0.712, step=-0.004)
     log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_b, vcont_b=vcont_b)
-    # the first FB falls 35 us into the first period, where the source has moved 0.35 of a step
+    # the first FB falls 35 us into the first period, where the source has moved 0.35 of a step;
+    # the stand-in's lock value is 0.4 V, so the start lies 10.6 mV above 0.7 V
     assert figure(log, "start_v")[1] == pytest.approx(0.712 - 0.35 * 0.004, abs=2e-5)
+    assert single(log, "start_error_mv") == pytest.approx(10.6, abs=0.02)
+
+
+def test_start_below_its_target_reads_a_negative_error(tmp_path):
+    errors_b = errors_from(-30, 0.8, 60)
+    vcont_b = vcont_for(errors_b, start=0.6749, step=0.0)
+    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_b, vcont_b=vcont_b)
+    assert single(log, "start_error_mv") == pytest.approx(-25.1, abs=0.02)
 
 
 @pytest.mark.parametrize("up_pct, shift, reason", [(89.0, 0.0, "up"), (100.0, 0.011, "bias")])

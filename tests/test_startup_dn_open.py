@@ -54,6 +54,12 @@ def test_start_from_above_fails_with_the_dn_switch_open(tmp_path):
     # the start from below needs only UP, which the patch leaves alone: run the start from above
     assert ".param from_above_only = 0" in body
     body = body.replace(".param from_above_only = 0", ".param from_above_only = 1")
+    # The boost branch brings Vcont down to rest about 2.4% off the ramp time, near tb, and the
+    # rule ends the case once it rests, in period 33 (run of 2026-12-23). A first run of 40
+    # periods holds that; a case undecided there runs again for 60, the bound below, not 200.
+    assert ".param first_periods = 100" in body and "let nmax = 200" in body
+    body = body.replace(".param first_periods = 100", ".param first_periods = 40")
+    body = body.replace("let nmax = 200", "let nmax = 60")
     deck = tmp_path / "startup.sp"
     deck.write_text(title + "\n" + "\n".join(lines) + "\n" + body)
     log = decks.ngspice(deck, init="set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n", timeout=3000)

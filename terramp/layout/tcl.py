@@ -72,11 +72,27 @@ class Cell:
     shapes: list[tuple[str, Box]] = field(default_factory=list)
     ports: list[Port] = field(default_factory=list)
     labels: list[tuple[str, str, Box]] = field(default_factory=list)
+    reads: list[str] = field(default_factory=list)
+    instances: list[tuple[str, Box]] = field(default_factory=list)
+    wires: dict[str, list[tuple[str, Box]]] = field(default_factory=dict)
 
     def paint(self, layer: str, box: Box) -> None:
         self.shapes.append((layer, box))
         self.lines.append(f"box {box.tcl()}")
         self.lines.append(f"paint {layer}")
+
+    def place(self, name: str, gds: str, x: int, y: int, bbox: Box) -> None:
+        """Place subcell name, read from gds, with its origin at (x, y); bbox is its own box."""
+        if gds not in self.reads:
+            self.reads.append(gds)
+        self.instances.append((name, bbox.moved(x, y)))
+        self.lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")
+        self.lines.append(f"getcell {name} child 0 0")
+
+    def wire(self, net: str, layer: str, box: Box) -> None:
+        """Paint a routing shape and keep it under its net."""
+        self.paint(layer, box)
+        self.wires.setdefault(net, []).append((layer, box))
 
     def erase(self, layer: str, box: Box) -> None:
         self.lines.append(f"box {box.tcl()}")
@@ -92,17 +108,17 @@ class Cell:
         self.ports.append(Port(name, layer, box))
 
     def bbox(self) -> Box:
-        if not self.shapes:
+        boxes = [box for _, box in self.shapes] + [box for _, box in self.instances]
+        if not boxes:
             raise LayoutError(f"cell {self.name} is empty")
-        result = self.shapes[0][1]
-        for _, box in self.shapes[1:]:
+        result = boxes[0]
+        for box in boxes[1:]:
             result = result.union(box)
         return result
 
     def script(self, port_order: list[str] | None = None) -> str:
         """Return the Tcl that draws the cell in a fresh Magic session."""
-        out = [
-            "drc off",
+        out = ["drc off"] + [f"gds read {path}" for path in self.reads] + [
             f"cellname rename (UNNAMED) {self.name}",
             f"load {self.name}",
         ]

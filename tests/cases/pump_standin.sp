@@ -9,7 +9,9 @@ Rpb pb VSS 1meg
 .ends biasgen
 
 .subckt pwm_core VDD VSS VCONT IBOTA OTAOUT GATE OVERRIDE ICONST PGATE IRAMP ICONV
-Evr vr VSS VCONT VSS 1
+* Rbias's top follows Vcont, vroff_standin away from it
+Evr vrx VSS VCONT VSS 1
+Vvroff vr vrx {vroff_standin}
 Rpgate PGATE VSS 1meg
 Rgate GATE VSS 1meg
 Rx x VSS 1meg

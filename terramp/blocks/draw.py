@@ -1,0 +1,434 @@
+# Block cells from netlisted schematics
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import netlist as schematic
+from ..layout import mos
+from ..layout import ring as guard
+from ..layout import rules as r
+from ..layout.tcl import Box, Cell, LayoutError, snap
+from ..primitives import mimarray
+
+MARGIN = 1000
+ITEM_GAP = 2000
+WELL_GAP = 5000
+STUB = 260
+# metal past a via1 on both sides of one axis, as via.5a and m2.5 want
+VIA_END = 30
+PIN_PITCH = 400
+TRACK = 300
+TRACK_PITCH = 600
+CHANNEL_GAP = 1200
+COLUMN_PITCH = 600
+# Fingers are kept to 10 um, so that a wide device does not set the height of its whole row.
+FINGER_W_MAX = 10000
+# The nwell ring of a deep n-well reaches 0.4 um past it and 1.03 um inside it.
+DNW_OUT = 400
+DNW_IN = 1030
+
+
+@dataclass
+class Group:
+    """MOS devices on one bulk net in one tap ring, in schematic order unless devices names them;
+    isolated puts the ring in a p-well over deep n-well, whose n-well ring goes to well_net."""
+
+    ring: str
+    bulk: str
+    isolated: bool = False
+    well_net: str = "VDD"
+    devices: list[str] | None = None
+
+    def members(self, sheet: schematic.Netlist) -> list[str]:
+        if self.devices is not None:
+            return self.devices
+        kind = "pfet" if self.ring == "ntap" else "nfet"
+        return [device.name for device in sheet.devices
+                if device.kind == kind and device.terminals["B"] == self.bulk]
+
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    y: int
+    side: str
+
+
+@dataclass
+class Placed:
+    box: Box
+    pins: list[Pin] = field(default_factory=list)
+
+
+@dataclass
+class Block:
+    """A block cell drawn from its netlisted schematic: groups of single devices in tap rings and
+    subcell instances in rows, the first row lowest, each left to right. Each row is wired in a
+    channel above it (gates) and one below it (sources, drains and bulks), and nets that reach
+    more than one channel are joined by columns right of the rows."""
+
+    name: str
+    rows: list[list]
+    netlist_dir: str = "build/spice"
+    gds_dir: str = "build/gds"
+    generators: dict = field(default_factory=dict)
+    near: tuple[str, ...] = ()
+
+    checks = ()
+
+    def read(self) -> schematic.Netlist:
+        return schematic.read(Path(self.netlist_dir) / f"{self.name}.spice", cells=set(self.generators))
+
+    def ports(self) -> list[str]:
+        return list(self.read().ports)
+
+    def validate(self) -> schematic.Netlist:
+        sheet = self.read()
+        devices = {device.name: device for device in sheet.devices}
+        instances = {instance.name: instance for instance in sheet.instances}
+        named = []
+        for item in self.items():
+            named += item.members(sheet) if isinstance(item, Group) else [item]
+        for name in named:
+            if name not in devices and name not in instances:
+                raise LayoutError(f"{self.name}: the rows place {name}, which the schematic does not hold")
+        left = [name for name in list(devices) + list(instances) if name not in named]
+        if left:
+            raise LayoutError(f"{self.name}: the rows do not place {', '.join(left)}")
+        if len(set(named)) != len(named):
+            raise LayoutError(f"{self.name}: the rows place a device twice")
+        for item in self.items():
+            if isinstance(item, Group):
+                for name in item.members(sheet):
+                    device = devices.get(name)
+                    if device is None or device.kind not in ("nfet", "pfet"):
+                        raise LayoutError(f"{self.name}: cannot place {name} in a tap ring of MOS devices")
+                    if (device.kind == "pfet") != (item.ring == "ntap"):
+                        raise LayoutError(f"{self.name}: cannot place {device.kind} {name} in a {item.ring} ring")
+                    if device.terminals["B"] != item.bulk:
+                        raise LayoutError(f"{self.name}: cannot place {name}, whose bulk is "
+                                          f"{device.terminals['B']}, in the {item.bulk} ring")
+                    fingers_of(device)
+            elif item in devices and devices[item].kind != "mim":
+                raise LayoutError(f"{self.name}: cannot place {item} ({devices[item].model}) outside a tap ring")
+        return sheet
+
+    def items(self) -> list:
+        return [item for row in self.rows for item in row]
+
+    def subcircuit(self):
+        return None
+
+    def layout(self) -> Cell:
+        sheet = self.validate()
+        devices = {device.name: device for device in sheet.devices}
+        instances = {instance.name: instance for instance in sheet.instances}
+
+        def draw_row(cell: Cell, row: list, y: int) -> list[Placed]:
+            x = 0
+            placed = []
+            for index, item in enumerate(row):
+                if isinstance(item, Group):
+                    part = draw_group(cell, item, [devices[name] for name in item.members(sheet)], x, y)
+                elif item in devices:
+                    part = draw_mim(cell, devices[item], x, y)
+                else:
+                    part = self.place_instance(cell, instances[item], x, y)
+                placed.append(part)
+                following = row[index + 1] if index + 1 < len(row) else None
+                deep = [one for one in (item, following) if isinstance(one, Group) and one.isolated]
+                x = part.box.x1 + (WELL_GAP if deep else ITEM_GAP)
+            return placed
+
+        # draw each row once at y = 0 to size its channels, then in place
+        trial = [draw_row(Cell(self.name), row, 0) for row in self.rows]
+        plan = Channels(trial, list(sheet.ports), self.near)
+        cell = Cell(self.name)
+        placed = [draw_row(cell, row, plan.base[index]) for index, row in enumerate(self.rows)]
+        plan.route(cell, placed)
+        return cell
+
+    def place_instance(self, cell: Cell, instance: schematic.Instance, x: int, y: int) -> Placed:
+        generator = self.generators[instance.cell]
+        sub = generator.layout()
+        names = generator.ports()
+        if len(names) != len(instance.nets):
+            raise LayoutError(f"{self.name}: {instance.name} has {len(instance.nets)} nets, "
+                              f"{instance.cell} has {len(names)} ports")
+        nets = dict(zip(names, instance.nets))
+        bbox = sub.bbox()
+        left = [port for port in sub.ports if port.layer == "metal2" and port.box.x0 <= bbox.x0 + 100]
+        origin_x = x + len(left) * COLUMN_PITCH + MARGIN - bbox.x0
+        origin_y = y - bbox.y0
+        cell.place(instance.cell, str(Path(self.gds_dir, f"{instance.cell}.gds").resolve()), origin_x, origin_y, bbox)
+        box = Box(x, y, origin_x + bbox.x1, origin_y + bbox.y1)
+        part = Placed(box)
+
+        # ports on the left climb a staircase, the highest nearest the instance
+        left.sort(key=lambda port: -port.box.y1)
+        for index, port in enumerate(left):
+            column = origin_x + bbox.x0 - (index + 1) * COLUMN_PITCH
+            middle = origin_y + (port.box.y0 + port.box.y1) // 2
+            cell.wire(nets[port.name], "m2", Box(column - STUB // 2, middle - STUB // 2, origin_x + port.box.x0 + STUB,
+                                                 middle + STUB // 2))
+            part.pins.append(Pin(nets[port.name], column, middle, "top"))
+        for port in sub.ports:
+            if port in left:
+                continue
+            centre = origin_x + snap((port.box.x0 + port.box.x1) / 2)
+            if port.layer == "metal1":
+                middle = origin_y + (port.box.y0 + port.box.y1) // 2
+                via(cell, centre, middle)
+                part.pins.append(Pin(nets[port.name], centre, middle, "bottom"))
+            elif port.box.y0 <= bbox.y0 + 100:
+                part.pins.append(Pin(nets[port.name], centre, origin_y + port.box.y0 + STUB // 2, "bottom"))
+            elif port.box.y1 >= bbox.y1 - 100:
+                part.pins.append(Pin(nets[port.name], centre, origin_y + port.box.y1 - STUB // 2, "top"))
+            else:
+                raise LayoutError(f"{self.name}: port {port.name} of {instance.cell} is not at an edge it can leave by")
+        return part
+
+
+def fingers_of(device: schematic.Device) -> tuple[int, int, int]:
+    """Finger count, finger width and length in nm of a single MOS device."""
+    kind = r.mosfet(device.model.removeprefix("sky130_fd_pr__"))
+    w, l = snap(device.w_um * 1000), snap(device.l_um * 1000)
+    count = max(device.fingers, math.ceil(w / FINGER_W_MAX))
+    while w % (count * 5):
+        count += 1
+    kind.check_size(w // count, l, device.name)
+    return count, w // count, l
+
+
+def via(cell: Cell, x: int, y: int, net: str | None = None) -> None:
+    """A via1 with metal1 past it above and below; the wire it lands on gives the pad its area."""
+    half = r.VIA1 // 2
+    pad = Box(x - half, y - half - VIA_END, x + half, y + half + VIA_END)
+    cut = Box(x - half, y - half, x + half, y + half)
+    if net is None:
+        cell.paint("m1", pad)
+        cell.paint("via1", cut)
+    else:
+        cell.wire(net, "m1", pad)
+        cell.wire(net, "via1", cut)
+
+
+def draw_group(cell: Cell, group: Group, devices: list, x: int, y: int) -> Placed:
+    """Fingers in one row inside a tap ring whose lower-left outer corner sits at (x, y), or for
+    an isolated group the corner of its n-well ring."""
+    offset = 0
+    if group.isolated:
+        offset = DNW_OUT + DNW_IN + MARGIN + 180
+    base = y + offset + guard.WIDTH + MARGIN + r.POLY_ENDCAP
+    cursor = x + offset + guard.WIDTH + MARGIN + r.DIFF_EXTENSION
+    pins = []
+    top = base
+    for device in devices:
+        count, w, l = fingers_of(device)
+        kind = r.mosfet(device.model.removeprefix("sky130_fd_pr__"))
+        terminals = device.terminals
+        for index in range(count):
+            finger = mos.draw(cell, kind, cursor, base, w, l)
+            left, right = (terminals["S"], terminals["D"]) if index % 2 == 0 else (terminals["D"], terminals["S"])
+            for strap, net in ((finger.left, left), (finger.right, right)):
+                centre = snap((strap.x0 + strap.x1) / 2)
+                low = strap.y0 + VIA_END + r.VIA1 // 2
+                via(cell, centre, low)
+                pins.append(Pin(net, centre, low, "bottom"))
+            centre = snap((finger.gate.x0 + finger.gate.x1) / 2)
+            middle = (finger.gate.y0 + finger.gate.y1) // 2
+            reach = r.VIA1 // 2 + VIA_END
+            via(cell, centre, middle)
+            pins.append(Pin(terminals["G"], centre, middle, "top"))
+            top = max(top, finger.gate.y1, middle + reach)
+            cursor += mos.pitch(l)
+    inner = Box(x + offset + guard.WIDTH, y + offset + guard.WIDTH, cursor - mos.pitch(l) + l + r.DIFF_EXTENSION + MARGIN,
+                top + MARGIN)
+    ring = guard.draw(cell, group.ring, inner)
+    bulk = {device.terminals["B"] for device in devices}
+    if len(bulk) != 1:
+        raise LayoutError(f"the devices {', '.join(d.name for d in devices)} share a ring but not a bulk net")
+    corner = ring.outer.x0 + guard.WIDTH // 2
+    middle = ring.outer.y0 + guard.WIDTH // 2
+    via(cell, corner, middle)
+    pins.append(Pin(bulk.pop(), corner, middle, "bottom"))
+    outer = ring.outer
+    if group.isolated:
+        # deep n-well under the p-well, with its n-well ring and taps
+        deep = ring.outer.grow(MARGIN + 180 + DNW_IN)
+        cell.paint("dnwell", deep)
+        hole = deep.grow(-DNW_IN)
+        for side in guard.loop(deep.grow(DNW_OUT), hole):
+            cell.paint("nwell", side)
+        well = guard.draw(cell, "ntap", hole.grow(180), well=False)
+        corner = well.outer.x0 + guard.WIDTH // 2
+        middle = well.outer.y0 + guard.WIDTH // 2
+        via(cell, corner, middle)
+        pins.append(Pin(group.well_net, corner, middle, "bottom"))
+        outer = deep.grow(DNW_OUT)
+    return Placed(outer, pins)
+
+
+def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int) -> Placed:
+    """One cap_mim_m3_1: the bottom plate (C1) leaves through a via2 at its corner, the top plate
+    (C0) on metal4 to an island beside the plate, both down to metal2."""
+    w, l = snap(device.w_um * 1000), snap(device.l_um * 1000)
+    if device.fingers != 1 or w > mimarray.UNIT_MAX or l > mimarray.UNIT_MAX:
+        raise LayoutError(f"cannot place {device.name}: one cap_mim_m3_1 of at most 30 um a side, MF = 1")
+    origin = x + mimarray.PLATE_MARGIN + MARGIN
+    base = y + mimarray.PLATE_MARGIN + MARGIN
+    capm = Box(origin, base, origin + w, base + l)
+    plate = capm.grow(mimarray.PLATE_MARGIN)
+    cell.paint("m3", plate)
+    cell.paint("mimcap", capm)
+    pad = mimarray.contact(cell, capm)
+    middle = (pad.y0 + pad.y1) // 2
+    island_x = plate.x1 + 1000
+    cell.paint("m4", Box(pad.x0, middle - 150, island_x + 400, middle + 150))
+    cell.paint("m4", Box(island_x + 30, middle - 170, island_x + 370, middle + 170))
+    cell.paint("m3", Box(island_x, middle - 250, island_x + 1200, middle + 250))
+    cell.paint("via3", Box(island_x + 40, middle - 160, island_x + 360, middle + 160))
+    top_x = island_x + 900
+    via2(cell, top_x, middle)
+    bottom_x = plate.x0 + 400
+    bottom_y = plate.y0 + 400
+    via2(cell, bottom_x, bottom_y)
+    pins = [Pin(device.terminals["C0"], top_x, middle, "bottom"),
+            Pin(device.terminals["C1"], bottom_x, bottom_y, "bottom")]
+    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins)
+
+
+def via2(cell: Cell, x: int, y: int) -> None:
+    """A via2 with metal2 and metal3 past it above and below, as via2.4a and via2.5 want."""
+    half = r.VIA2 // 2
+    pad = Box(x - half, y - half - 50, x + half, y + half + 50)
+    cell.paint("m2", pad)
+    cell.paint("m3", pad)
+    cell.paint("via2", Box(x - half, y - half, x + half, y + half))
+
+
+def pack(spans: dict[str, tuple[int, int]], near: tuple[str, ...] = ()) -> dict[str, int]:
+    """Tracks for net spans, packed left-edge first; a track is shared only with a clear gap.
+    The nets in near take the tracks nearest the row, and an empty track parts them from the rest."""
+    tracks = {}
+    first = 0
+    for chosen in ([net for net in spans if net in near], [net for net in spans if net not in near]):
+        ends: list[int] = []
+        for net in sorted(chosen, key=lambda net: (spans[net][0], net)):
+            start, stop = spans[net]
+            for index, end in enumerate(ends):
+                if end + TRACK_PITCH <= start:
+                    ends[index] = stop
+                    tracks[net] = first + index
+                    break
+            else:
+                tracks[net] = first + len(ends)
+                ends.append(stop)
+        if ends:
+            first += len(ends) + 1
+    return tracks
+
+
+class Channels:
+    """Tracks of the channel below and above each row, the rows' heights between them, and the
+    columns that join a net's tracks in several channels."""
+
+    def __init__(self, rows: list[list[Placed]], ports: list[str], near: tuple[str, ...] = ()):
+        self.ports = ports
+        pins = {(index, side): [pin for part in row for pin in part.pins if pin.side == side]
+                for index, row in enumerate(rows) for side in ("bottom", "top")}
+        nets = sorted({pin.net for group in pins.values() for pin in group} | set(ports))
+        reached = {net: [key for key, group in pins.items() if any(pin.net == net for pin in group)] for net in nets}
+        for net in ports:
+            if not reached[net]:
+                raise LayoutError(f"port {net} reaches no device")
+        right = max(part.box.x1 for row in rows for part in row)
+        several = [net for net in nets if len(reached[net]) > 1]
+        self.columns = {net: right + MARGIN + index * COLUMN_PITCH for index, net in enumerate(several)}
+
+        # tracks packed in each channel, rows stacked with their channels
+        self.tracks: dict[tuple, int] = {}
+        self.spans: dict[tuple, tuple[int, int]] = {}
+        self.base = []
+        y = 0
+        for index, row in enumerate(rows):
+            low = min(part.box.y0 for part in row)
+            high = max(part.box.y1 for part in row)
+            counts = {}
+            for side in ("bottom", "top"):
+                spans = {}
+                for net in nets:
+                    xs = [pin.x for pin in pins[(index, side)] if pin.net == net]
+                    if not xs:
+                        continue
+                    if net in self.columns:
+                        xs.append(self.columns[net])
+                    spans[net] = (min(xs) - 200, max(xs) + 200)
+                packed = pack(spans, near)
+                counts[side] = max(packed.values(), default=-1) + 1
+                for net, track in packed.items():
+                    self.spans[(net, index, side)] = spans[net]
+                    self.tracks[(net, index, side)] = track
+            bottom = y + counts["bottom"] * TRACK_PITCH
+            self.base.append(bottom + CHANNEL_GAP - low)
+            y = bottom + CHANNEL_GAP + (high - low) + CHANNEL_GAP + counts["top"] * TRACK_PITCH + CHANNEL_GAP
+
+    def route(self, cell: Cell, rows: list[list[Placed]]) -> None:
+        pins = {}
+        boxes = {}
+        for index, row in enumerate(rows):
+            low = min(part.box.y0 for part in row)
+            high = max(part.box.y1 for part in row)
+            for side in ("bottom", "top"):
+                group = [pin for part in row for pin in part.pins if pin.side == side]
+                pins[(index, side)] = group
+
+                # every net of a channel must leave its pins at distinct columns
+                ordered = sorted(group, key=lambda pin: pin.x)
+                for one, two in zip(ordered, ordered[1:]):
+                    if one.net != two.net and two.x - one.x < PIN_PITCH:
+                        raise LayoutError(f"{cell.name}: pins of {one.net} and {two.net} are {two.x - one.x} nm "
+                                          f"apart at x = {one.x} nm, too close for two stubs")
+            for (net, row_index, side), track in self.tracks.items():
+                if row_index != index:
+                    continue
+                if side == "top":
+                    y0 = high + CHANNEL_GAP + track * TRACK_PITCH
+                else:
+                    y0 = low - CHANNEL_GAP - TRACK - track * TRACK_PITCH
+                start, stop = self.spans[(net, index, side)]
+                box = Box(start, y0, stop, y0 + TRACK)
+                cell.wire(net, "m1", box)
+                boxes[(net, index, side)] = box
+
+        # stubs from pins to their tracks
+        reach = STUB // 2 + VIA_END
+        for (index, side), group in pins.items():
+            for pin in group:
+                track = boxes[(pin.net, index, side)]
+                middle = (track.y0 + track.y1) // 2
+                via(cell, pin.x, middle, pin.net)
+                y0, y1 = sorted((pin.y, middle))
+                cell.wire(pin.net, "m2", Box(pin.x - STUB // 2, y0 - reach, pin.x + STUB // 2, y1 + reach))
+
+        # columns through every channel that a net reaches
+        for net, x in self.columns.items():
+            levels = sorted((box.y0 + box.y1) // 2 for key, box in boxes.items() if key[0] == net)
+            for level in levels:
+                via(cell, x, level, net)
+            cell.wire(net, "m2", Box(x - STUB // 2, levels[0] - reach, x + STUB // 2, levels[-1] + reach))
+
+        # ports and inner nets named on their tracks, an upper channel first, so that the
+        # extracted netlist keeps the schematic's names
+        for net in sorted({key[0] for key in boxes}):
+            keys = sorted((key for key in boxes if key[0] == net), key=lambda key: (key[2] != "top", key[1]))
+            track = boxes[keys[0]]
+            box = Box(track.x0, track.y0, min(track.x1, track.x0 + 400), track.y1)
+            if net in self.ports:
+                cell.port(net, "metal1", box)
+            else:
+                cell.label(net, "metal1", box)

@@ -1,0 +1,3 @@
+.subckt control A B C D
+.param wide=2
+.ends

@@ -1,0 +1,3 @@
+.subckt expression A B C D
+XM1 A B C D sky130_fd_pr__nfet_01v8 L=1 W='2*0.5'
+.ends

@@ -1,0 +1,3 @@
+.subckt garbled_equals A B C D
+XM1 A B C D sky130_fd_pr__nfet_01v8 L=1 W==1
+.ends

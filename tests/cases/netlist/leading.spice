@@ -1,0 +1,3 @@
++ A B
+.subckt leading A B
+.ends

@@ -1,0 +1,5 @@
+.subckt nested A B
+XM1 A B A B sky130_fd_pr__nfet_01v8 L=1 W=1
+.subckt inner A
+.ends
+.ends

@@ -1,0 +1,3 @@
+.subckt resistor A B C D
+R1 A B 10k
+.ends

@@ -1,0 +1,3 @@
+.subckt unknown_cell A B C D
+XU1 A B C mystery_cell
+.ends

@@ -1,6 +1,6 @@
 # terramp
 
-terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump with its acquisition boost (a second pair of pump branches of three times the pump current, switched once UP or DN has lasted a delay tb of about 1.15 us) and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows, and the startup bench judges the lock time from power-up, from below and from above. The block's layout, the drift and model benches, and the Verilog-A model are not built yet.
+terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump with its acquisition boost (a second pair of pump branches of three times the pump current, switched once UP or DN has lasted a delay tb of about 1.15 us) and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows, and the startup bench judges the lock time from power-up, from below and from above. The PWM core, the bias generator and the pump are laid out as cells of their own and signed off on their extracted netlists. The layouts of the comparator, pd_logic and the top level, the drift and model benches, and the Verilog-A model are not built yet.
 
 Every layout is drawn by Python that writes Magic 8.3 Tcl, and every block schematic is drawn in xschem 3.4 (xschem/), which `make` netlists into build/spice. Magic runs in batch, one run folder for each cell, and writes the GDS. Each generator also writes the SPICE subcircuit of its cell from the same parameters, without reading the layout, so LVS compares two independent views. Devices are repeated rather than multiplied (no `m=`), and dummies appear as shorted devices. Nothing that is built is committed.
 
@@ -107,17 +107,21 @@ To run the unit tests and then `signoff run` on every configuration in signoff/,
 
 The resistor and pnp benches print raw figures, and `python -m terramp post-resistor` and `post-pnp` turn them into the judged figures against the generator's value and (kT/q) ln 8 at the corner's temperature.
 
-`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The block's top level (pwll), the PWM core, the comparator, the bias generator, pd_logic and the pump have no layouts yet, so their rows are judged on their schematics (as ROW/schematic items) with the extracted primitives around them.
+`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The PWM core, the bias generator and the pump are laid out, so their rows are judged on their extracted netlists. The block's top level (pwll), the comparator and pd_logic have no layouts yet, so their rows are judged on their schematics (as ROW/schematic items) with the extracted primitives around them.
+
+### Block cells
+
+`make blocks` (part of `make`) draws pwm_core, biasgen and pump from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. `make plots` draws each cell to doc/layout_CELL.png.
 
 | Bench | Set-up | Figures |
 |---|---|---|
-| benches/ota.sp | the PWM core with a loop probe between the OTA output and the follower gate, AC at Vcont of 0.24 V, 0.4 V and 0.62 V | loop_gain_db, unity_gain_khz, phase_margin_deg |
-| benches/pwm.sp | the PWM core open loop into mim_cramp, Vcont forced at 0.24 V to 0.62 V | t2_us, follow_error_mv, and from `python -m terramp post-pwm` t2_formula_error_pct and pwm_gain_error_pct against the sizing |
+| benches/ota.sp | the PWM core with a loop probe between the OTA output and the follower gate, AC at Vcont of 0.24 V, 0.4 V and 0.62 V | loop_gain_db, unity_gain_khz, phase_margin_deg, rbias_top_v and rbias_headroom_v (Rbias's top at the point nearest a rail, a point that settled on a false solution being started again 10 uV higher up to three runs) |
+| benches/pwm.sp | the PWM core open loop into mim_cramp, Vcont forced at 0.24 V to 0.62 V | t2_us, follow_error_mv, rbias_top_v and rbias_headroom_v (at the ramp's release, the run nearest a rail), and from `python -m terramp post-pwm` t2_formula_error_pct and pwm_gain_error_pct against the sizing |
 | benches/comparator.sp | the comparator from the bias generator, and a copy at the bias currents that the bias resistor's silicon drift gives, on a 20 mV/us ramp | delay_ns, reset_b_v, supply_ua |
 | benches/comparator_trip.sp | the same two comparators on a 0.25 mV/us ramp, also over 30 mismatch samples | offset_mv, offset_silicon_mv, hysteresis_mv |
 | benches/bias.sp | the bias generator from VDD ramped in 10 us out of its zero-current state | supply_ua, and from `python -m terramp post-bias` start_us and each output current |
 | benches/pd.sp | pd_logic with REFCLK and B from the bench, in twelve cases on two instances and two power-up instances (DN set with REFCLK low, UP set with REFCLK high; the startup bench holds the other two pairings at every corner), 0.5 us and 3 us pulses among them | width_error_us of UP and DN in each case, blanking_ns, tb_us from UP and from DN, boost_error_us of BOOST_UP and BOOST_DN in each case |
-| benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V, 0.62 V and 0.92 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa, override_rbias_v, boost_up_na, boost_dn_na, boost_error_pct (against 4 Ip of its sense), vdum_offset_mv during each boosted pulse |
+| benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V, 0.62 V and 0.92 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa, override_rbias_v, boost_up_na, boost_dn_na, boost_error_pct (against 4 Ip of its sense), vdum_offset_mv during each boosted pulse; the bench stops when Rbias's top lies more than 0.1 V from Vcont |
 | benches/lock.sp | the whole block (pwll), one-period closed-loop runs from a preset Vcont, a secant search for the Vcont whose change over a period is zero; its nodesets are benches/lock_nodesets.inc | ramp_time_error_pct, peak_error_pct, supply_current_ua, vcont_v, loop_factor, widest_pulse_ns (the longer of the UP and DN time of the locked period) |
 | benches/startup.sp | the whole block: a power-up with VDD and REFCLK ramped in 10 us, then the start from below (Vcont 0 V, DN set, REFCLK high) and from above (Vcont 0.3 V above the lock value at its first FB, UP set, REFCLK low), each until ten periods in a row hold the ramp time within 1%, an early stop, or 200 periods | powerup_up_pct, powerup_bias_mv, floor_stop_mv, start_v and lock_periods of each case, lock_time_ms (the worse case, periods times 100 us, printed only when every case locked) |
 | benches/ramp_charge.sp | the comparator from the bias generator, its input taken from 0 V to VREF | input_charge_fc, which the RAMP trim is sized for |
@@ -146,7 +150,8 @@ It pairs every finger, MiM unit or outer emitter with the one of its own device 
 | ring_gap | tests/faults/ring_gap.patch cuts a 5 nm gap through every guard ring | `make geometry` |
 | pd_forced_fb | tests/faults/pd_forced_fb.patch takes the falling-edge clear off the phase detector and forces an FB edge on overflow | the pd_width row of signoff/pwll.toml |
 | pd_forced_fb_startup | the same patch | the startup_lock row of signoff/pwll.toml: the power-up case, and the start from below at its floor stop in the tenth period |
-| pump_dn_open | tests/faults/pump_dn_open.patch takes the source of the pump's main DN switch off Vcont on the schematic, until the pump is laid out | tests/test_startup_dn_open.py at tt: the start from above must end by the no-progress rule in under 60 periods |
+| pump_dn_open | tests/faults/pump_dn_open.patch takes the source of the pump's main DN switch off Vcont on the schematic, until the top level is laid out | tests/test_startup_dn_open.py at tt: the start from above must end by the no-progress rule in under 60 periods |
+| pump_switch_open | tests/faults/pump_switch_open.patch leaves out the via1 between the drain of the pump's UP switch and its wire in the block drawer | the pump_mismatch row of signoff/pwll.toml, on the extracted pump |
 | cramp_cut | tests/faults/cramp_cut.patch turns a fifth of the internal Cramp group's units into dummies | the converter_peak row of signoff/pwll.toml |
 | converter_mirror_wide | tests/faults/converter_mirror_wide.patch draws the converter output fingers of the mirror 10% wider | the converter_peak row of signoff/pwll.toml |
 | pump_swapped | tests/faults/pump_swapped.patch swaps the pump's UP and DN steering at the top level | the loop_factor row of signoff/pwll.toml |
