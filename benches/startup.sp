@@ -28,7 +28,7 @@
 * only the start from above can fail (tests/test_startup_dn_open.py)
 .param from_above_only = 0
 * the periods of a case's first run; a case that has neither locked nor failed by then runs again
-* for 200 (tests/test_startup_dn_open.py shortens it for a case that the rule ends in period 6)
+* for 200 (tests/test_startup_dn_open.py shortens both for a case that the rule ends in period 33)
 .param first_periods = 100
 .param vstart = 0 up = 0 high = 1 ramping = 0 pup = 0
 
@@ -128,12 +128,12 @@ echo "floor_stop_mv = $&floorstop_mv"
 let pairs = @vpairs[pwl]
 let nmax = 200
 let held = 10
-* A case runs for first_periods (100; 50 until the res-high crossings needed a run again, doc/pwll.rst),
-* and again for 200 if it has neither locked nor failed by then; the runs are judged period by
-* period after they end. ngspice can stop a run and resume it,
-* but a run resumed after a stop moved Vcont by up to 90 mV or set the DN flip-flop in its
-* first step (runs at ss_cold, sf_hot and fs_cold against runs without a stop), so a run stops
-* only where it ends: at the floor stop, or at its count of periods.
+* A case runs for first_periods (100; 50 until the res-high crossings needed a second run,
+* doc/pwll.rst), and again for 200 if it has neither locked nor failed by then; the runs are
+* judged period by period after they end. ngspice can stop a run and resume it, but a run
+* resumed after a stop moved Vcont by up to 90 mV or set the DN flip-flop in its first step
+* (runs at ss_cold, sf_hot and fs_cold against runs without a stop), so a run stops only where
+* it ends: at the floor stop, or at its count of periods.
 let stages = vector(2)
 let stages[0] = pairs[11]
 let stages[1] = nmax
@@ -182,6 +182,9 @@ let below = 0
 let above = 0
 let above_v = 0
 let start_err = 0
+let probes = 0
+let aim = 0
+let miss = 0
 let worst = 0
 let lock_ms = 0
 * a measure that fails leaves these, which read as a false operating point
@@ -236,21 +239,33 @@ while case < 2
   * starts low with the ramp running
   let first = high * half + (1 - high) * (1 - ramping) * period
 
-  * From above, a first run to the rising edge measures how far the preset UP, boosted from
-  * t = 0, lifts Vcont by the first FB (design review A4), and the preset is lowered by that.
+  * From above, runs to the rising edge measure how far the preset pulse, boosted from t = 0,
+  * moves Vcont by the first FB (design review A4), and the preset is moved against that until
+  * the first FB lands within 5 mV of its aim, up to three runs. With the DN flip-flop preset
+  * (make full) one run missed by 52 mV, where the pulse's boost depends on where it starts.
   if case = 1
-    alterparam vstart = $&target
-    reset
-    delete all
-    let tstop = first + half
-    tran 50n $&tstop 0 500n
-    let tfb = 0
-    meas tran tfb when v(xdut.xpd.phi)=$&mid fall=1 from=1n
-    if tfb > 0
-      meas tran vfb find v(xdut.vcont) at=$&tfb
-      let lift = vfb - target
+    let probes = 0
+    let aim = 1
+    while aim = 1
+      alterparam vstart = $&target
+      reset
+      delete all
+      let tstop = first + half
+      tran 50n $&tstop 0 500n
+      let tfb = 0
+      meas tran tfb when v(xdut.xpd.phi)=$&mid fall=1 from=1n
+      let aim = 0
+      if tfb > 0
+        meas tran vfb find v(xdut.vcont) at=$&tfb
+        let miss = vfb - vabove
+        let target = target - miss
+        let probes = probes + 1
+        if abs(miss) > 0.005 & probes < 3
+          let aim = 1
+        end
+      end
     end
-    let target = vabove - lift
+    let lift = vabove - target
     echo "preset lift $&lift V: the case starts from $&target V"
   end
 

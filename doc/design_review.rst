@@ -413,11 +413,13 @@ as built. Its findings are T1 to T5.
      - Medium
      - The last ten ramp times are fitted to Tinf + A q^n with q from the lock bench, in a run
        with the lock bench's settings, in ``make full``.
-     - In part. ``python -m terramp tinf-check`` fits the last ten ramp times of the
+     - Built. ``python -m terramp tinf-check`` fits the last ten ramp times of the
        start from below to Tinf + A q^n, with q the lock bench's loop_factor, and fails
        outside 0.05%; tests/test_tinf.py holds it on synthetic sequences, a copy offset by 0.1%
-       and offsets 0.049% and 0.051% either way among them. ``make full`` runs it at tt; the
-       result is in the closing note of the commit.
+       and offsets 0.049% and 0.051% either way among them. At tt (runs of 2026-12-23) Tinf lay
+       +0.0424% off against the lock bench's +0.0623%, -0.0199% apart (doc/pwll.rst, "Start-up
+       in make full"). The startup bench's step is 500 ns, not the lock bench's 2 us, and its
+       last ten periods lie inside the breakpoint windows that both share.
    * - T4, a DN preset did not survive the VDD ramp of the start from below
      - pd_logic at ss, -40 C with VDD and REFCLK ramped in 10 us lost a DN preset within
        0.1 us and powered up with UP set, so the planted case for S1 could not fail.

@@ -1199,9 +1199,11 @@ from its own operating point:
 * From below: Vcont at 0 V, the DN flip-flop set, REFCLK high.
 * From above: the UP flip-flop set, REFCLK low, the internal ramp running from 0 V, and Vcont
   preset so that it is 0.3 V above the corner's lock value from the sizing at the case's first
-  FB. A first run to the rising edge measures the lift of the preset UP, boosted from t = 0
-  (design review A4), and the case starts that much lower. The case prints Vcont at its first
-  FB as its start value.
+  FB. Short runs to the rising edge measure how far the preset pulse, boosted from t = 0, moves
+  Vcont by the first FB (design review A4), and the preset is moved against that until the
+  first FB lands within 5 mV of its aim, in up to three runs. The case prints Vcont at its
+  first FB as its start value, and start_error_mv, its distance from the lock value plus 0.3 V,
+  which the startup_start row holds within 20 mV.
 
 The state is set through the operating point (.ic without uic), with VDD up, and the lock
 bench's fitted nodesets at the case's own start Vcont. Every operating point is checked for
@@ -1415,6 +1417,52 @@ The plan's loop model gives no figure at the res-high crossings, where the trans
 locks in 4.2 ms to 6.8 ms, inside the 20 ms of startup_lock. At ss_cold_rc_high (5.2 ms) and
 at 11,817 Hz (6.8 ms) that is above the 5 ms of lock_time, a stretch row that is printed and
 gates nothing.
+
+Start-up in make full
+~~~~~~~~~~~~~~~~~~~~~
+
+``make full`` runs the startup bench at tt with the other three pairings of flip-flop and REFCLK
+phase of each case, and fits the last ten ramp times of the start from below to
+Tinf + A q^n, with q the lock bench's loop_factor (``python -m terramp tinf-check``). Runs of
+2026-12-23 with ``signoff sim signoff/pwll.toml startup --corner tt --schematic --at ...``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - From below
+     - Lock period
+     - From above
+     - Lift, start value (V), lock period
+     - lock_time_ms
+   * - DN set, REFCLK low
+     - 31
+     - DN set, REFCLK high
+     - -0.209, 0.6976, 28
+     - 3.1
+   * - UP set, REFCLK high
+     - 30
+     - DN set, REFCLK low
+     - -0.209, 0.6977, 28
+     - 3.0
+   * - UP set, REFCLK low
+     - 29
+     - UP set, REFCLK high
+     - 0.104, 0.7001, 28
+     - 2.9
+
+Every pairing locked with the power-up case started (UP 100%, bias 0 mV). With the DN flip-flop
+preset the pulse pulls Vcont down by 0.21 V before the first FB; the bench's first estimate of
+that missed by 52 mV in a run of the bench with a single probe run (startup_start read
+-52.1 mV), which is why the probe runs are repeated until they land within 5 mV. The third
+pairing was run on the bench with a single probe run, whose first probe already landed within
+5 mV, so it is the same run that the present bench makes.
+
+Tinf. The tt start from below (``signoff sim signoff/pwll.toml startup --corner tt
+--schematic``, on this change's bench before the repeated probe runs, which the start from below
+does not use) against the lock bench's tt run of the same day: Tinf lies +0.0424% off
+half a period against the lock bench's +0.0623%, a difference of -0.0199%, inside the 0.05% that
+tinf-check allows (design review T3). The startup bench's step is 500 ns, not the lock bench's
+2 us, but its last ten periods fall inside the breakpoint windows that both share.
 
 Planted cases of the start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
