@@ -50,7 +50,11 @@ Vbdnb bdnoff 0 pwl(0 {vdd} {boosted + 5u} {vdd} {boosted + 5u + 1n} 0 {boosted +
 * The nodesets cover the bias, the OTA and the pump's own nodes: with the first five alone, gmin
 * stepping at ff, 125 C, 1.62 V, res and cap high, with Vcont at 0.24 V, ended on a false
 * solution with Rbias's top at -0.88 V and the mirror gate at -0.67 V, where the pump gave 3 uA.
-.option method = gear
+* A shunt of 1e15 ohm on every node (under 1 fA at these voltages) gives a node that a planted
+* open leaves floating a path: the extracted pump with its UP switch's drain open ended the
+* override operating point at ss, -40 C with the kit's resistor body at 5.8e180 (a run of
+* pump_switch_open, 2026-12-23), and ran through with the shunt.
+.option method = gear rshunt = 1e15
 .nodeset v(xcore.vr)={vc} v(ctl)={vc + 0.45} v(pgate)={vdd - 0.45} v(xbias.nb)=0.5 v(xbias.pb)={vdd - 0.9}
 + v(xpump.vdum)={vc} v(ifloor)={vdd - 0.7} v(xpump.nref)=0.4 v(xcore.x)=0.3 v(xcore.d1)=0.3
 + v(xcore.tail)={vc + 0.4} v(xcore.pcas)={vdd - 0.55} v(xcore.xin)={vdd - 0.15}

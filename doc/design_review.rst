@@ -472,7 +472,7 @@ and the model that test the rest are later parts.
        half (Vcont's distance from the lock value) either side of 10%. The open DN switch on the
        schematic (tests/test_startup_dn_open.py) ends by the rule in period 33 at tt, resting
        2.4% off. pump_switch_open is a fault on the pump's layout that pump_mismatch catches
-       (-188% at tt); the start from below with it needs the top cell.
+       (-202% to -207% at the CI corners); the start from below with it needs the top cell.
    * - A2, the VDUM follower could not carry the idle current of a boost
      - While one sense is boosted, 4 Ip idles into VDUM (or out of it), against a follower tail
        of about 1 Ip (the user guide said 26 nA; the kit model gives about 12 nA), so VDUM left

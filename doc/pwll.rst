@@ -1784,11 +1784,15 @@ In the whole cell Vcont holds 40.1 fF, most of it to VDUM (11.0 fF), VSS (7.9 fF
 every pulse.
 
 Planted case. pump_switch_open (tests/faults/pump_switch_open.patch, a signoff fault) leaves
-out the via1 between the drain of the main UP switch and its wire in the drawer. In a run of the
-pump bench on the patched cell at tt (2026-12-23) pump_mismatch read -188% and pump_boost
-2,314%, against -4.9% and 0.8% on the clean cell. The plan's target for the fault, the start
-from below ended by the no-progress rule, needs the top cell, because the startup bench holds
-the whole block.
+out the via1 between the drain of the main UP switch and its wire in the drawer. In runs of the
+pump bench on the patched cell at the five CI corners (2026-12-23) pump_mismatch read -202% to
+-207%, against -4.9% to 6.5% on the clean cell. The switch's open drain is a floating node, and
+in the first CI run with the fault the override operating point at ss, -40 C ended with the
+kit's resistor body out of range, which voided that run and left the fault uncaught; the pump
+bench now puts 1e15 ohm from every node to ground (``.option rshunt``), which moved the clean
+figures by under 0.01 pA of leakage and 0.0002 ns of pair error. The plan's target for the
+fault, the start from below ended by the no-progress rule, needs the top cell, because the
+startup bench holds the whole block.
 
 Parts not built yet
 -------------------
