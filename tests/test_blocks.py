@@ -127,7 +127,7 @@ def test_vcont_wiring_capacitance_against_hand_calculation(tmp_path):
     extracted = sum(value for one, two, value in extract_capacitance(tmp_path, alone)
                     if "VCONT" in (one.upper(), two.upper()))
     print(f"Vcont wiring of the pump: {extracted * 1e15:.2f} fF extracted, {hand * 1e15:.2f} fF computed")
-    # overlaps of the stubs with the tracks are counted twice by hand, so the hand figure is high
+    # the stub and track overlaps are counted twice in the computed figure, so it is high
     assert 0.75 * hand <= extracted <= 1.05 * hand
 
     # in the cell, for the record: the same wiring beside its neighbours, devices included
