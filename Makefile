@@ -54,19 +54,26 @@ geometry: layouts
 plots: blocks
 	$(PY) -m terramp.plots --gds build/gds --out doc
 
+# each check's process tree is sampled for its CPU time (terramp/cputime.py)
+CPU = $(PYTHON) -m terramp.cputime run --out
+
 test: venv layouts netlists blocks
-	$(PY) -m pytest
+	$(CPU) build/cpu/pytest.json -- $(PY) -m pytest
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: layouts netlists blocks
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(CPU) build/cpu/signoff-$$(basename $$config .toml).json -- signoff run $$config || exit 1; \
+	done
 
 # the benches at the corner crossings, outside CI
 crossings: layouts netlists blocks
 	-signoff run signoff/crossings/primitives.toml --only spec
 	-signoff run signoff/crossings/pwll_cross.toml --only spec
 
+# pytest and signoff side by side: make -j2 check
 check: test signoff
 
 # Outside CI, at tt: loop_factor of the lock bench against a plain 20-period settling run; Tinf

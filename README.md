@@ -89,9 +89,11 @@ To create the virtual environment, install the package and build every layout an
 
     make
 
-To run the unit tests and then `signoff run` on every configuration in signoff/, run:
+To run the unit tests and, beside them, `signoff run` on every configuration in signoff/, run:
 
-    make check
+    make -j2 check
+
+Each of the two jobs runs under `python -m terramp.cputime run`, which samples its process tree every 20 ms and writes the user and system time of every process to build/cpu/. `python -m terramp.cputime report build/cpu` prints the wall and CPU time of the build, of pytest and of each signoff check, placing every process by the folder it ran in (build/signoff/NAME/CHECK, cells/CELL for LVS and cells/CELL/rc for the rc extraction of pex, a fault copy for faults). The time of processes that ended between two samples is printed on its own line, and a record or signoff report that cannot be read fails CI.
 
 ## Checks
 
