@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 JOBS ?= 2
 SOURCES := $(shell find terramp -name '*.py') pyproject.toml
 
-.PHONY: all venv layouts netlists blocks geometry plots test check signoff crossings full bench clean
+.PHONY: all venv layouts netlists blocks geometry plots test check signoff crossings full lock-typical bench clean
 
 all: layouts netlists blocks
 
@@ -91,13 +91,23 @@ full: layouts netlists blocks
 	$(PY) -m terramp loop-check $(LOCK_LOG) $$(ls build/full/settle/spec/settle/tt*/run.log)
 	signoff sim signoff/pwll.toml startup --corner tt --schematic --samples 0 --out build/full/startup
 	$(PY) -m terramp tinf-check $(LOCK_LOG) build/full/startup/spec/startup/tt/run.log
+	$(PY) -m terramp startup-worst build/full/startup/spec/startup/tt/run.log build/full/startup/spec/startup/tt_case_1*/run.log
+	$(PY) -m terramp lock-typical --check $(LOCK_LOG)
 	@for pairing in $(PAIRINGS); do \
 		set -- $$(echo $$pairing | tr , ' '); \
 		echo "== startup with below_up=$$1 below_high=$$2 above_up=$$3 above_high=$$4"; \
-		signoff sim signoff/pwll.toml startup --corner tt --schematic --samples 0 \
+		signoff sim signoff/pwll.toml startup --corner tt --schematic --samples 0 --at case=0,1 \
 			--at below_up=$$1 --at below_high=$$2 --at above_up=$$3 --at above_high=$$4 \
 			--out build/full/startup_$$1$$2$$3$$4 || exit 1; \
+		$(PY) -m terramp startup-worst build/full/startup_$$1$$2$$3$$4/spec/startup/*case_[01]*/run.log || exit 1; \
 	done
+
+# the typical start of the lock bench's mismatch samples, from a lock run at tt; run again
+# whenever a schematic or a primitive of the block changes, and commit benches/lock_typical.inc
+lock-typical: layouts netlists blocks
+	signoff sim signoff/pwll.toml lock --corner tt --schematic --samples 0 --out build/typical
+	$(PY) -m terramp lock-typical build/typical/spec/lock/tt/run.log \
+		--named "make lock-typical: signoff sim signoff/pwll.toml lock --corner tt --schematic --samples 0, at $$(git rev-parse --short HEAD)"
 
 # time from parameters to GDS, one instance at a time
 bench: venv

@@ -17,6 +17,13 @@ Cload ramp 0 {ramp_load}
 Xdut vdd 0 refclk vref override iconst ramp fb pwll
 Vlock lock 0 {vlock}
 
+* A mismatch sample starts where the typical run found the lock, relative to the sizing's value,
+* and takes its first step with the typical loop_factor, so it needs one or two runs, not three.
+.include benches/lock_typical.inc
+Vsample sample 0 {mc_mm_switch}
+Vtypical typical 0 {typical_offset}
+Vfactor factor 0 {typical_factor}
+
 * breakpoints every 100 ns from 0.1 us before to 1 us after the falling edge, and from 4 us
 * before to 2 us after the rising edge, where the ramps start, the comparator trips and the
 * pump pulses; elsewhere the step may grow to 2 us (doc/pwll.rst, step study)
@@ -45,10 +52,8 @@ Rgrid2 grid2 0 1meg
 + v(xdut.xpump.nref)=0.4 v(xdut.xcore.x)=0.3 v(xdut.xcore.d1)=0.3 v(xdut.xcore.tail)={vstart + 0.4}
 + v(xdut.xcore.pcas)={vdd - 0.55} v(xdut.xcore.xin)={vdd - 0.15} v(xdut.xcmp.o1m)={vdd - 0.45}
 + v(xdut.xcmp.o1p)={vdd - 0.45}
-+ v(xdut.xcore.xrb.n1)={vstart * 13 / 14} v(xdut.xcore.xrb.n2)={vstart * 12 / 14} v(xdut.xcore.xrb.n3)={vstart * 11 / 14} v(xdut.xcore.xrb.n4)={vstart * 10 / 14}
-+ v(xdut.xcore.xrb.n5)={vstart * 9 / 14} v(xdut.xcore.xrb.n6)={vstart * 8 / 14} v(xdut.xcore.xrb.n7)={vstart * 7 / 14} v(xdut.xcore.xrb.n8)={vstart * 6 / 14}
-+ v(xdut.xcore.xrb.n9)={vstart * 5 / 14} v(xdut.xcore.xrb.n10)={vstart * 4 / 14} v(xdut.xcore.xrb.n11)={vstart * 3 / 14} v(xdut.xcore.xrb.n12)={vstart * 2 / 14}
-+ v(xdut.xcore.xrb.n13)={vstart * 1 / 14}
++ v(xdut.xcore.xrb.n1)={vstart * 5 / 6} v(xdut.xcore.xrb.n2)={vstart * 4 / 6} v(xdut.xcore.xrb.n3)={vstart * 3 / 6} v(xdut.xcore.xrb.n4)={vstart * 2 / 6}
++ v(xdut.xcore.xrb.n5)={vstart * 1 / 6}
 
 * These hand nodesets start the runs that fit the generated ones, which follow and override
 * them: every inner node at a fit in the start Vcont, VDD, temperature and sheet resistance.
@@ -85,6 +90,11 @@ let tolerance = 100u
 let trial = vector(5) * 0
 let change = vector(5) * 0
 let next = @vlock[dc]
+let sample = @vsample[dc]
+let measured = 1
+if sample > 0.5
+  let next = @vlock[dc] + @vtypical[dc]
+end
 let offset = 0
 let found = 0
 let k = 0
@@ -141,7 +151,17 @@ while k < runs
   echo "search_vcont_v = $&va"
   echo "search_change_uv = $&delta"
 
-  if k = 0
+  if k = 0 & sample > 0.5
+    let slope = @vfactor[dc] - 1
+    let distance = change[0] / slope
+    if abs(distance) < tolerance
+      let found = 1
+      let measured = 0
+      break
+    end
+    let next = va - distance
+  end
+  if k = 0 & sample < 0.5
     * step towards the equilibrium that a contraction of 0.93 a period puts it at, 2 mV to 100 mV
     let step = abs(change[0]) / 0.07
     if step < 2m
@@ -154,7 +174,8 @@ while k < runs
       let step = -step
     end
     let next = va + step
-  else
+  end
+  if k > 0
     let previous = k - 1
     let slope = (change[$&k] - change[$&previous]) / (trial[$&k] - trial[$&previous])
     if slope = 0
@@ -175,7 +196,11 @@ if found = 1
   let peak_pct = (top / reference - 1) * 100
   let supply = -idd * 1e6
   echo "vcont_v = $&va"
-  echo "loop_factor = $&factor"
+  if measured = 1
+    echo "loop_factor = $&factor"
+  else
+    echo "the sample lay within the tolerance at its first run: no loop_factor of its own"
+  end
   echo "peak_error_pct = $&peak_pct"
   echo "supply_current_ua = $&supply"
 

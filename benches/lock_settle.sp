@@ -20,10 +20,8 @@ Vfound found 0 {vfound}
 + v(xdut.xpump.nref)=0.4 v(xdut.xcore.x)=0.3 v(xdut.xcore.d1)=0.3 v(xdut.xcore.tail)={vstart + 0.4}
 + v(xdut.xcore.pcas)={vdd - 0.55} v(xdut.xcore.xin)={vdd - 0.15} v(xdut.xcmp.o1m)={vdd - 0.45}
 + v(xdut.xcmp.o1p)={vdd - 0.45}
-+ v(xdut.xcore.xrb.n1)={vstart * 13 / 14} v(xdut.xcore.xrb.n2)={vstart * 12 / 14} v(xdut.xcore.xrb.n3)={vstart * 11 / 14} v(xdut.xcore.xrb.n4)={vstart * 10 / 14}
-+ v(xdut.xcore.xrb.n5)={vstart * 9 / 14} v(xdut.xcore.xrb.n6)={vstart * 8 / 14} v(xdut.xcore.xrb.n7)={vstart * 7 / 14} v(xdut.xcore.xrb.n8)={vstart * 6 / 14}
-+ v(xdut.xcore.xrb.n9)={vstart * 5 / 14} v(xdut.xcore.xrb.n10)={vstart * 4 / 14} v(xdut.xcore.xrb.n11)={vstart * 3 / 14} v(xdut.xcore.xrb.n12)={vstart * 2 / 14}
-+ v(xdut.xcore.xrb.n13)={vstart * 1 / 14}
++ v(xdut.xcore.xrb.n1)={vstart * 5 / 6} v(xdut.xcore.xrb.n2)={vstart * 4 / 6} v(xdut.xcore.xrb.n3)={vstart * 3 / 6} v(xdut.xcore.xrb.n4)={vstart * 2 / 6}
++ v(xdut.xcore.xrb.n5)={vstart * 1 / 6}
 * the lock bench's fitted nodesets, which follow and override the hand ones
 .param rratio = {sw_sky130_fd_pr__res_xhigh_po_rs / 2000}
 .param tdeg = 27

@@ -1,4 +1,4 @@
-* PWLL start-up: a power-up with VDD ramped, then the starts from below and from above
+* PWLL start-up: the start from below, the start from above, or a power-up with VDD ramped
 .param period = {1 / refclk_hz} half = {period / 2}
 
 * the sizing's lock Vcont for this REFCLK and the corner's sheet resistance and MiM capacitance,
@@ -24,9 +24,9 @@
 * REFCLK low, the ramp running, Vcont 0.3 V above the corner's lock value at the case's first
 * FB); make full sets the other pairings of flip-flop and REFCLK phase through these parameters.
 .param below_up = 0 below_high = 1 above_up = 1 above_high = 0
-* from_above_only = 1 leaves out the start from below, for the test of the open DN switch, which
-* only the start from above can fail (tests/test_startup_dn_open.py)
-.param from_above_only = 0
+* Each run is one case, so that signoff runs the cases side by side: 0 from below, 1 from above,
+* 2 the power-up. A row without `at` runs the start from below.
+.param case = 0
 * the periods of a case's first run; a case that has neither locked nor failed by then runs again
 * for 200 (tests/test_startup_dn_open.py shortens both for a case that the rule ends in period 33)
 .param first_periods = 100
@@ -44,7 +44,7 @@ Xdut vdd 0 refclk vref override iconst ramp fb pwll
 * values that the control section reads
 Vlock nlock 0 {vlock}
 Vfloorstop nfloorstop 0 {floorstop}
-Vpairs npairs 0 pwl(0 {below_up} 1 {below_high} 2 {above_up} 3 {above_high} 4 {from_above_only}
+Vpairs npairs 0 pwl(0 {below_up} 1 {below_high} 2 {above_up} 3 {above_high} 4 {case}
 + 5 {first_periods})
 
 * A monitor of the lock, which ends a run once ten periods in a row have held the ramp time
@@ -185,7 +185,6 @@ let start_err = 0
 let probes = 0
 let aim = 0
 let miss = 0
-let worst = 0
 let lock_ms = 0
 * a measure that fails leaves these, which read as a false operating point
 let rtop = 1e3
@@ -198,29 +197,74 @@ save v(xdut.vcont) v(xdut.upq) v(xdut.dnq) v(xdut.xpd.phi) v(xdut.xbias.nb) v(xd
 + v(xdut.ramp_int)
 + v(xdut.xcore.vr) v(xdut.xcmp.o1m) v(xdut.xcmp.o1p)
 
+let case = pairs[9]
+
 * --- power-up: VDD and REFCLK (high) ramp from 0 V in 10 us; three periods
-alterparam pup = 1
-alterparam high = 1
-reset
-let tend = 3 * period
-tran 50n $&tend 0 500n
-let t2 = 2 * period
-let tend = tend - 10n
-meas tran upw integ v(xdut.upq) from=$&t2 to=$&tend
-let up_pct = upw / vsup / half * 100
-meas tran nbp find v(xdut.xbias.nb) at=$&tend
-meas tran pbp find v(xdut.xbias.pb) at=$&tend
-let nb_up = nbp
-let pb_up = pbp
-meas tran upend find v(xdut.upq) at=$&tend
-meas tran dnend find v(xdut.dnq) at=$&tend
-meas tran phiend find v(xdut.xpd.phi) at=$&tend
-echo "power-up, flip-flops at the end of the third period: UP $&upend V, DN $&dnend V, PHI $&phiend V"
-alterparam pup = 0
+if case = 2
+  alterparam pup = 1
+  alterparam high = 1
+  reset
+  let tend = 3 * period
+  tran 50n $&tend 0 500n
+  let t2 = 2 * period
+  let tend = tend - 10n
+  meas tran upw integ v(xdut.upq) from=$&t2 to=$&tend
+  let up_pct = upw / vsup / half * 100
+  meas tran nbp find v(xdut.xbias.nb) at=$&tend
+  meas tran pbp find v(xdut.xbias.pb) at=$&tend
+  let nb_up = nbp
+  let pb_up = pbp
+  meas tran upend find v(xdut.upq) at=$&tend
+  meas tran dnend find v(xdut.dnq) at=$&tend
+  meas tran phiend find v(xdut.xpd.phi) at=$&tend
+  echo "power-up, flip-flops at the end of the third period: UP $&upend V, DN $&dnend V, PHI $&phiend V"
+
+  * The bias is judged against that of the block started from its operating point, with the
+  * start from below's preset; a false solution of res_xhigh_po is met as in the other cases.
+  alterparam pup = 0
+  let up = pairs[1]
+  let high = pairs[3]
+  alterparam up = $&up
+  alterparam high = $&high
+  alterparam ramping = 0
+  let tries = 0
+  let sane = 0
+  while sane = 0
+    alterparam vstart = $&target
+    reset
+    delete all
+    tran 50n 1u
+    meas tran rtop find v(xdut.xcore.vr) at=0
+    meas tran o1m find v(xdut.xcmp.o1m) at=0
+    meas tran o1p find v(xdut.xcmp.o1p) at=0
+    let sane = 1
+    if abs(rtop - target) > 0.1 | o1m < -0.1 | o1p < -0.1 | o1m > vsup + 0.1 | o1p > vsup + 0.1
+      let sane = 0
+      echo "false operating point: Rbias top at $&rtop V, comparator loads at $&o1m V and $&o1p V, run repeated"
+      let tries = tries + 1
+      if tries >= 3
+        echo "startup: no sane operating point in three runs"
+        quit
+      end
+      let target = target + 10u
+    end
+  end
+  meas tran nbo find v(xdut.xbias.nb) at=0
+  meas tran pbo find v(xdut.xbias.pb) at=0
+  let bias_mv = abs(nb_up - nbo) * 1e3
+  if abs(pb_up - pbo) * 1e3 > bias_mv
+    let bias_mv = abs(pb_up - pbo) * 1e3
+  end
+  echo "case powerup"
+  echo "powerup_up_pct = $&up_pct"
+  echo "powerup_bias_mv = $&bias_mv"
+  if up_pct < 90 | bias_mv > 10
+    echo "startup: the power-up case did not start"
+  end
+end
 
 * --- the start cases: 0 from below, 1 from above
-let case = pairs[9]
-while case < 2
+if case < 2
   if case = 0
     let up = pairs[1]
     let high = pairs[3]
@@ -305,22 +349,6 @@ while case < 2
           quit
         end
         let target = target + 10u
-      end
-    end
-    if case = 0 & stage = 0
-      * the power-up case is judged against the bias of the block started from its operating point
-      meas tran nbo find v(xdut.xbias.nb) at=0
-      meas tran pbo find v(xdut.xbias.pb) at=0
-      let bias_mv = abs(nb_up - nbo) * 1e3
-      if abs(pb_up - pbo) * 1e3 > bias_mv
-        let bias_mv = abs(pb_up - pbo) * 1e3
-      end
-      echo "case powerup"
-      echo "powerup_up_pct = $&up_pct"
-      echo "powerup_bias_mv = $&bias_mv"
-      if up_pct < 90 | bias_mv > 10
-        echo "startup: the power-up case did not start"
-        let failed = 1
       end
     end
 
@@ -427,40 +455,25 @@ while case < 2
     end
     end
   end
-  if failed = 1
-    break
-  end
-  let case = case + 1
 end
 
-if failed = 0 & pairs[9] = 1
-  let above = periods[1]
-  let above_v = startv[1]
-  echo "case from_above"
-  echo "start_v = $&above_v"
-  let start_err = (above_v - vabove) * 1e3
-  echo "start_error_mv = $&start_err"
-  echo "lock_periods = $&above"
-  echo "startup: the start from below was left out"
-end
-if failed = 0 & pairs[9] = 0
+if failed = 0 & case = 0
   let below = periods[0]
-  let above = periods[1]
-  let above_v = startv[1]
+  let lock_ms = below * 0.1
   echo "case from_below"
   echo "start_v = 0"
   echo "lock_periods = $&below"
+  echo "lock_time_ms = $&lock_ms"
+end
+if failed = 0 & case = 1
+  let above = periods[1]
+  let above_v = startv[1]
+  let start_err = (above_v - vabove) * 1e3
+  let lock_ms = above * 0.1
   echo "case from_above"
   echo "start_v = $&above_v"
-  let start_err = (above_v - vabove) * 1e3
   echo "start_error_mv = $&start_err"
   echo "lock_periods = $&above"
-  let worst = below
-  if above > worst
-    let worst = above
-  end
-  let lock_ms = worst * 0.1
-  echo "case worst"
   echo "lock_time_ms = $&lock_ms"
 end
 .endc

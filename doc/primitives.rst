@@ -46,14 +46,14 @@ Sweep
      - nfet_01v8, W 4 um, L 1 um, 2 fingers of each device in each of 2 rows
      - 339
    * - res_rbias
-     - 14 segments at 0.35 um, solved for the Rbias of terramp/sizing.py (1.914 Mohm)
-     - 434
+     - 6 segments at 0.35 um, solved for the Rbias of terramp/sizing.py (1.914 Mohm)
+     - 495
    * - res_biasgen
-     - 10 segments at 0.35 um, l 20 um (1.47 Mohm, the bias generator's resistor)
-     - 364
+     - 8 segments at 0.35 um, solved for 1.473 Mohm (the bias generator's resistor)
+     - 374
    * - res_cmpload
-     - 20 segments at 0.35 um, solved for 3.2 Mohm (the comparator's first-stage loads)
-     - 634
+     - 6 segments at 0.35 um, solved for 3.2 Mohm (the comparator's first-stage loads)
+     - 775
    * - res_boost
      - 2 segments at 0.35 um, l 120 um (1.77 Mohm, the acquisition boost's delay; added with the
        boost, and its area is from the sign-off run of the block with the boost, 2026-12-22)

@@ -1570,13 +1570,13 @@ and the ports are metal1 labels there. terramp/blocks/cells.py gives each cell's
    * - pwm_core
      - mirror_plvt_pwll, res_rbias and the Miller MiM; the pfets (OTA current sources,
        cascodes and their bias), diffpair_plvt_ota and the nfets
-     - 227.7 x 90.4
-     - 20,589 against 11,000, a listed miss
+     - 221.1 x 90.4
+     - 19,989 against 11,000, a listed miss (20,589 with Rbias in 14 segments)
      - VDD, VSS, VCONT, IBOTA, OTAOUT, GATE, OVERRIDE, ICONST, PGATE, IRAMP, ICONV
    * - biasgen
      - the pfets; the nfets and res_biasgen
-     - 82.9 x 47.4
-     - 3,933, under Cp with the pump
+     - 81.3 x 52.4
+     - 4,261, under Cp with the pump (3,933 with res_biasgen in 10 segments)
      - VDD, VSS, ICN, ICP, IOTA, IFLOOR
    * - pump
      - the pump's pfets, the switches in a p-well on VDUM over deep n-well, the pump's

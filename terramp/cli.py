@@ -95,6 +95,16 @@ def _tinf_check(args) -> int:
     return post_tinf(args.lock_log, args.startup_log)
 
 
+def _lock_typical(args) -> int:
+    from .measure import post_typical
+    return post_typical(args.lock_log, args.out, None if args.check else args.named)
+
+
+def _startup_worst(args) -> int:
+    from .measure import post_startup_worst
+    return post_startup_worst(args.logs)
+
+
 def _figure(args) -> int:
     from .measure import MeasureError, read_figure
     try:
@@ -168,6 +178,18 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("lock_log")
     check.add_argument("startup_log")
     check.set_defaults(run=_tinf_check)
+
+    typical = commands.add_parser("lock-typical", help="write the lock bench's typical start for mismatch samples "
+                                  "from a tt lock run, or check the committed one against it")
+    typical.add_argument("lock_log")
+    typical.add_argument("--out", default="benches/lock_typical.inc")
+    typical.add_argument("--named", default="a lock run at tt", help="words that name the run, for the header")
+    typical.add_argument("--check", action="store_true")
+    typical.set_defaults(run=_lock_typical)
+
+    worst = commands.add_parser("startup-worst", help="print the longest lock time of startup logs of one case each")
+    worst.add_argument("logs", nargs="+")
+    worst.set_defaults(run=_startup_worst)
 
     single = commands.add_parser("figure", help="print the single value of a figure in an ngspice log")
     single.add_argument("log")

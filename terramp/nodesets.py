@@ -82,6 +82,9 @@ def deck_body(lock_text: str, keep_include: bool = False) -> str:
     if INCLUDE not in head[0].split("\n"):
         raise NodesetError(f"the lock bench has no line {INCLUDE!r}")
     lines = [line for line in head[0].split("\n") if keep_include or line.strip() != INCLUDE]
+    # the bench's other includes are read from wherever the run folder lies
+    lines = [f".include {Path(line.split()[1]).resolve()}"
+             if line.startswith(".include benches/") and line.strip() != INCLUDE else line for line in lines]
     return "\n".join(lines) + "\n"
 
 

@@ -15,7 +15,7 @@ SHEET_CORNERS = {"typical": SHEET_OHM, "high": 2300.0, "low": 1700.0}
 
 # Rbias geometry: res_xhigh_po segments of 0.35 um, solved for the value below
 RBIAS_WIDTH_UM = 0.35
-RBIAS_SEGMENTS = 14
+RBIAS_SEGMENTS = 6
 
 # Wiring of each Cramp group and of Cp as Magic extracts it: the metal4 tracks and buses over
 # the metal3 plate (mim_cramp reads 10.447 pF and 10.451 pF against 10.302 pF of units, mim_cp

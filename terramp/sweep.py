@@ -23,11 +23,11 @@ PRIMITIVES = [
     DiffPair("diffpair_n_comp", "nfet_01v8", w_um=4.0, l_um=1.0, fingers=2, rows=2),
     Resistor("res_rbias", w_um=sizing.RBIAS_WIDTH_UM, segments=sizing.RBIAS_SEGMENTS,
              value_ohm=round(sizing.size().rbias_ohm)),
-    Resistor("res_biasgen", w_um=0.35, segments=10, l_um=20.0),
+    Resistor("res_biasgen", w_um=0.35, segments=8, value_ohm=1.47306e6),
     # the boost delay's resistor: two long segments, so that a simulation carries four of the
     # kit's behavioural elements for it rather than twenty
     Resistor("res_boost", w_um=0.35, segments=2, l_um=120.0),
-    Resistor("res_cmpload", w_um=0.35, segments=20, value_ohm=3.2e6),
+    Resistor("res_cmpload", w_um=0.35, segments=6, value_ohm=3.2e6),
     Resistor("res_short", w_um=0.69, segments=1, l_um=1.0),
     Resistor("res_mid", w_um=1.41, segments=2, l_um=10.0),
     Resistor("res_wide", w_um=2.85, segments=4, l_um=20.0),

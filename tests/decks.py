@@ -11,7 +11,8 @@ from terramp import nodesets
 
 # the kit parameters that the lock and startup benches read, at their typical values
 KIT_PARAMS = (".param sw_sky130_fd_pr__res_xhigh_po_rs=2000 sw_cap_mim_ca=2e-15 sw_cap_mim_dw=0.15e-6\n"
-              ".param sw_vth0_sky130_fd_pr__nfet_01v8=0 sw_vth0_sky130_fd_pr__pfet_01v8=0\n")
+              ".param sw_vth0_sky130_fd_pr__nfet_01v8=0 sw_vth0_sky130_fd_pr__pfet_01v8=0\n"
+              ".param MC_MM_SWITCH=0\n")
 
 
 def header(netlists, corner="tt", vdd=1.8, params=""):
@@ -66,5 +67,6 @@ def block_deck(bench, params, standin, deck):
     # the stand-in has none of the block's inner nets that the generated nodesets name
     assert nodesets.INCLUDE in body
     body = body.replace(nodesets.INCLUDE, "")
+    body = body.replace(".include benches/", f".include {Path('benches').resolve()}/")
     deck.write_text(f"{title}\n.temp 27\n{KIT_PARAMS}{params}\n{standin}\n{body}")
     return deck

@@ -69,7 +69,7 @@ def block_box(name):
     return block.layout().bbox()
 
 
-@pytest.mark.xfail(strict=True, reason="pwm_core takes 20,589 um2 against 11,000 um2 in the plan's area table")
+@pytest.mark.xfail(strict=True, reason="pwm_core takes 19,989 um2 against 11,000 um2 in the plan's area table")
 def test_pwm_core_fits_its_entry():
     box = block_box("pwm_core")
     area = box.width * box.height / 1e6

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from terramp import sizing
+from terramp import measure, sizing
 from tests import decks
 from tests.decks import figure, single
 
@@ -16,12 +16,17 @@ STANDIN = Path("tests/cases/lock_standin.sp")
 
 
 def run_standin(tmp_path, q=0.93, target=0.4023, law=0, late="100n", peak=1.005, phi_end="0", false=0,
-                cmpfalse=0, up_w="40n", dn_w="20n"):
+                cmpfalse=0, up_w="40n", dn_w="20n", sample=0):
     params = (f".param cmpfalse_standin={cmpfalse} up_w_standin={up_w} dn_w_standin={dn_w}\n"
               f".param vdd=1.8 refclk_hz=10000 ramp_load=50f q_standin={q} v_standin={target} "
               f"law_standin={law} fb_late_standin={late} peak_standin={peak} phi_end_standin={phi_end} "
               f"false_standin={false}")
-    deck = decks.block_deck(DECK, params, f".include {STANDIN.resolve()}", tmp_path / "lock.sp")
+    deck = decks.block_deck(DECK, params, f".include {STANDIN.resolve()}", tmp_path / f"lock{sample}.sp")
+    if sample:
+        # a mismatch sample, as signoff's header sets MC_MM_SWITCH
+        text = deck.read_text()
+        assert "Vsample sample 0 {mc_mm_switch}" in text
+        deck.write_text(text.replace("Vsample sample 0 {mc_mm_switch}", "Vsample sample 0 1"))
     log = decks.ngspice(deck, timeout=300)
     print(log[-1500:])
     return log
@@ -61,6 +66,36 @@ def test_search_that_does_not_converge_prints_no_figure(tmp_path):
     assert "did not converge" in log
     for name in ("vcont_v", "loop_factor", "ramp_time_error_pct", "peak_error_pct", "supply_current_ua"):
         assert not re.search(rf"^{name} = ", log, re.M), name
+
+
+TYPICAL = measure.read_typical(Path("benches/lock_typical.inc").read_text())
+
+
+# Samples whose lock lies 1.5 mV either side of the typical one, at the typical contraction and
+# at one the search's first step does not know (0.95 against 0.93)
+@pytest.mark.parametrize("target, q", [(0.4 + TYPICAL[0] + 1.5e-3, 0.93), (0.4 + TYPICAL[0] - 1.5e-3, 0.93),
+                                       (0.4 + TYPICAL[0] - 1.5e-3, 0.95)])
+def test_sample_search_against_the_full_search(tmp_path, target, q):
+    full = run_standin(tmp_path, target=target, q=q)
+    short = run_standin(tmp_path, target=target, q=q, sample=1)
+    assert len(figure(full, "search_vcont_v")) == 3
+    # the typical slope lands the second run on a linear map of the same contraction
+    assert len(figure(short, "search_vcont_v")) == (2 if q == 0.93 else 3)
+    assert figure(short, "search_vcont_v")[0] == pytest.approx(0.4 + TYPICAL[0], abs=1e-6)
+    # within a tenth of each row's margin: ramp_time and peak +-1%, supply 5 uA, loop_factor 0.98
+    assert single(short, "vcont_v") == pytest.approx(single(full, "vcont_v"), abs=0.1e-3)
+    assert single(short, "ramp_time_error_pct") == pytest.approx(single(full, "ramp_time_error_pct"), abs=0.08)
+    assert single(short, "peak_error_pct") == pytest.approx(single(full, "peak_error_pct"), abs=0.05)
+    assert single(short, "supply_current_ua") == pytest.approx(single(full, "supply_current_ua"), abs=0.3)
+    assert single(short, "loop_factor") == pytest.approx(single(full, "loop_factor"), abs=0.005)
+
+
+def test_sample_at_the_typical_lock_ends_in_one_run(tmp_path):
+    log = run_standin(tmp_path, target=0.4 + TYPICAL[0] + 20e-6, sample=1)
+    assert len(figure(log, "search_vcont_v")) == 1
+    assert single(log, "vcont_v") == pytest.approx(0.4 + TYPICAL[0], abs=1e-6)
+    assert "no loop_factor of its own" in log
+    assert not re.search(r"^loop_factor = ", log, re.M)
 
 
 def test_missing_fb_edge_gives_no_ramp_time(tmp_path):

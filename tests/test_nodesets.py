@@ -181,7 +181,8 @@ def test_forced_nodes_are_those_of_the_benchs_ic_lines():
 def test_fitted_file_sets_no_node_that_the_bench_holds_by_ic():
     forced = nodesets.forced_nodes(nodesets.deck_body(LOCK.read_text()))
     names = re.findall(r"^\.nodeset v\(([^)]+)\)=", FITTED.read_text(), re.M)
-    assert len(names) > 300
+    # every inner node of the block: 248 once the serpentines had 6 and 8 segments
+    assert len(names) > 200
     assert not forced & set(names)
 
 

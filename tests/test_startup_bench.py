@@ -1,5 +1,6 @@
-# Startup bench: its early stops, lock count and worst case on a stand-in block whose Vcont and
-# PHI follow sequences written here, and its floor stop against a hand calculation. The stand-in's
+# Startup bench: its early stops and lock count, one case a run, on a stand-in block whose Vcont
+# and PHI follow sequences written here, the worst of the cases' logs, and its floor stop against
+# a hand calculation. The stand-in's
 # crossings are read back within about 0.01% of the period by the bench (seen in a run of these
 # tests), so the cases either side of a limit lie 0.5% of it away, not closer.
 
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from terramp import nodesets, sizing
+from terramp import measure, nodesets, sizing
 from tests import decks
 from tests.decks import figure, single
 
@@ -59,7 +60,7 @@ def vcont_for(errors, start=0.0, step=0.02):
 
 
 def run_standin(tmp_path, errors_a, errors_b, vcont_a=None, vcont_b=None, up_pct=100.0, bias_shift=0.0,
-                false=0.0, forced=0, standin=STANDIN):
+                false=0.0, forced=0, standin=STANDIN, case=0):
     vcont_a = vcont_a or vcont_for(errors_a)
     vcont_b = vcont_b or vcont_for(errors_b, start=0.7, step=-0.005)
     up_end = 2 * PERIOD + HALF * up_pct / 100
@@ -71,7 +72,10 @@ def run_standin(tmp_path, errors_a, errors_b, vcont_a=None, vcont_b=None, up_pct
     text = standin.read_text().replace("standin_sequences.inc", str(include))
     params = (f".param vdd={VDD} refclk_hz=10000 ramp_load=50f bias_shift_standin={bias_shift} "
               f"false_standin={false} forced_standin={forced}")
-    deck = decks.block_deck(DECK, params, text, tmp_path / "startup.sp")
+    deck = decks.block_deck(DECK, params, text, tmp_path / f"startup_{case}.sp")
+    body = deck.read_text()
+    assert ".param case = 0\n" in body
+    deck.write_text(body.replace(".param case = 0\n", f".param case = {case}\n"))
     log = decks.ngspice(deck, timeout=600)
     print(log[-3000:])
     return log
@@ -105,13 +109,24 @@ def test_floor_stop_against_hand_calculation(tmp_path):
 def test_worst_case_is_the_later_lock_in_either_order(tmp_path, ratio_a, ratio_b):
     errors_a = errors_from(40, ratio_a, 80, no_fb=3)
     errors_b = errors_from(-40, ratio_b, 80)
-    log = run_standin(tmp_path, errors_a, errors_b)
+    logs = {case: run_standin(tmp_path, errors_a, errors_b, case=case) for case in (0, 1)}
     below, above = lock_period(errors_a), lock_period(errors_b)
     assert below != above
-    assert figure(log, "lock_periods") == [below, above]
-    assert single(log, "lock_time_ms") == pytest.approx(max(below, above) * 0.1)
+    assert single(logs[0], "lock_periods") == below
+    assert single(logs[1], "lock_periods") == above
+    assert single(logs[0], "lock_time_ms") == pytest.approx(below * 0.1)
+    assert single(logs[1], "lock_time_ms") == pytest.approx(above * 0.1)
+    worst, value = measure.startup_worst({"below": logs[0], "above": logs[1]})
+    assert worst == ("below" if below > above else "above")
+    assert value == pytest.approx(max(below, above) * 0.1)
+
+
+def test_power_up_case_prints_its_figures_alone(tmp_path):
+    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_from(-30, 0.8, 60), case=2)
     assert single(log, "powerup_up_pct") == pytest.approx(100, abs=0.1)
     assert single(log, "powerup_bias_mv") == pytest.approx(0, abs=1e-6)
+    assert not figure_present(log, "lock_time_ms")
+    assert "case 0 period" not in log and "case 1 period" not in log
 
 
 def test_healthy_contraction_of_096_is_not_stopped(tmp_path):
@@ -150,7 +165,7 @@ def test_vcont_moving_to_the_lock_value_is_not_at_rest(tmp_path, shrink, stops):
     errors_b = [-31.3] * 260
     ratio = (1 - shrink) ** (1 / 5)
     vcont_b = [0.4 + 0.3 * ratio ** k for k in range(261)]
-    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_b, vcont_b=vcont_b)
+    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_b, vcont_b=vcont_b, case=1)
     assert ("case 1 stopped early in period 6" in log) == stops
     assert ("case 1 not locked in 200 periods" in log) != stops
     assert not figure_present(log, "lock_time_ms")
@@ -205,37 +220,38 @@ def test_two_hundred_periods_without_lock_fail(tmp_path):
 def test_start_value_from_above_is_vcont_at_its_first_fb(tmp_path):
     errors_b = errors_from(-30, 0.8, 60)
     vcont_b = vcont_for(errors_b, start=0.712, step=-0.004)
-    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_b, vcont_b=vcont_b)
+    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_b, vcont_b=vcont_b, case=1)
     # the first FB falls 35 us into the first period, where the source has moved 0.35 of a step;
     # the stand-in's lock value is 0.4 V, so the start lies 10.6 mV above 0.7 V
-    assert figure(log, "start_v")[1] == pytest.approx(0.712 - 0.35 * 0.004, abs=2e-5)
+    assert single(log, "start_v") == pytest.approx(0.712 - 0.35 * 0.004, abs=2e-5)
     assert single(log, "start_error_mv") == pytest.approx(10.6, abs=0.02)
 
 
 def test_start_below_its_target_reads_a_negative_error(tmp_path):
     errors_b = errors_from(-30, 0.8, 60)
     vcont_b = vcont_for(errors_b, start=0.6749, step=0.0)
-    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_b, vcont_b=vcont_b)
+    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_b, vcont_b=vcont_b, case=1)
     assert single(log, "start_error_mv") == pytest.approx(-25.1, abs=0.02)
 
 
 @pytest.mark.parametrize("up_pct, shift, reason", [(89.0, 0.0, "up"), (100.0, 0.011, "bias")])
 def test_power_up_case_just_past_its_limits_fails(tmp_path, up_pct, shift, reason):
     log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_from(-30, 0.8, 60),
-                      up_pct=up_pct, bias_shift=shift)
+                      up_pct=up_pct, bias_shift=shift, case=2)
     assert "the power-up case did not start" in log
-    assert not figure_present(log, "lock_time_ms")
     if reason == "up":
         assert single(log, "powerup_up_pct") == pytest.approx(89, abs=0.1)
     else:
         assert single(log, "powerup_bias_mv") == pytest.approx(11, abs=0.01)
 
 
-def test_false_operating_point_gives_no_figure(tmp_path):
-    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_from(-30, 0.8, 60), false=0.2)
+@pytest.mark.parametrize("case, name", [(0, "lock_time_ms"), (1, "lock_time_ms"), (2, "powerup_bias_mv")])
+def test_false_operating_point_gives_no_figure(tmp_path, case, name):
+    log = run_standin(tmp_path, errors_from(30, 0.8, 60, no_fb=2), errors_from(-30, 0.8, 60), false=0.2,
+                      case=case)
     assert log.count("false operating point") == 3
     assert "no sane operating point" in log
-    assert not figure_present(log, "lock_time_ms")
+    assert not figure_present(log, name)
 
 
 def test_missing_net_gives_no_figure(tmp_path):

@@ -52,8 +52,8 @@ def test_start_from_above_fails_with_the_dn_switch_open(tmp_path):
     title, body = Path("benches/startup.sp").read_text().split("\n", 1)
     body = body.replace(".include benches/", f".include {Path('benches').resolve()}/")
     # the start from below needs only UP, which the patch leaves alone: run the start from above
-    assert ".param from_above_only = 0" in body
-    body = body.replace(".param from_above_only = 0", ".param from_above_only = 1")
+    assert ".param case = 0" in body
+    body = body.replace(".param case = 0", ".param case = 1")
     # The boost branch brings Vcont down to rest about 2.4% off the ramp time, near tb, and the
     # rule ends the case once it rests, in period 33 (run of 2026-12-23). A first run of 40
     # periods holds that; a case undecided there runs again for 60, the bound below, not 200.
