@@ -60,19 +60,37 @@ Vbdnb bdnoff 0 pwl(0 {vdd} {boosted + 5u} {vdd} {boosted + 5u + 1n} 0 {boosted +
 + v(xcore.tail)={vc + 0.4} v(xcore.pcas)={vdd - 0.55} v(xcore.xin)={vdd - 0.15}
 
 .control
+let tries = 0
+let sane = 0
+let vtry = 0
+let top = 0
 foreach point 0.24 0.62 0.92
-  alterparam vc = $point
-  reset
 
-  * idle leakage into Vcont in PWLL mode; stop on a false solution of the kit's res_xhigh_po,
-  * which an extracted pwm_core with rc parasitics met at fs, -40 C, 0.24 V with Rbias's top
-  * at 133 kV and the pump at a sixth of its current (run of 2026-12-23). The bound is 0.1 V,
-  * because at ss, -40 C, 1.62 V the follower holds Rbias's top 18 mV below 0.92 V.
-  op
-  if abs(v(xcore.vr) - $point) > 0.1
+  * idle leakage into Vcont in PWLL mode. An operating point on a false solution of the kit's
+  * res_xhigh_po is solved again from Vcont 10 uV higher, up to three times in all: an
+  * extracted pwm_core with rc parasitics met one at fs, -40 C, 0.24 V with Rbias's top at
+  * 133 kV, and the pump with its UP switch's drain open (pump_switch_open) one at tt, 0.92 V
+  * with Rbias's top at 96 kV (runs of 2026-12-23). The bound is 0.1 V, because at ss, -40 C,
+  * 1.62 V the follower holds Rbias's top 18 mV below 0.92 V.
+  let tries = 0
+  let sane = 0
+  let vtry = $point
+  while sane = 0
+    alterparam vc = $&vtry
+    reset
+    op
     let top = v(xcore.vr)
-    echo "pump: no regulated operating point at vcont = $point V, Rbias top at $&top V"
-    quit 1
+    if abs(top - vtry) > 0.1
+      echo "pump: false operating point at vcont = $&vtry V, Rbias top at $&top V, solved again"
+      let tries = tries + 1
+      if tries >= 3
+        echo "pump: no regulated operating point at vcont = $point V in three tries"
+        quit 1
+      end
+      let vtry = vtry + 10u
+    else
+      let sane = 1
+    end
   end
   let leak = i(vcont) * 1e12
   echo "vcont_v = $point"

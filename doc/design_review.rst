@@ -8,7 +8,8 @@ it could show with a failing case. Their findings are R1 to R10 in *Design
 review of the architecture*, and P1 to P3 in the same document are faults found
 while the plan was written. A second reading of the plan and the specification,
 and one more reviewer who was given only the requirements and the changed plan,
-gave S1 to S9, and a third review of the top level and the layout gave T1 to T5.
+gave S1 to S9, a third review of the top level and the layout gave T1 to T5,
+and a fifth review of area, run time and the top cell gave F1 to F5.
 The plan was changed as each entry says. The tables below keep one row for each
 finding, with the test or run that covers it in the project as it stands with
 the ramp block built on its schematics and not yet laid out.
@@ -771,3 +772,63 @@ and the model that test the rest are later parts.
      - The operating-point study of doc/pwll.rst (0 of 2,016 points over the five CI corners and
        two res and cap corners with the committed nodesets); signoff sim of the lock bench over
        30 samples at tt with no ngspice error; tests/test_nodesets.py.
+   * - F1, the plan's first area lever was already built
+     - The block drawer packs channel tracks left-edge first but joins every net that reaches
+       two channels by a metal2 column right of all rows, so those spans run to the right edge
+       and share no track. pwm_core would stay near 20,600 um2.
+     - High
+     - A column beside the net's own pins, with res_rbias and the Miller MiM out of the
+       mirror's row, and pwm_core entered at 15,000 um2 until that layout exists.
+     - Not built yet (the denser drawer). pwm_core now measures 19,989 um2 because Rbias is
+       drawn in 6 segments (F4); tests/test_area.py holds it over its entry as a listed miss.
+   * - F2, a stacked Cramp could not reach 9,500 um2
+     - cap_mim_m3_2 has the capacitance per area of cap_mim_m3_1, the upper capacitor's rules
+       widen the unit gap, and 25 units a group share no centroid in an even grid.
+     - High
+     - 20 or 30 units a group of a resized unit, cramp_cut cutting a fifth of them, and Cp
+       spread over the comparator's two resistors.
+     - Not built yet (the stacked MiM option).
+   * - F3, under a layout fault the benches would read nets that no longer exist
+     - signoff keeps only the nets labelled in the top cell under a layout fault, and the
+       closed-loop benches preset and measure nets inside pd_logic and the PWM core.
+     - High
+     - Every net that a closed-loop bench presets or measures is labelled in the pwll top cell.
+     - Not built yet (the top cell).
+   * - F4, the closed-loop work could not fit in 60 minutes on two cores
+     - About 785 closed-loop periods or one-period runs a CI run, about 150 core-minutes at
+       12 s a period, against about 100 that two cores leave for them.
+     - High
+     - CI prints the wall, user and system time of every check (terramp/cputime.py). A profile
+       from ngspice's statistics showed the 92 res_xhigh_po bodies of the block taking most of
+       the device evaluation, so res_rbias and res_cmpload are drawn in 6 segments and
+       res_biasgen in 8 at their values (52 bodies). The lock bench's mismatch samples start
+       from the typical lock. KLU was measured and rejected.
+     - The profile, the levers against the reference and the fresh-clone CI times of doc/pwll.rst,
+       "Run time"; tests/test_cputime.py, tests/test_profile.py, tests/test_lock_bench.py (the
+       sample search on a stand-in).
+   * - F5, one startup run and the DN companion made a serial chain past the hour
+     - The startup bench ran power-up, from below and from above in one run, 53.5 minutes at
+       ss_cold on one core of the review machine, and the DN companion ran alone on one core
+       before signoff.
+     - Medium
+     - Each start case is its own run through the bench's case parameter, which the startup
+       rows give with `at`; pytest runs beside signoff (make -j2 check), the DN companion first.
+     - tests/test_startup_bench.py (each case on a stand-in, the worst of two cases' logs in
+       either order); the longest single run in the fresh-clone CI of doc/pwll.rst, "Run time".
+   * - N22, the pump_switch_open patch also opened a via of the bias generator
+     - The patch left out the drain via of every device named XMSU1, and the bias generator's
+       start-up pfet has that name too, so a patched build failed LVS in biasgen as well as in
+       the pump (signoff run --only lvs on a patched copy, 2026-12-23).
+     - Medium for the planted case
+     - The patch now names the pump cell, and the new fault entry pump_switch_open_lvs holds
+       it to LVS, where only the pump fails.
+     - The same LVS run after the change: 12 of 13 cells pass and the pump fails with its UP
+       drain a net of its own; the faults check of the fresh-clone CI.
+   * - N23, KLU stopped on the stand-in blocks and slowed some runs of the block
+     - With ``.option klu`` ngspice stopped on the stand-ins of the lock and startup benches
+       with "doAnalyses: out of memory"; on the real block the start from above at ss_cold took
+       one more preset probe and began 2.7 mV from where the default solver began it, and the
+       start from below at tt and the pd bench at ff_hot ran several times as long.
+     - Low
+     - The benches keep ngspice's default solver.
+     - The lever runs of doc/pwll.rst, "Run time".

@@ -1188,14 +1188,17 @@ are long.
 Start-up bench
 ~~~~~~~~~~~~~~
 
-``benches/startup.sp`` holds one pwll block and runs three cases in turn at each corner, each
-from its own operating point:
+``benches/startup.sp`` holds one pwll block and runs one of three cases, which its parameter
+``case`` chooses, each from its own operating point. The locked rows startup_lock and lock_time
+give no case and so run the start from below (case 0); startup_lock_above and startup_start
+give ``at = {case = 1}`` and the two power-up rows ``at = {case = 2}``, so signoff runs the
+three cases of a corner side by side:
 
 * Power-up: VDD and REFCLK (high) ramp from 0 V in 10 us with no preset, for three periods. The
   case prints the flip-flop states that it reached and its own rows hold it: UP must be high
   for at least 90% of REFCLK's high half in the third period (startup_powerup_up), and the bias
   generator's two gate voltages must lie within 10 mV of those of the block started from its
-  operating point (startup_powerup_bias).
+  operating point with the start from below's preset, in a run of 1 us (startup_powerup_bias).
 * From below: Vcont at 0 V, the DN flip-flop set, REFCLK high.
 * From above: the UP flip-flop set, REFCLK low, the internal ramp running from 0 V, and Vcont
   preset so that it is 0.3 V above the corner's lock value from the sizing at the case's first
@@ -1233,8 +1236,10 @@ loop that rests at a wrong point holds Vcont as well as its error, so the pump_d
 still ends by the rule (below). tests/test_startup_bench.py runs both halves of the rule just
 either side of 10%.
 
-A run ends once any case has failed, and lock_time_ms, the worse of the two start cases, is
-printed only when every case has locked, so a failed case leaves the row without a value.
+A case prints lock_time_ms only when it has locked, so a failed case leaves its row without a
+value. The worse of the two start cases is the worse of the rows startup_lock and
+startup_lock_above, which hold the same 20 ms limit; ``python -m terramp startup-worst``
+prints it from the cases' logs in ``make full``.
 
 How a run ends. ngspice can pause a transient with ``stop`` and continue it with ``resume``,
 which would let the script judge each period as it ends. In runs at tt, ss_cold, sf_hot and
@@ -1288,7 +1293,8 @@ Two instances side by side. The plan's second lever runs both start cases as two
 one deck, sharing time points. Measured at tt (2026-12-22), a period of the two instances took
 about 46 s against about 8 s for one instance in the lock bench: each Newton iteration cost 3.7
 times as much for twice the circuit, and the two cases needed 1.7 times the iterations of one.
-The bench runs the cases one after the other instead.
+The bench ran the cases one after the other instead, until the CI-time change made each case a
+run of its own ("Run time").
 
 Start-up at the CI corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1783,8 +1789,12 @@ In the whole cell Vcont holds 40.1 fF, most of it to VDUM (11.0 fF), VSS (7.9 fF
 (5.3 fF) and VDD (5.0 fF), and 1.5 fF to XUP and 0.7 fF to XDN, the switch nodes that move at
 every pulse.
 
-Planted case. pump_switch_open (tests/faults/pump_switch_open.patch, a signoff fault) leaves
-out the via1 between the drain of the main UP switch and its wire in the drawer. In runs of the
+Planted case. pump_switch_open (tests/faults/pump_switch_open.patch) leaves out the via1
+between the drain of the main UP switch and its wire in the drawer, and two signoff faults apply
+it: pump_switch_open must fail pump_mismatch and pump_switch_open_lvs must fail LVS. Until
+2026-12-23 the patch named only the device (XMSU1), which the bias generator's start-up pfet is
+also called, so it opened a via there too; it now names the pump cell, and a patched build
+fails LVS in the pump alone, with the UP switch's drain a net of its own (design review N22). In runs of the
 pump bench on the patched cell at the five CI corners (2026-12-23) pump_mismatch read -202% to
 -207%, against -4.9% to 6.5% on the clean cell. The switch's open drain is a floating node, and
 in the first CI run with the fault the override operating point at ss, -40 C ended with the

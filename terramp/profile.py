@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -127,13 +128,16 @@ def run(work: Path, deck: str, cells: str) -> dict[str, float]:
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.sp").write_text(deck)
     (work / "cells.spice").write_text(cells)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
-                          env={"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"})
-    log = done.stdout + done.stderr
-    (work / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise ProfileError(f"{work}: ngspice ended with {done.returncode}")
-    return statistics(log)
+    # the child's own rusage, because ngspice's timers read high on a loaded machine
+    with open(work / "run.log", "w") as log:
+        child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                 env={"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"})
+        _, status, usage = os.wait4(child.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise ProfileError(f"{work}: ngspice ended with {os.waitstatus_to_exitcode(status)}")
+    found = statistics((work / "run.log").read_text())
+    found["cpu_s"] = usage.ru_utime + usage.ru_stime
+    return found
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -159,10 +163,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"profile: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'bench':<8} {'variant':<11} {'analysis s':>10} {'load s':>8} {'factor s':>8} {'solve s':>8} "
+    print(f"{'bench':<8} {'variant':<11} {'cpu s':>7} {'analysis s':>10} {'load s':>8} {'factor s':>8} {'solve s':>8} "
           f"{'trunc s':>8} {'iterations':>10} {'accepted':>8} {'rejected':>8} {'equations':>9}")
     for (name, variant, *_), found in zip(jobs, results):
-        print(f"{name:<8} {variant:<11} {found['analysis_s']:10.2f} {found['load_s']:8.2f} "
+        print(f"{name:<8} {variant:<11} {found['cpu_s']:7.2f} {found['analysis_s']:10.2f} {found['load_s']:8.2f} "
               f"{found['factor_s']:8.2f} {found['solve_s']:8.2f} {found['trunc_s']:8.2f} "
               f"{found['iterations']:10.0f} {found['accepted']:8.0f} {found['rejected']:8.0f} "
               f"{found['equations']:9.0f}")

@@ -76,3 +76,15 @@ def test_variants_without_segments_or_monitor_fail():
         profile.variants("lock", deck, ".subckt x a b\nR1 a b 1k\n.ends x\n")
     with pytest.raises(ProfileError, match="monitor"):
         profile.variants("startup", deck, CELLS)
+
+
+def test_run_reads_statistics_and_cpu_time(tmp_path):
+    deck = "* rc\nR1 a 0 1k\nC1 a 0 1n\nV1 a 0 1\n.control\ntran 1n 10u\nrusage all\n.endc\n.end\n"
+    found = profile.run(tmp_path / "ok", deck, "")
+    assert found["accepted"] > 0 and found["cpu_s"] >= 0
+
+
+def test_run_that_ngspice_stops_fails(tmp_path):
+    deck = "* broken\n.include nowhere.spice\n.control\ntran 1n 10u\nrusage all\n.endc\n.end\n"
+    with pytest.raises(ProfileError):
+        profile.run(tmp_path / "bad", deck, "")

@@ -12,13 +12,13 @@ DECK = Path("benches/pump.sp")
 STANDIN = Path("tests/cases/pump_standin.sp")
 
 
-def run_standin(tmp_path, bup=1.0, bdn=1.0, upoff=0.05, dnoff=-0.05, drop_vdum=False, vroff=0.0):
+def run_standin(tmp_path, bup=1.0, bdn=1.0, upoff=0.05, dnoff=-0.05, drop_vdum=False, vroff=0.0, vfirst=0):
     title, body = DECK.read_text().split("\n", 1)
     standin = STANDIN.read_text()
     if drop_vdum:
         standin = standin.replace("Bvdum vdum VSS", "Bvdum vdumx VSS")
     params = (f".temp 27\n.param vdd=1.8 ip_standin=10n bup_standin={bup} bdn_standin={bdn} "
-              f"upoff_standin={upoff} dnoff_standin={dnoff} vroff_standin={vroff}")
+              f"upoff_standin={upoff} dnoff_standin={dnoff} vroff_standin={vroff} vfirst_standin={vfirst}")
     deck = tmp_path / "pump.sp"
     (tmp_path / "standin.sp").write_text(standin)
     deck.write_text(f"{title}\n{params}\n.include {(tmp_path / 'standin.sp').resolve()}\n{body}")
@@ -69,8 +69,16 @@ def test_bench_without_vdum_prints_no_offset(tmp_path):
 def test_rbias_top_off_vcont_stops_the_bench(tmp_path, vroff, regulated):
     # a false solution of the kit's resistor puts Rbias's top far from Vcont; 0.1 V is the bound
     log = run_standin(tmp_path, vroff=vroff)
-    assert ("no regulated operating point at vcont = 0.24 V" in log) != regulated
+    assert ("no regulated operating point at vcont = 0.24 V in three tries" in log) != regulated
     if regulated:
         assert len(figure(log, "pair_error_ns")) == 3
     else:
+        assert log.count("false operating point at vcont") == 3
         assert "pair_error_ns = " not in log
+
+
+def test_false_operating_point_is_solved_again_from_10_uv_higher(tmp_path):
+    log = run_standin(tmp_path, vfirst=1)
+    assert log.count("false operating point at vcont = 0.24 V") == 1
+    assert "no regulated operating point" not in log
+    assert len(figure(log, "pair_error_ns")) == 3

@@ -9,9 +9,10 @@ Rpb pb VSS 1meg
 .ends biasgen
 
 .subckt pwm_core VDD VSS VCONT IBOTA OTAOUT GATE OVERRIDE ICONST PGATE IRAMP ICONV
-* Rbias's top follows Vcont, vroff_standin away from it
+* Rbias's top follows Vcont, vroff_standin away from it, and 1 V away at Vcont of exactly 0.24 V
+* where vfirst_standin is 1 (a false operating point that a retry from 10 uV higher leaves)
 Evr vrx VSS VCONT VSS 1
-Vvroff vr vrx {vroff_standin}
+Vvroff vr vrx {vroff_standin + vfirst_standin * (abs(vc - 0.24) < 1u ? 1 : 0)}
 Rpgate PGATE VSS 1meg
 Rgate GATE VSS 1meg
 Rx x VSS 1meg

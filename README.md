@@ -123,7 +123,7 @@ The resistor and pnp benches print raw figures, and `python -m terramp post-resi
 | benches/comparator_trip.sp | the same two comparators on a 0.25 mV/us ramp, also over 30 mismatch samples | offset_mv, offset_silicon_mv, hysteresis_mv |
 | benches/bias.sp | the bias generator from VDD ramped in 10 us out of its zero-current state | supply_ua, and from `python -m terramp post-bias` start_us and each output current |
 | benches/pd.sp | pd_logic with REFCLK and B from the bench, in twelve cases on two instances and two power-up instances (DN set with REFCLK low, UP set with REFCLK high; the startup bench holds the other two pairings at every corner), 0.5 us and 3 us pulses among them | width_error_us of UP and DN in each case, blanking_ns, tb_us from UP and from DN, boost_error_us of BOOST_UP and BOOST_DN in each case |
-| benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V, 0.62 V and 0.92 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa, override_rbias_v, boost_up_na, boost_dn_na, boost_error_pct (against 4 Ip of its sense), vdum_offset_mv during each boosted pulse; the bench stops when Rbias's top lies more than 0.1 V from Vcont |
+| benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V, 0.62 V and 0.92 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa, override_rbias_v, boost_up_na, boost_dn_na, boost_error_pct (against 4 Ip of its sense), vdum_offset_mv during each boosted pulse; an operating point whose Rbias top lies more than 0.1 V from Vcont is solved again from 10 uV higher, and the bench stops after three such points |
 | benches/lock.sp | the whole block (pwll), one-period closed-loop runs from a preset Vcont, a secant search for the Vcont whose change over a period is zero; its nodesets are benches/lock_nodesets.inc. A mismatch sample starts where the typical run locked and takes its first step with the typical loop_factor (benches/lock_typical.inc, written by `make lock-typical`), and prints no loop_factor when its first run already lies within the search's 100 uV | ramp_time_error_pct, peak_error_pct, supply_current_ua, vcont_v, loop_factor, widest_pulse_ns (the longer of the UP and DN time of the locked period) |
 | benches/startup.sp | the whole block, one case a run, chosen by the parameter case: 0 the start from below (Vcont 0 V, DN set, REFCLK high), 1 the start from above (Vcont 0.3 V above the lock value at its first FB, UP set, REFCLK low), each until ten periods in a row hold the ramp time within 1%, an early stop, or 200 periods, and 2 a power-up with VDD and REFCLK ramped in 10 us. The locked rows startup_lock and lock_time give no case and judge the start from below; startup_lock_above, startup_start and the power-up rows give theirs with `at`, so signoff runs the three cases side by side | powerup_up_pct and powerup_bias_mv (case 2), floor_stop_mv, start_v, lock_periods and lock_time_ms (periods times 100 us, printed only when the case locked) of cases 0 and 1, start_error_mv of case 1 |
 | benches/ramp_charge.sp | the comparator from the bias generator, its input taken from 0 V to VREF | input_charge_fc, which the RAMP trim is sized for |
