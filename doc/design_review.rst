@@ -832,3 +832,24 @@ and the model that test the rest are later parts.
      - Low
      - The benches keep ngspice's default solver.
      - The lever runs of doc/pwll.rst, "Run time".
+   * - N24, the pump bench voided a run of pump_switch_open at a false operating point
+     - In the fresh-clone CI of b1ce561, with Rbias in six segments, the pump bench under
+       pump_switch_open met a false solution of res_xhigh_po at tt, 0.92 V (Rbias's top at
+       96 kV) and stopped, which voided that run, so signoff counted no row going from pass to
+       fail and the planted case went uncaught, although the other four corners read
+       pump_mismatch of -130% to -207%.
+     - High for the planted case, none on silicon
+     - An operating point with Rbias's top more than 0.1 V from Vcont is solved again from
+       10 uV higher, up to three times, as in the OTA, lock and startup benches.
+     - tests/test_pump_bench.py (a stand-in whose first point is false is solved again, one
+       that stays false stops after three); signoff sim of the pump bench on the patched and
+       extracted pump at the five CI corners (2026-12-23): the tt run met the false point once,
+       solved it again and read -131% to -204%; the fresh-clone CI of c4bb73f.
+   * - N25, pd_forced_fb is caught by a measure that finds nothing
+     - Under pd_forced_fb the pd bench's measure of tb from UP (tbu) finds no edge at every
+       corner, which voids the run, so pd_width fails as "gave no value" rather than by its
+       widths, which read up to 97 us off (the faults check of the fresh-clone CI of a5811bf).
+     - Low; the planted case is still caught
+     - Not mended. The bench should guard tbu (or list it in may_fail) so that the fault is
+       caught by pd_width's own values.
+     - None yet.

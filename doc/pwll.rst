@@ -1493,62 +1493,263 @@ Planted cases of the start-up
 Run time
 ~~~~~~~~
 
-CI must end within 60 minutes on two cores. The plan's run-time table counted about 132
-core-minutes at 5.5 s a period, and the plan's levers in their order are the simulator
-settings, the start cases side by side, fewer cases in the sub-block benches that closed-loop
-rows now cover, c parasitics, and the DN companion as an own test at tt.
+CI must end within 60 minutes on two cores of the machine that runs it. ``.ci/run`` builds
+everything, then runs ``make -j2 check``, which starts pytest beside signoff so that neither
+waits for the other, and pytest runs the open DN switch's start (tests/test_startup_dn_open.py)
+first. Each job runs under ``python -m terramp.cputime run``, which samples its process tree every
+20 ms, and at its end CI prints the wall, user and system seconds of the build, of pytest and of
+each signoff check, with the time of signoff's own processes, the time of processes that ended
+between two samples, and the total of ``.ci/run``. A process counts to the check whose folder it
+ran in: build/signoff/NAME/CHECK, cells/CELL for the extraction and netgen of LVS, cells/CELL/rc
+for the rc extraction of pex, and a fault copy or faults/ for the faults check. A record or a
+signoff report that cannot be read fails CI. tests/test_cputime.py prints a stand-in check that
+burns 1.5 s of CPU within 10% of the time the stand-in measured itself.
+
+Where the time goes. ``python -m terramp.profile`` reruns three decks at tt with ``rusage all``:
+one locked period of the lock bench (from the Vcont its search found), the first six periods of
+the start from above (preset as the bench presets it), and the whole pd bench. Each deck also
+runs with every res_xhigh_po body of the block replaced by a linear resistor of its typical value
+(a profiling variant only, never a bench), which gives the share of the kit's resistor model,
+with KLU, and for the startup deck without the lock monitor's sources. The runs below were made
+on 2026-12-23, one thread on an otherwise idle core (a CI run used two other cores), from the
+run folders of ``signoff sim signoff/pwll.toml BENCH --corner tt --schematic --samples 0`` on the
+trees of a5811bf (92 res_xhigh_po bodies in the block) and b1ce561 (52). Seconds are ngspice's
+own transient analysis time and its part in device evaluation (load), and the process's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Tree
+     - Time points accepted, rejected
+     - Newton iterations
+     - Analysis (s), of it load and matrix
+     - Linear resistors (s)
+     - KLU (s)
+     - No monitor (s)
+   * - Lock, one locked period
+     - a5811bf
+     - 1,168, 296
+     - 4,926
+     - 6.80, 5.08 and 0.57
+     - 2.66
+     - 6.21
+     -
+   * - Lock, one locked period
+     - b1ce561
+     - 1,172, 310
+     - 5,028
+     - 4.89, 3.65 and 0.57
+     - 2.67
+     - 4.93
+     -
+   * - Start from above, six periods
+     - a5811bf
+     - 11,150, 2,340
+     - 41,161
+     - 59.46, 43.66 and 4.89
+     - 21.99
+     - 60.65
+     - 62.26
+   * - Start from above, six periods
+     - b1ce561
+     - 10,884, 2,217
+     - 39,908
+     - 42.43, 31.01 and 4.59
+     - 22.90
+     - 44.20
+     - 43.88
+   * - pd bench
+     - a5811bf
+     - 9,756, 1,155
+     - 35,261
+     - 85.11, 62.36 and 10.67
+     - 43.48
+     - 70.51
+     -
+   * - pd bench
+     - b1ce561
+     - 9,781, 1,180
+     - 35,590
+     - 74.33, 54.16 and 10.06
+     - 44.84
+     - 62.61
+     -
+
+Device evaluation takes three quarters of every run and the sparse matrix about a tenth. With
+92 bodies the kit's res_xhigh_po model took 61% of a locked period and 63% of a period of the
+start from above: each segment is a behavioural body whose value depends on its own voltage and
+on the substrate's, between two head resistors and two parasitic capacitors, and it is
+evaluated at every Newton iteration. Without the lock monitor's sources the six periods took 3%
+to 5% longer, so the monitor costs nothing measurable. A fifth to a quarter of the time points
+are rejected in the closed-loop decks, and an eighth in the pd bench.
+
+Levers measured. Each was held to the reference at tt, ss_cold and ff_hot as the step study was:
+the lock bench's figures at its three RAMP loads within a tenth of each row's margin, and in the
+startup bench every case locking in the same period within one, with start values within 2 mV.
+The reference is the fresh-clone CI run of a5811bf, whose benches lie within 0.1% of the 20 ns
+runs of the step study. The runs were ``signoff sim`` at the three corners on copies of the tree
+(2026-12-23, six to eight runs at a time on eight cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Against the reference
+     - Kept
+   * - Fewer and longer segments: res_rbias and res_cmpload in 6, res_biasgen in 8, each solved
+       for its value (res_biasgen 1.4732 Mohm against 1.4731 Mohm), 52 bodies in the block
+       against 92; DRC, LVS and extraction clean, nodesets refitted (largest misfit 99.4 mV, as
+       before)
+     - Lock: Vcont within 0.07 mV, loop_factor within 0.0001, ramp time within 0.0004%, peak
+       within 0.0018%, supply within 0.0004 uA, widest pulse within 0.19 ns at every corner and
+       load. Startup: every case locked in the same period (tt 31 and 31, ss_cold 36 and 35,
+       ff_hot 28 and 29), start values within 0.014 mV. A locked period costs 28% less, six
+       periods from above 29% less, the pd bench 13% less.
+     - Yes
+   * - KLU (``.option klu``)
+     - Lock: identical figures at tt, and within 0.0002 in loop_factor, 0.0005% in ramp time
+       and 0.25 ns in the widest pulse at ss_cold and ff_hot. Startup: at ss_cold the start from
+       above took one more preset probe and began 2.7 mV from where the default solver began it
+       (-0.12 mV against -2.87 mV), which misses the 2 mV bar, and the start from below at tt
+       had run more than 14 CPU-minutes when it was stopped, where the same run without KLU
+       ended within 6 minutes in the same run set. The profile shows no saving once the segments
+       are fewer (4.93 s against 4.89 s a locked period, 44.20 s against 42.43 s for six periods),
+       and ngspice stopped on the stand-in blocks of the bench tests with "doAnalyses: out of
+       memory". The pd bench with KLU printed the same figures within 0.15 ns at four corners,
+       but at ff_hot it had run 11 CPU-minutes when it was stopped, against 84 s without.
+     - No (design review N23)
+   * - Each start case its own run (case = 0, 1 or 2 through ``at``)
+     - The same decks, one case each; the power-up case judges its bias against a 1 us run with
+       the start from below's preset
+     - Yes; it spreads the cases over the cores and removes the longest run
+   * - Mismatch samples from the typical lock (benches/lock_typical.inc): the first run at the
+       typical lock relative to the sizing's value, the first step with the typical loop_factor
+     - Samples 1 to 4 at tt against the full search on the same tree (``signoff sim ... lock
+       --samples 4``, full search by forcing the sample switch off): 9 runs against 12. At
+       sample 1 (lock 2.1 mV below the typical) Vcont within 1 uV, peak within 0.0002%, ramp time
+       within 0.0002%, loop_factor within 0.0033; at sample 3 (1.1 mV above) Vcont within 57 uV,
+       peak within 0.014%, ramp time within 0.014%, loop_factor within 0.0049, widest pulse within
+       7.1 ns. Every difference lies inside the search's own tolerance of 100 uV in Vcont; only
+       loop_factor, which no sample row judges, moves by more than a tenth of its row's margin
+       (0.0044), because its secant spans other points
+     - Yes
+   * - pytest beside signoff, the DN companion first
+     - The DN companion now runs only the start from above: 310 s on one core (it ended by
+       the no-progress rule in period 33, as before)
+     - Yes
+
+Settings that the step study rejected were not tried again.
+
+CI before and after. Two fresh clones, each run with ``taskset -c 0,1 bash .ci/run`` and an empty
+HOME on this eight-core machine (2026-12-23), while simulations of this change ran on the other
+cores: a5811bf, which already ran pytest beside signoff and printed these times, with the benches
+as they were, and b1ce561, with the levers above. The run of b1ce561 failed one planted case
+(pump_switch_open: the pump bench met a false operating point at tt under the fault and voided
+that run, design review N24), which c4bb73f mends; its times stand for the benches here.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Plan (core-minutes)
-     - Fresh-clone CI of 222e9cb, two cores (s, as CI printed each check)
-     - Fresh-clone CI of 2fde226, four cores (s)
-   * - pytest
-     - 36 with the build and the primitives
-     - 200
-     - 937 (the DN test alone about 11 min)
-   * - primitives drc, lvs, pex, spec, faults
-     -
-     - 76
-     - 41
+     - a5811bf wall (s)
+     - a5811bf CPU, user and system (s)
+     - b1ce561 wall (s)
+     - b1ce561 CPU (s)
+   * - Build
+     - 24
+     - 28
+     - 21
+     - 24
+   * - pytest, beside signoff
+     - 1,264
+     - 815
+     - 841
+     - 589
+   * - primitives: every check
+     - 46
+     - 62
+     - 39
+     - 57
    * - pwll drc, lvs, pex
-     - 8
-     - 102
-     - 58
-   * - pwll spec: lock, sub-block benches, startup at 5 corners
-     - 12 + 42.5
-     - 1,559 (no startup bench)
-     - 2,194
-   * - pwll faults
-     - 28.5
-     - 1,690
-     - 854
-   * - Total
-     - about 132
-     - 3,506 (58.4 min)
-     - 4,030 (67 min)
+     - 16, 78, 78
+     - 13, 6, 4
+     - 54, 69, 75
+     - 11, 5, 4
+   * - pwll spec
+     - 3,485
+     - 5,964
+     - 2,662
+     - 4,345
+   * - pwll faults (seven entries after, six before)
+     - 1,018
+     - 1,930
+     - 846
+     - 1,524
+   * - pwll: signoff's own processes
+     -
+     - 69
+     -
+     - 228
+   * - All of .ci/run
+     - 4,574 (76.2 min)
+     - 9,054
+     - 3,570 (59.5 min)
+     - 6,926
 
-The CI service ran 2fde226 in 2,753 s (45.9 min) and passed. A fresh-clone run of 6b948a9 on
-two cores of this machine (``taskset -c 0,1``), shared with two other CI runs and four
-simulations, took 5,739 s, so the machine's own two-core figure was not a clean measurement.
+The CPU time of the spec and faults checks, by bench, from the same records:
 
-Levers used, in the plan's order. The simulator settings: the lock bench's step study was kept,
-and the startup bench needs a finer step than it far from lock (500 ns, not 2 us; "Start-up
-bench"), which costs 16% more time points. The start cases side by side: measured and not used,
-because two instances cost about six times one a period. Fewer sub-block cases: the pd bench
-dropped its power-up instances with the DN flip-flop set and REFCLK high and with the UP
-flip-flop set and REFCLK low, which the startup bench's two start cases judge at every CI corner
-in closed loop. c parasitics: the PWM core, the bias generator and the pump are extracted with c
-("Layout of the cells"), and their four benches take 3 s to 14 s a corner. The DN companion runs
-as an own test at tt. No corner or row was dropped.
+.. list-table::
+   :header-rows: 1
 
-This change adds to CI the three cells' DRC, LVS and extraction (seconds), their four benches on
-the extracted netlists at five corners (about 30 s a corner on c), the pump_switch_open fault
-(the pump bench at five corners) and the startup_start row, which costs no simulation. The DN
-test runs 60 periods at most, against 50 before. The first run of a start case is 100 periods,
-which costs nothing where a case locks, because the lock monitor ends the run.
+   * - Work
+     - a5811bf CPU (s)
+     - b1ce561 CPU (s)
+   * - startup, five corners (about 420 periods)
+     - 3,923, 9.35 s a period
+     - 2,985, 7.12 s a period
+   * - lock, 15 searches and 30 samples
+     - 1,248 (134 one-period runs, 92 of them in samples)
+     - 736 (103 runs, 64 of them in samples)
+   * - pd_forced_fb, pd_forced_fb_startup
+     - 510, 592
+     - 539, 268
+   * - cramp_cut, converter_mirror_wide, pump_swapped
+     - 401, 238, 128
+     - 303, 175, 99
+   * - pd bench
+     - 409
+     - 384
+   * - comparator_trip, comparator, pwm, pump and the rest
+     - 383
+     - 239
+
+The longest single run of b1ce561 was the start from below at ss_cold, 340 s of wall time,
+against the 924 CPU-seconds of the whole startup run at ss_cold before. A period costs 7.1 s of
+CPU in CI against 9.4 s before; on one thread of an idle core it costs 4.9 s locked and 7.1 s
+far from lock (the profile above), against 6.8 s and 9.9 s.
+
+Projection with the top cell. The closed-loop work of b1ce561 is 5,051 CPU-seconds: the
+startup bench (2,985), the lock bench (736), the closed-loop faults (cramp_cut,
+converter_mirror_wide, pump_swapped and pd_forced_fb_startup, 845), the DN companion in pytest
+(about 310) and pump_switch_open against ramp_time, which comes with the top cell (up to 25
+periods, about 175). The rest of the run is about 2,050 CPU-seconds, and b1ce561 kept both cores
+97% busy. With every closed-loop period on the extracted top cell at 1.0 times its schematic cost
+the run comes to about 7,100 CPU-seconds, 61 minutes on two cores of this machine, and at 1.7
+times to about 10,640, 91 minutes, before the top cell's own DRC, LVS and extraction. Both pass
+60 minutes. The next levers of the plan, with what each is expected to save:
+
+* Fewer periods (the plan's second lever): a boost of six or seven times the pump current
+  shortens the boosted part of each start, about a quarter of its periods by the period model,
+  so about 105 of the 420 startup periods, some 750 CPU-seconds at today's cost and 1,270 at
+  1.7 times. It needs the idle boost branches switched off while the boost is off, and the
+  startup and lock rows run again.
+* The resistor of pd_logic's blanking delay as a cell of its own in two segments (res_boost's
+  pattern) when pd_logic is laid out: 6 of the block's 52 bodies and 24 of the pd bench's, about
+  5% of each closed-loop period and 13% of the pd bench, some 350 CPU-seconds.
+* Sub-block benches that closed-loop rows already cover at the same corners run fewer cases
+  (the plan's fifth lever): the pd bench and its planted case take 923 CPU-seconds, and its
+  power-up cases repeat what the startup bench judges.
 
 Layout of the cells
 -------------------

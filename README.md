@@ -95,6 +95,8 @@ To run the unit tests and, beside them, `signoff run` on every configuration in 
 
 Each of the two jobs runs under `python -m terramp.cputime run`, which samples its process tree every 20 ms and writes the user and system time of every process to build/cpu/. `python -m terramp.cputime report build/cpu` prints the wall and CPU time of the build, of pytest and of each signoff check, placing every process by the folder it ran in (build/signoff/NAME/CHECK, cells/CELL for LVS and cells/CELL/rc for the rc extraction of pex, a fault copy for faults). The time of processes that ended between two samples is printed on its own line, and a record or signoff report that cannot be read fails CI.
 
+`python -m terramp.profile --lock DIR --startup DIR --pd DIR` reruns, from run folders of `signoff sim` at tt, one locked period of the lock bench, the first six periods of the start from above and the pd bench with ngspice's `rusage all`, each also with linear resistors in place of the kit's res_xhigh_po bodies, with KLU and, for the start, without the lock monitor, and prints the time points, Newton iterations, device evaluation and matrix times and the CPU time of each (doc/pwll.rst, "Run time").
+
 ## Checks
 
 `signoff run signoff/primitives.toml` runs the kit's DRC in Magic and KLayout, LVS in Netgen, parasitic extraction, the benches on the extracted netlists at the three corners of the specification, and the planted faults. The specification is the locked file signoff/primitives.limits.toml. Items that are not met yet are listed in signoff/pending with their reasons.
