@@ -72,8 +72,13 @@ def monitor(command: list[str], out: Path, interval: float = 0.02) -> int:
             ppid, started, user, system = stat
             key = (pid, started)
             if key not in seen:
-                cwd, argv = _describe(pid)
-                seen[key] = {"pid": pid, "ppid": ppid, "cwd": cwd, "argv": argv}
+                seen[key] = {"pid": pid, "ppid": ppid, "cwd": "", "argv": []}
+            # a child seen between its fork and its chdir or exec still has its parent's folder
+            # and command, so both are read again at every sample
+            cwd, argv = _describe(pid)
+            if argv:
+                seen[key]["cwd"] = cwd
+                seen[key]["argv"] = argv
             seen[key]["user_s"] = user
             seen[key]["sys_s"] = system
             stack += _children(pid)

@@ -17,13 +17,17 @@ STANDIN = textwrap.dedent("""
     spec = os.path.join(root, "build/signoff/standin/spec/burn/tt")
     os.makedirs(spec)
     burn = (
-        "import time\\n"
+        "import os, sys, time\\n"
+        "time.sleep(float(sys.argv[2]))\\n"
+        "os.chdir(sys.argv[1])\\n"
         "start = time.process_time()\\n"
         "while time.process_time() - start < 1.5:\\n"
         "    sum(range(1000))\\n"
         "open('used', 'w').write(str(time.process_time()))\\n"
     )
-    subprocess.run([sys.executable, "-c", burn], cwd=spec, check=True)
+    # the child starts in the project's root and moves to its run folder after a delay, as a
+    # forked child does before its chdir and exec
+    subprocess.run([sys.executable, "-c", burn, spec, sys.argv[2]], cwd=root, check=True)
     report = {"name": "standin", "verdict": "PASS",
               "checks": {"lock": {"status": "pass", "seconds": 0.1},
                          "spec": {"status": "pass", "seconds": 1.6}}}
@@ -32,17 +36,19 @@ STANDIN = textwrap.dedent("""
 """)
 
 
-def standin_run(tmp_path: Path) -> Path:
+def standin_run(tmp_path: Path, delay: float = 0.0) -> Path:
     script = tmp_path / "signoff_standin.py"
     script.write_text(STANDIN)
     records = tmp_path / "cpu"
-    code = cputime.monitor([sys.executable, str(script), str(tmp_path)], records / "signoff-standin.json")
+    code = cputime.monitor([sys.executable, str(script), str(tmp_path), str(delay)],
+                           records / "signoff-standin.json")
     assert code == 0
     return records
 
 
-def test_standin_check_is_printed_within_ten_percent(tmp_path, capsys):
-    records = standin_run(tmp_path)
+@pytest.mark.parametrize("delay", [0.0, 0.2])
+def test_standin_check_is_printed_within_ten_percent(tmp_path, capsys, delay):
+    records = standin_run(tmp_path, delay)
     used = float((tmp_path / "build/signoff/standin/spec/burn/tt/used").read_text())
     assert cputime.main(["report", str(records), "--signoff", str(tmp_path / "build/signoff")]) == 0
     lines = capsys.readouterr().out.splitlines()
