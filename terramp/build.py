@@ -28,6 +28,13 @@ def build_one(generator, out: Path) -> tuple[str, float]:
         ports = subcircuit.ports
     gds = magic.run(cell, out / "magic" / generator.name, port_order=ports)
     shutil.copyfile(gds, out / "gds" / f"{generator.name}.gds")
+
+    # row cells carry a LEF abstract beside their GDS
+    if hasattr(generator, "lef"):
+        from .blocks.gates import site_lef
+        (out / "lef").mkdir(parents=True, exist_ok=True)
+        (out / "lef" / f"{generator.name}.lef").write_text(generator.lef())
+        (out / "lef" / "site.lef").write_text(site_lef())
     return generator.name, time.monotonic() - start
 
 

@@ -27,13 +27,17 @@ def _build(args) -> int:
 
 
 def _blocks(args) -> int:
-    from .blocks.cells import blocks
+    from .blocks.cells import stages
     from .build import build
-    chosen = [block for block in blocks() if not args.cells or block.name in args.cells]
-    unknown = set(args.cells) - {block.name for block in chosen}
+    every = stages()
+    known = {block.name for stage in every for block in stage}
+    unknown = set(args.cells) - known
     if unknown:
         raise SystemExit(f"no block cell named {', '.join(sorted(unknown))}; see terramp/blocks/cells.py")
-    build(chosen, Path(args.out), jobs=args.jobs)
+    for stage in every:
+        chosen = [block for block in stage if not args.cells or block.name in args.cells]
+        if chosen:
+            build(chosen, Path(args.out), jobs=args.jobs)
     return 0
 
 

@@ -108,3 +108,10 @@ C {lab_pin.sym} 270 30 0 0 {name=l32 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 430 30 0 1 {name=l33 sig_type=std_logic lab=BOOSTB}
 C {lab_pin.sym} 270 50 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 270 70 0 0 {name=l35 sig_type=std_logic lab=VSS}
+T {Tap cells of the gate rows, one for each that the layout places} -400 340 0 0 0.3 0.3 {}
+C {tap1.sym} -400 400 0 0 {name=XT1}
+C {lab_pin.sym} -480 400 0 0 {name=lt1a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -480 420 0 0 {name=lt1b sig_type=std_logic lab=VSS}
+C {tap1.sym} -240 400 0 0 {name=XT2}
+C {lab_pin.sym} -320 400 0 0 {name=lt2a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -320 420 0 0 {name=lt2b sig_type=std_logic lab=VSS}

@@ -281,3 +281,34 @@ C {lab_pin.sym} 180 310 0 1 {name=l146 sig_type=std_logic lab=BDNON}
 C {lab_pin.sym} 180 330 0 1 {name=l147 sig_type=std_logic lab=BDNOFF}
 C {lab_pin.sym} 20 370 0 0 {name=l148 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 390 0 0 {name=l149 sig_type=std_logic lab=VSS}
+T {Tap cells of the gate rows, one for each that the layout places} -400 540 0 0 0.3 0.3 {}
+C {tap1.sym} -400 600 0 0 {name=XT1}
+C {lab_pin.sym} -480 600 0 0 {name=lt1a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -480 620 0 0 {name=lt1b sig_type=std_logic lab=VSS}
+C {tap1.sym} -240 600 0 0 {name=XT2}
+C {lab_pin.sym} -320 600 0 0 {name=lt2a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -320 620 0 0 {name=lt2b sig_type=std_logic lab=VSS}
+C {tap1.sym} -80 600 0 0 {name=XT3}
+C {lab_pin.sym} -160 600 0 0 {name=lt3a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -160 620 0 0 {name=lt3b sig_type=std_logic lab=VSS}
+C {tap1.sym} 80 600 0 0 {name=XT4}
+C {lab_pin.sym} 0 600 0 0 {name=lt4a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 620 0 0 {name=lt4b sig_type=std_logic lab=VSS}
+C {tap1.sym} 240 600 0 0 {name=XT5}
+C {lab_pin.sym} 160 600 0 0 {name=lt5a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 160 620 0 0 {name=lt5b sig_type=std_logic lab=VSS}
+C {tap1.sym} 400 600 0 0 {name=XT6}
+C {lab_pin.sym} 320 600 0 0 {name=lt6a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 620 0 0 {name=lt6b sig_type=std_logic lab=VSS}
+C {tap1.sym} 560 600 0 0 {name=XT7}
+C {lab_pin.sym} 480 600 0 0 {name=lt7a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 620 0 0 {name=lt7b sig_type=std_logic lab=VSS}
+C {tap1.sym} 720 600 0 0 {name=XT8}
+C {lab_pin.sym} 640 600 0 0 {name=lt8a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 620 0 0 {name=lt8b sig_type=std_logic lab=VSS}
+C {tap1.sym} 880 600 0 0 {name=XT9}
+C {lab_pin.sym} 800 600 0 0 {name=lt9a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 620 0 0 {name=lt9b sig_type=std_logic lab=VSS}
+C {tap1.sym} 1040 600 0 0 {name=XT10}
+C {lab_pin.sym} 960 600 0 0 {name=lt10a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 620 0 0 {name=lt10b sig_type=std_logic lab=VSS}

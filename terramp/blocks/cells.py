@@ -3,7 +3,8 @@
 from __future__ import annotations
 
 from .. import sweep
-from .draw import Block, Group
+from . import gates
+from .draw import Block, Gates, Group
 
 # The pump's switch nodes carry the charge that their wiring holds into Vcont at every pulse,
 # so each current source sits beside its switches, with its wire on the track nearest the row.
@@ -17,6 +18,28 @@ SWITCH_NODES = ("XUP", "XDN", "XUPB", "XDNB")
 
 def generators(*names: str) -> dict:
     return {name: sweep.by_name(name) for name in names}
+
+
+# pd_logic's gates in two rows: the detector and its clear, then the reset delay and the outputs
+DETECTOR = ["XT1", "XI1", "XI2", "XCLR", "XI3", "XCV", "XI6", "XT2", "XFU", "XT3", "XFD", "XT4", "XRS1", "XT5"]
+OUTPUTS = ["XT6", "XRD1", "XRD2", "XRD3", "XRD4", "XRD5", "XRS2", "XT7", "XPH", "XPHB", "XDIS", "XI4", "XI5", "XI7",
+           "XT8", "XI7C", "XI7B", "XI8", "XUP", "XI9", "XI10", "XT9", "XDN", "XI11", "XT10"]
+
+
+def boostdly() -> Block:
+    return Block("boostdly", [[Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"), "XCT", "XR"]],
+                 generators=generators("res_boost"), ports_up=True)
+
+
+def stages() -> list[list]:
+    """Cells in the order they can be built, each stage placing those of the stages before."""
+    return [gates.cells(), blocks() + [boostdly()], [pd_logic()]]
+
+
+def pd_logic() -> Block:
+    return Block("pd_logic", [["XBU", "XBD"], [Gates(DETECTOR), Group("ntap", "VDD"), Group("ptap", "VSS"), "XCD"],
+                              [Gates(OUTPUTS), "XR"]],
+                 generators=generators("res_biasgen") | {"boostdly": boostdly()})
 
 
 def blocks() -> list[Block]:

@@ -51,6 +51,21 @@ class Group:
 
 
 @dataclass
+class Gates:
+    """Gate and tap cells of the schematic abutted in one row, in the order given: a tap at each
+    end, and no run of gates between two taps longer than TAP_RUN unless it is one cell."""
+
+    names: list[str]
+
+    def members(self, sheet: schematic.Netlist) -> list[str]:
+        return list(self.names)
+
+
+# gate cells between two taps, so that no transistor lies more than about 7 um from a tap
+TAP_RUN = 14000
+
+
+@dataclass
 class Pin:
     net: str
     x: int
@@ -77,11 +92,14 @@ class Block:
     gds_dir: str = "build/gds"
     generators: dict = field(default_factory=dict)
     near: tuple[str, ...] = ()
+    ports_up: bool = False
 
     checks = ()
 
     def read(self) -> schematic.Netlist:
-        return schematic.read(Path(self.netlist_dir) / f"{self.name}.spice", cells=set(self.generators))
+        from .gates import GATES, TAP
+        return schematic.read(Path(self.netlist_dir) / f"{self.name}.spice",
+                              cells=set(self.generators) | set(GATES) | {TAP})
 
     def ports(self) -> list[str]:
         return list(self.read().ports)
@@ -92,7 +110,7 @@ class Block:
         instances = {instance.name: instance for instance in sheet.instances}
         named = []
         for item in self.items():
-            named += item.members(sheet) if isinstance(item, Group) else [item]
+            named += item.members(sheet) if isinstance(item, (Group, Gates)) else [item]
         for name in named:
             if name not in devices and name not in instances:
                 raise LayoutError(f"{self.name}: the rows place {name}, which the schematic does not hold")
@@ -113,6 +131,14 @@ class Block:
                         raise LayoutError(f"{self.name}: cannot place {name}, whose bulk is "
                                           f"{device.terminals['B']}, in the {item.bulk} ring")
                     fingers_of(device)
+            elif isinstance(item, Gates):
+                from .gates import GATES, TAP
+                for name in item.names:
+                    if name not in instances or instances[name].cell not in GATES + (TAP,):
+                        raise LayoutError(f"{self.name}: {name} is no gate or tap cell of the schematic")
+                ends = [instances[item.names[0]].cell, instances[item.names[-1]].cell]
+                if ends != [TAP, TAP]:
+                    raise LayoutError(f"{self.name}: a row of gates starts and ends with a tap cell")
             elif item in devices and devices[item].kind != "mim":
                 raise LayoutError(f"{self.name}: cannot place {item} ({devices[item].model}) outside a tap ring")
         return sheet
@@ -128,12 +154,16 @@ class Block:
         devices = {device.name: device for device in sheet.devices}
         instances = {instance.name: instance for instance in sheet.instances}
 
+        labels = []
+
         def draw_row(cell: Cell, row: list, y: int) -> list[Placed]:
             x = 0
             placed = []
             for index, item in enumerate(row):
                 if isinstance(item, Group):
                     part = draw_group(cell, item, [devices[name] for name in item.members(sheet)], x, y)
+                elif isinstance(item, Gates):
+                    part = self.place_gates(cell, [instances[name] for name in item.names], x, y, labels)
                 elif item in devices:
                     part = draw_mim(cell, devices[item], x, y)
                 else:
@@ -146,11 +176,41 @@ class Block:
 
         # draw each row once at y = 0 to size its channels, then in place
         trial = [draw_row(Cell(self.name), row, 0) for row in self.rows]
-        plan = Channels(trial, list(sheet.ports), self.near)
+        plan = Channels(trial, list(sheet.ports), self.near, self.ports_up)
         cell = Cell(self.name)
+        labels.clear()
         placed = [draw_row(cell, row, plan.base[index]) for index, row in enumerate(self.rows)]
         plan.route(cell, placed)
+
+        # name the inner nets of gate cells where a channel cannot reach them
+        for text, x, y in labels:
+            cell.label(text, "metal2", Box(x - 130, y - 130, x + 130, y + 130))
         return cell
+
+    def place_gates(self, cell: Cell, chosen: list, x: int, y: int, labels: list) -> Placed:
+        """Abut the gate and tap cells from x, in the order given."""
+        from . import gates
+        cursor, run, pins = x, 0, []
+        for instance in chosen:
+            maker = gates.TapCell(self.netlist_dir, self.gds_dir) if instance.cell == gates.TAP else \
+                gates.GateCell(instance.cell, self.netlist_dir, self.gds_dir)
+            drawn = maker.drawn()
+            if instance.cell == gates.TAP:
+                run = 0
+            elif run and run + drawn.width > TAP_RUN:
+                raise LayoutError(f"{self.name}: {instance.name} would end a run of gates {run + drawn.width} nm "
+                                  f"long, past the {TAP_RUN} nm between taps")
+            else:
+                run += drawn.width
+            cell.place(instance.cell, str(Path(self.gds_dir, f"{instance.cell}.gds").resolve()), cursor, y,
+                       Box(0, 0, drawn.width, gates.HEIGHT))
+            nets = dict(zip(maker.ports(), instance.nets))
+            for pin in drawn.pins:
+                via(cell, cursor + pin.x, y + pin.y)
+                pins.append(Pin(nets[pin.net], cursor + pin.x, y + pin.y, pin.side))
+            labels.extend((f"{instance.name}.{net}", cursor + at[0], y + at[1]) for net, at in sorted(drawn.inner.items()))
+            cursor += drawn.width
+        return Placed(Box(x, y, cursor, y + gates.HEIGHT), pins)
 
     def place_instance(self, cell: Cell, instance: schematic.Instance, x: int, y: int) -> Placed:
         generator = self.generators[instance.cell]
@@ -337,8 +397,10 @@ class Channels:
     """Tracks of the channel below and above each row, the rows' heights between them, and the
     columns that join a net's tracks in several channels."""
 
-    def __init__(self, rows: list[list[Placed]], ports: list[str], near: tuple[str, ...] = ()):
+    def __init__(self, rows: list[list[Placed]], ports: list[str], near: tuple[str, ...] = (),
+                 ports_up: bool = False):
         self.ports = ports
+        self.ports_up = ports_up
         pins = {(index, side): [pin for part in row for pin in part.pins if pin.side == side]
                 for index, row in enumerate(rows) for side in ("bottom", "top")}
         nets = sorted({pin.net for group in pins.values() for pin in group} | set(ports))
@@ -347,7 +409,7 @@ class Channels:
             if not reached[net]:
                 raise LayoutError(f"port {net} reaches no device")
         right = max(part.box.x1 for row in rows for part in row)
-        several = [net for net in nets if len(reached[net]) > 1]
+        several = [net for net in nets if len(reached[net]) > 1 or ports_up and net in ports]
         self.columns = {net: right + MARGIN + index * COLUMN_PITCH for index, net in enumerate(several)}
 
         # tracks packed in each channel, rows stacked with their channels
@@ -376,6 +438,7 @@ class Channels:
             bottom = y + counts["bottom"] * TRACK_PITCH
             self.base.append(bottom + CHANNEL_GAP - low)
             y = bottom + CHANNEL_GAP + (high - low) + CHANNEL_GAP + counts["top"] * TRACK_PITCH + CHANNEL_GAP
+        self.top = y
 
     def route(self, cell: Cell, rows: list[list[Placed]]) -> None:
         pins = {}
@@ -420,7 +483,10 @@ class Channels:
             levels = sorted((box.y0 + box.y1) // 2 for key, box in boxes.items() if key[0] == net)
             for level in levels:
                 via(cell, x, level, net)
-            cell.wire(net, "m2", Box(x - STUB // 2, levels[0] - reach, x + STUB // 2, levels[-1] + reach))
+            top = self.top if self.ports_up and net in self.ports else levels[-1] + reach
+            cell.wire(net, "m2", Box(x - STUB // 2, levels[0] - reach, x + STUB // 2, top))
+            if self.ports_up and net in self.ports:
+                cell.port(net, "metal2", Box(x - STUB // 2, top - 2 * STUB, x + STUB // 2, top))
 
         # ports and inner nets named on their tracks, an upper channel first, so that the
         # extracted netlist keeps the schematic's names
@@ -428,7 +494,7 @@ class Channels:
             keys = sorted((key for key in boxes if key[0] == net), key=lambda key: (key[2] != "top", key[1]))
             track = boxes[keys[0]]
             box = Box(track.x0, track.y0, min(track.x1, track.x0 + 400), track.y1)
-            if net in self.ports:
+            if net in self.ports and not self.ports_up:
                 cell.port(net, "metal1", box)
-            else:
+            elif net not in self.ports:
                 cell.label(net, "metal1", box)
