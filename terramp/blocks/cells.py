@@ -27,8 +27,9 @@ OUTPUTS = ["XT6", "XRD1", "XRD2", "XRD3", "XRD4", "XRD5", "XRS2", "XT7", "XPH", 
 
 
 def boostdly() -> Block:
-    return Block("boostdly", [[Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"), "XCT", "XR"]],
-                 generators=generators("res_boost"), ports_up=True)
+    return Block("boostdly", [["XR"], [Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"),
+                                      "XCT"]],
+                 generators=generators("res_boost"), ports_up=True, turned=("XR",))
 
 
 def stages() -> list[list]:
@@ -37,9 +38,9 @@ def stages() -> list[list]:
 
 
 def pd_logic() -> Block:
-    return Block("pd_logic", [["XBU", "XBD"], [Gates(DETECTOR), Group("ntap", "VDD"), Group("ptap", "VSS"), "XCD"],
-                              [Gates(OUTPUTS), "XR"]],
-                 generators=generators("res_biasgen") | {"boostdly": boostdly()})
+    return Block("pd_logic", [["XBU"], ["XBD"], [Gates(DETECTOR), Gates(OUTPUTS)],
+                              [Group("ntap", "VDD"), Group("ptap", "VSS"), "XCD", "XR"]],
+                 generators=generators("res_biasgen") | {"boostdly": boostdly()}, turned=("XR",))
 
 
 def blocks() -> list[Block]:

@@ -10,7 +10,7 @@ from .. import netlist as schematic
 from ..layout import mos
 from ..layout import ring as guard
 from ..layout import rules as r
-from ..layout.tcl import Box, Cell, LayoutError, snap
+from ..layout.tcl import Box, Cell, LayoutError, Port, snap
 from ..primitives import mimarray
 
 MARGIN = 1000
@@ -93,6 +93,7 @@ class Block:
     generators: dict = field(default_factory=dict)
     near: tuple[str, ...] = ()
     ports_up: bool = False
+    turned: tuple[str, ...] = ()
 
     checks = ()
 
@@ -220,11 +221,15 @@ class Block:
             raise LayoutError(f"{self.name}: {instance.name} has {len(instance.nets)} nets, "
                               f"{instance.cell} has {len(names)} ports")
         nets = dict(zip(names, instance.nets))
-        bbox = sub.bbox()
-        left = [port for port in sub.ports if port.layer == "metal2" and port.box.x0 <= bbox.x0 + 100]
+        bbox, ports, turned = sub.bbox(), sub.ports, instance.name in self.turned
+        if turned:
+            bbox = quarter(bbox)
+            ports = [Port(port.name, port.layer, quarter(port.box)) for port in sub.ports]
+        left = [port for port in ports if port.layer == "metal2" and port.box.x0 <= bbox.x0 + 100]
         origin_x = x + len(left) * COLUMN_PITCH + MARGIN - bbox.x0
         origin_y = y - bbox.y0
-        cell.place(instance.cell, str(Path(self.gds_dir, f"{instance.cell}.gds").resolve()), origin_x, origin_y, bbox)
+        cell.place(instance.cell, str(Path(self.gds_dir, f"{instance.cell}.gds").resolve()), origin_x, origin_y, bbox,
+                   turned)
         box = Box(x, y, origin_x + bbox.x1, origin_y + bbox.y1)
         part = Placed(box)
 
@@ -236,14 +241,16 @@ class Block:
             cell.wire(nets[port.name], "m2", Box(column - STUB // 2, middle - STUB // 2, origin_x + port.box.x0 + STUB,
                                                  middle + STUB // 2))
             part.pins.append(Pin(nets[port.name], column, middle, "top"))
-        for port in sub.ports:
+        for port in ports:
             if port in left:
                 continue
             centre = origin_x + snap((port.box.x0 + port.box.x1) / 2)
             if port.layer == "metal1":
+                # A turned subcell's metal2 pads run along the row below its metal1 ports, so
+                # their stubs leave upwards.
                 middle = origin_y + (port.box.y0 + port.box.y1) // 2
                 via(cell, centre, middle)
-                part.pins.append(Pin(nets[port.name], centre, middle, "bottom"))
+                part.pins.append(Pin(nets[port.name], centre, middle, "top" if turned else "bottom"))
             elif port.box.y0 <= bbox.y0 + 100:
                 part.pins.append(Pin(nets[port.name], centre, origin_y + port.box.y0 + STUB // 2, "bottom"))
             elif port.box.y1 >= bbox.y1 - 100:
@@ -251,6 +258,11 @@ class Block:
             else:
                 raise LayoutError(f"{self.name}: port {port.name} of {instance.cell} is not at an edge it can leave by")
         return part
+
+
+def quarter(box: Box) -> Box:
+    """A box turned a quarter clockwise about the origin."""
+    return Box(box.y0, -box.x1, box.y1, -box.x0)
 
 
 def fingers_of(device: schematic.Device) -> tuple[int, int, int]:
