@@ -287,7 +287,9 @@ Second review
        the crossings (pd_blanking, at least the comparator's 150 ns). An FB
        50 ns after the falling edge and held high for 1 us, past the end of
        the blanking, leaves DN clear (N13), and one 2 us after it sets DN
-       (pd_width).
+       (pd_width). On the extracted pd_logic (c parasitics, ``signoff sim
+       signoff/pwll.toml pd``, 2026-12-23) the blanking lasts 451 ns to 578 ns at the
+       five CI corners and both cases still hold.
    * - S4, ngspice drops the temperature coefficient of res_xhigh_po
      - A resistor simulates within 0.2% from -40 C to 125 C where the model's
        formula gives -22% at 125 C, so Vcont spans 0.30 V to 0.52 V in
@@ -429,8 +431,13 @@ as built. Its findings are T1 to T5.
        flip-flop nets that carry labels at the top level, and a third case ramps VDD.
      - Built. Both start cases run with VDD up and their state set through the
        operating point (.ic without uic), and the power-up case ramps VDD and REFCLK and must
-       show UP for 90% of the high half and the bias started. The labels of the flip-flop
-       nets in the top cell come with the layout.
+       show UP for 90% of the high half and the bias started. On the extracted pd_logic
+       the pd bench's two power-up instances (DN set with REFCLK low, UP set with REFCLK
+       high) give the full UP and DN widths at the five CI corners (pd_width, 2026-12-23).
+       pd_logic labels PHI, PHIB, UFQB and DFQB on its tracks and the UP flip-flop's ARM
+       and ARMB as XFU.ARM and XFU.ARMB on the flip-flop's metal2 tracks, and
+       tests/test_gates.py finds them in signoff's extraction (as xfu_arm and xfu_armb).
+       The labels in the top cell come with it.
    * - T5, the comparator and PWM core area entries were below their own primitives
      - Two res_cmpload and diffpair_n_comp took 1,581 um2 against 1,500 um2, and Rbias sat in
        pwm_core in the schematic but under Cp in the floorplan.
@@ -793,7 +800,10 @@ and the model that test the rest are later parts.
        closed-loop benches preset and measure nets inside pd_logic and the PWM core.
      - High
      - Every net that a closed-loop bench presets or measures is labelled in the pwll top cell.
-     - Not built yet (the top cell).
+     - Prepared in pd_logic: every flip-flop net that the startup bench presets carries a
+       label and reaches metal2 (tests/test_gates.py). signoff's extraction names the UP
+       flip-flop's inner nets xfu_arm and xfu_armb, not xfu.arm as the schematic does, so the
+       benches must name them so once the block is extracted. The top cell is not built yet.
    * - F4, the closed-loop work could not fit in 60 minutes on two cores
      - About 785 closed-loop periods or one-period runs a CI run, about 150 core-minutes at
        12 s a period, against about 100 that two cores leave for them.

@@ -2005,10 +2005,187 @@ figures by under 0.01 pA of leakage and 0.0002 ns of pair error. The plan's targ
 fault, the start from below ended by the no-progress rule, needs the top cell, because the
 startup bench holds the whole block.
 
+Gate cells and pd_logic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+pd_logic and the two boost delays are built from own gate cells. terramp/blocks/gates.py draws
+inv1, nand2, nor2, nor3 and edgeff from their xschem schematics on one template: 4.0 um high on a
+0.46 um site (terramp_core, in build/lef/site.lef), VSS and VDD rails of 0.48 um on metal1 at the
+bottom and top edges, which join by abutment, the nfets in one diffusion strip near VSS and the
+pfets in one strip under VDD, one vertical poly line for each input and a diffusion contact
+between the poly lines wherever a supply or the output needs one. The generator orders the
+inputs so that both chains share every diffusion, and refuses a gate whose inputs do not each
+drive one nfet and one pfet of 0.15 um. Inside a gate everything is li1. Each input has a metal1
+pad over its poly contact and the output a metal1 pad over its li1 strap, all on the 0.46 um
+grid, so that a metal2 stub can reach each of them from the channel above. edgeff holds its six
+gates in one cell and joins them on metal2 tracks inside it. Its ports leave through metal1
+jogs to pads above those tracks, so that a stub from the channel never crosses them. The gate
+cells have no well or substrate contacts of their own.
+
+tap1 ties the n-well and the substrate of a row, and holds a decoupling nfet of 0.42 um by
+0.15 um with its gate on VDD. signoff's LVS refuses an analog cell with no device, and the nfet
+also gives the row a little decoupling. pd_logic and boostdly place their taps as instances of
+their schematics (XT1 to XT10 and XT1, XT2), so the layout and the schematic hold the same
+nfets. A row of gates starts and ends with a tap, and the drawer refuses a run of gates longer
+than 14 um between two taps unless it is one cell (edgeff is 16.56 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Ports
+   * - inv1
+     - 1.84
+     - A, Y, VDD, VSS
+   * - nand2, nor2
+     - 2.76
+     - A, B, Y, VDD, VSS
+   * - nor3
+     - 3.68
+     - A, B, C, Y, VDD, VSS
+   * - edgeff
+     - 16.56
+     - CK, R, Q, QB, VDD, VSS
+   * - tap1
+     - 1.84
+     - VDD, VSS
+
+The build writes a LEF abstract of each row cell to build/lef/ (every shape of a port's net in
+its PIN, the rest as obstructions), and signoff treats them as row cells (``row = true``): its
+DRC lays each between two tap1 cells, and its LEF check compares the abstract with the layout.
+The gate cells are extracted with c parasitics, because Magic's resistance extraction of a cell
+whose wells are tied only by its neighbours changes the circuit.
+
+``python -m terramp.truth`` simulates each gate cell's truth table at tt on the netlist of
+``signoff extract`` with a 5 fF load: every input vector in Gray order and back, each held for
+20 ns, and for edgeff the sequence of clear, arm, set, hold, clear, a rising clock held clear,
+release while the clock is high (Q stays clear) and set again. An output must lie within a
+tenth of VDD of its rail at the end of each step. All five cells pass (tests/test_truth.py).
+The planted case nand2_pfet_gate (tests/faults/nand2_pfet_gate.patch) gates nand2's second pfet
+from input A through a poly bar above the pfets. Its truth table fails at A high and B low,
+where neither network drives Y (Y read -0.03 V against 1.8 V in the run of the test), and LVS
+fails the cell, both on a patched copy of the generator in the test and as the signoff fault
+nand2_pfet_gate.
+
+boostdly is one row: the two taps and its three gates, its pfet switch and long-channel pfet in
+an n-tap ring, its discharge nfet and long-channel nfet in a p-tap ring, the 25 um MiM and
+res_boost, turned a quarter so that its 128 um lies along the row. Its ports leave at the top
+edge on metal2 columns right of the row, so that pd_logic can reach them. pd_logic stacks the
+two boost delays and one row that holds its two runs of gates (the detector with both
+flip-flops, then the reset delay and the outputs), the pfet and the nfet of the blanking
+delay's and COMPRST's long-channel inverters in their rings, the 15 um MiM and res_biasgen,
+turned. A net that reaches only the two channels of one row is joined by a column in a gap
+between two items of that row, nearest its pins (design review F1 names this as the first area
+lever), and the other nets by columns right of the rows. In a first arrangement boostdly had two
+rows, its delay node D reached a column right of the 128 um resistor, and D ran beside the long
+inverter's output DB for 107 um: D held 70 fF of wiring, 12 fF of it to DB, and tb read 1.378 us
+at tt against 1.150 us on the schematic. The same extracted netlist without its wiring
+capacitances gave 1.148 us (a single run at tt), so the wiring alone made the difference. With
+the row above, D holds 35 fF and no coupling to DB over 1.5 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2) against the plan's cell table
+     - Ports
+   * - boostdly
+     - 200.6 x 39.5
+     - 7,926 (two in pd_logic)
+     - Q, OVERRIDE, BOOST, BOOSTB, VDD, VSS on metal2 at the top edge
+   * - pd_logic
+     - 205.2 x 119.9
+     - 24,612 against 6,000, a listed miss
+     - VDD, VSS, REFCLK, B, OVERRIDE, FB, UPON, UPOFF, DNON, DNOFF, DISCH, CONVRST, COMPRST,
+       UPQ, DNQ, BUPON, BUPOFF, BDNON, BDNOFF, metal1 labels on their tracks
+
+.. figure:: layout_pd_logic.png
+
+   pd_logic, drawn by ``make plots``: the two boost delays below, the row of gates, rings, the
+   blanking MiM and res_biasgen above.
+
+.. figure:: layout_boostdly.png
+
+   boostdly, drawn by ``make plots``.
+
+.. figure:: layout_gaterow.png
+
+   The first 24 um of pd_logic's row of gates with its channel (a tap, five gates, a tap and
+   the start of the UP flip-flop), drawn by ``make plots``.
+
+pd_logic is four times its entry. Each boost delay spends a 200 um row on one resistor of
+128 um beside a MiM, three gates and four transistors, and the three MiMs (1,475 um2 of plate)
+sit in rows of their own. The plan's levers are the MiMs over the gate rows (the gates use li1
+to metal2 only), which the drawer cannot place yet, and a res_boost of more and shorter
+segments, which adds bodies to every closed-loop run. tests/test_area.py lists the cell as a
+strict xfail.
+
+Every flip-flop net that the startup bench presets carries a label in pd_logic and reaches
+metal2: PHI, PHIB, UFQB and DFQB on their tracks, UPQ and DNQ as ports, and the UP flip-flop's
+ARM and ARMB as XFU.ARM and XFU.ARMB on edgeff's inner tracks (and the same for XFD). signoff's
+extraction names these two xfu_arm and xfu_armb, where the schematic has xfu.arm, so the
+closed-loop benches must use those names once they run on the extracted block (design review
+F3). tests/test_gates.py finds every one of them in the extraction.
+
+pd_logic's rows after extraction, from ``signoff sim signoff/pwll.toml pd`` with c parasitics
+(2026-12-23), against the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd_width, worst (us)
+     - pd_blanking (ns)
+     - pd_tb (us)
+     - pd_boost, worst (us)
+   * - tt, schematic
+     - +0.0012
+     - 353.0
+     - 1.150
+     - -0.0005
+   * - tt
+     - +0.0035
+     - 434.6
+     - 1.251
+     - +0.0031
+   * - ss_cold
+     - +0.0058
+     - 518.6
+     - 1.406
+     - +0.0056
+   * - ff_hot
+     - +0.0108
+     - 409.0
+     - 1.300
+     - +0.0140
+   * - sf_hot
+     - +0.0048
+     - 422.7
+     - 1.220
+     - +0.0038
+   * - fs_cold
+     - +0.0029
+     - 443.7
+     - 1.298
+     - +0.0025
+
+Every row is met at the five CI corners. The two RC delays (the blanking and tb) are longer than
+on the schematic, by the wiring capacitance on their nodes and on the long-channel inverters'
+outputs. The startup and lock benches hold the block on its schematic until the top cell is
+drawn, so they still see the schematic's tb. On silicon the longer tb helps the corner where
+ngspice's missing temperature coefficient would put it under 0.75 us (see "Acquisition boost").
+
+Run time of the pd bench at tt, in seconds of ``signoff sim`` on a shared machine: 172 on the
+schematic, 189 with c parasitics, and more than 1,800 with rc, where signoff stopped the run at
+its 30-minute time-out at all five CI corners (2026-12-23). The rc netlist holds 5,367 lines
+against 785 for c. pd_logic and boostdly are extracted with c. RCOMPARE
+
 Parts not built yet
 -------------------
 
-The layouts of the comparator, pd_logic and the top cell, the LEF, the drift and model benches,
+The layouts of the comparator and the top cell, the LEF, the drift and model benches,
 the Verilog-A model and the DN companion of pump_switch_open on the layout are not built yet
 (the companion stands on the schematic as tests/test_startup_dn_open.py). These rules must hold
 there:
@@ -2019,6 +2196,6 @@ there:
   because the trim is balanced for the primitives' own extracted wiring only.
 * The flip-flop nets that the startup bench presets (UPQ, DNQ and, inside pd_logic, PHI, PHIB,
   UFQB, DFQB and the UP flip-flop's ARM) must carry labels in the top cell, so that the preset
-  reaches them in the extracted netlist (design review T4).
+  reaches them in the extracted netlist (design review T4). pd_logic labels them already.
 * pump_switch_open must also fail the start from below by the no-progress rule, which the boost
   would otherwise let rest just outside tb (A1).

@@ -10,7 +10,9 @@ import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
-CELLS = ("pwm_core", "biasgen", "pump")
+CELLS = ("pwm_core", "biasgen", "pump", "boostdly", "pd_logic", "gaterow")
+# pictures of a part of a cell: the first row of gate cells in pd_logic, with its channel
+PARTS = {"gaterow": ("pd_logic", ("tap1", "inv1", "nand2", "nor2", "nor3", "edgeff"), 24.0)}
 WIDTH = 900
 MAX_BYTES = 150_000
 MARGIN = 0.03
@@ -60,8 +62,10 @@ def _add_note(png: Path, keyword: str, text: str) -> None:
 
 
 def plot(gds: str | Path, cell: str, png: str | Path, width: int = WIDTH,
-         layer_properties: str | Path | None = None, max_bytes: int = MAX_BYTES) -> Plot:
-    """Draw every hierarchy level of one cell to a PNG on a white background."""
+         layer_properties: str | Path | None = None, max_bytes: int = MAX_BYTES,
+         part: tuple[tuple[str, ...], float] | None = None) -> Plot:
+    """Draw every hierarchy level of one cell to a PNG on a white background; with part, only
+    the start of the lowest row of the named subcells, its given length in um."""
     lay = _klayout()
     gds, png = Path(gds), Path(png)
 
@@ -84,6 +88,17 @@ def plot(gds: str | Path, cell: str, png: str | Path, width: int = WIDTH,
     bbox = target.dbbox()
     if bbox.empty() or bbox.width() <= 0 or bbox.height() <= 0:
         raise PlotError(f"{gds}: cell {cell} holds no shapes")
+    if part is not None:
+        names, length = part
+        boxes = [inst.dbbox() for inst in target.each_inst() if inst.cell.name in names]
+        if not boxes:
+            raise PlotError(f"{gds}: cell {cell} places none of {', '.join(names)}")
+        lowest = min(box.bottom for box in boxes)
+        row = [box for box in boxes if abs(box.bottom - lowest) < 0.01]
+        left = min(box.left for box in row)
+        top = max(box.top for box in row)
+        lay_box = type(bbox)
+        bbox = lay_box(left, lowest - 1.5, left + length, top + 4.0)
     view.select_cell(target.cell_index(), index)
 
     # apply the kit's colours
@@ -134,9 +149,13 @@ def main(argv: list[str] | None = None) -> int:
     # draw each cell
     status = 0
     for cell in args.cells:
+        source, part = cell, None
+        if cell in PARTS:
+            source, names, length = PARTS[cell]
+            part = (names, length)
         try:
-            result = plot(Path(args.gds) / f"{cell}.gds", cell, Path(args.out) / f"layout_{cell}.png",
-                          width=args.width, layer_properties=properties)
+            result = plot(Path(args.gds) / f"{source}.gds", source, Path(args.out) / f"layout_{cell}.png",
+                          width=args.width, layer_properties=properties, part=part)
         except PlotError as error:
             print(f"plots: {error}", file=sys.stderr, flush=True)
             status = 1

@@ -27,9 +27,12 @@ OUTPUTS = ["XT6", "XRD1", "XRD2", "XRD3", "XRD4", "XRD5", "XRS2", "XT7", "XPH", 
 
 
 def boostdly() -> Block:
-    return Block("boostdly", [["XR"], [Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"),
-                                      "XCT"]],
-                 generators=generators("res_boost"), ports_up=True, turned=("XR",))
+    # One row, its columns in the gaps between items, so that the delay node D runs only from
+    # the resistor's end to the MiM and the long-channel inverter. In two rows with columns
+    # right of them, D ran beside DB for 107 um and tb grew by a fifth.
+    return Block("boostdly", [[Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"),
+                               "XCT", "XR"]],
+                 generators=generators("res_boost"), ports_up=True, turned=("XR",), columns_in_gaps=True)
 
 
 def stages() -> list[list]:
@@ -38,9 +41,10 @@ def stages() -> list[list]:
 
 
 def pd_logic() -> Block:
-    return Block("pd_logic", [["XBU"], ["XBD"], [Gates(DETECTOR), Gates(OUTPUTS)],
-                              [Group("ntap", "VDD"), Group("ptap", "VSS"), "XCD", "XR"]],
-                 generators=generators("res_biasgen") | {"boostdly": boostdly()}, turned=("XR",))
+    return Block("pd_logic", [["XBU"], ["XBD"], [Gates(DETECTOR), Gates(OUTPUTS), Group("ntap", "VDD"),
+                                                 Group("ptap", "VSS"), "XCD", "XR"]],
+                 generators=generators("res_biasgen") | {"boostdly": boostdly()}, turned=("XR",),
+                 columns_in_gaps=True)
 
 
 def blocks() -> list[Block]:

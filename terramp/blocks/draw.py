@@ -24,6 +24,8 @@ TRACK = 300
 TRACK_PITCH = 600
 CHANNEL_GAP = 1200
 COLUMN_PITCH = 600
+# a column in the gap between two items of a row keeps this far from either
+GAP_LANE_MARGIN = 500
 # Fingers are kept to 10 um, so that a wide device does not set the height of its whole row.
 FINGER_W_MAX = 10000
 # The nwell ring of a deep n-well reaches 0.4 um past it and 1.03 um inside it.
@@ -94,6 +96,7 @@ class Block:
     near: tuple[str, ...] = ()
     ports_up: bool = False
     turned: tuple[str, ...] = ()
+    columns_in_gaps: bool = False
 
     checks = ()
 
@@ -177,7 +180,7 @@ class Block:
 
         # draw each row once at y = 0 to size its channels, then in place
         trial = [draw_row(Cell(self.name), row, 0) for row in self.rows]
-        plan = Channels(trial, list(sheet.ports), self.near, self.ports_up)
+        plan = Channels(trial, list(sheet.ports), self.near, self.ports_up, self.columns_in_gaps)
         cell = Cell(self.name)
         labels.clear()
         placed = [draw_row(cell, row, plan.base[index]) for index, row in enumerate(self.rows)]
@@ -405,12 +408,34 @@ def pack(spans: dict[str, tuple[int, int]], near: tuple[str, ...] = ()) -> dict[
     return tracks
 
 
+def gap_columns(rows: list[list[Placed]], pins: dict, reached: dict, nets: list[str]) -> dict[str, int]:
+    """Columns in the gaps between the items of a row, for nets that reach only the two channels
+    of that row, each in the free lane nearest the middle of its pins."""
+    lanes = {}
+    for index, row in enumerate(rows):
+        parts = sorted(row, key=lambda part: part.box.x0)
+        lanes[index] = [x for one, two in zip(parts, parts[1:])
+                        for x in range(one.box.x1 + GAP_LANE_MARGIN, two.box.x0 - GAP_LANE_MARGIN + 1, COLUMN_PITCH)]
+    found = {}
+    for net in sorted(nets):
+        rows_reached = {key[0] for key in reached[net]}
+        if len(rows_reached) != 1:
+            continue
+        index = rows_reached.pop()
+        xs = [pin.x for side in ("bottom", "top") for pin in pins[(index, side)] if pin.net == net]
+        middle = (min(xs) + max(xs)) // 2
+        free = [x for x in lanes[index] if x not in found.values()]
+        if free:
+            found[net] = min(free, key=lambda x: abs(x - middle))
+    return found
+
+
 class Channels:
     """Tracks of the channel below and above each row, the rows' heights between them, and the
     columns that join a net's tracks in several channels."""
 
     def __init__(self, rows: list[list[Placed]], ports: list[str], near: tuple[str, ...] = (),
-                 ports_up: bool = False):
+                 ports_up: bool = False, in_gaps: bool = False):
         self.ports = ports
         self.ports_up = ports_up
         pins = {(index, side): [pin for part in row for pin in part.pins if pin.side == side]
@@ -422,7 +447,11 @@ class Channels:
                 raise LayoutError(f"port {net} reaches no device")
         right = max(part.box.x1 for row in rows for part in row)
         several = [net for net in nets if len(reached[net]) > 1 or ports_up and net in ports]
-        self.columns = {net: right + MARGIN + index * COLUMN_PITCH for index, net in enumerate(several)}
+        self.columns = {}
+        if in_gaps:
+            self.columns = gap_columns(rows, pins, reached, [net for net in several if not (ports_up and net in ports)])
+        right_side = [net for net in several if net not in self.columns]
+        self.columns |= {net: right + MARGIN + index * COLUMN_PITCH for index, net in enumerate(right_side)}
 
         # tracks packed in each channel, rows stacked with their channels
         self.tracks: dict[tuple, int] = {}

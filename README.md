@@ -111,11 +111,13 @@ Each of the two jobs runs under `python -m terramp.cputime run`, which samples i
 
 The resistor and pnp benches print raw figures, and `python -m terramp post-resistor` and `post-pnp` turn them into the judged figures against the generator's value and (kT/q) ln 8 at the corner's temperature.
 
-`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The PWM core, the bias generator and the pump are laid out, so their rows are judged on their extracted netlists. The block's top level (pwll), the comparator and pd_logic have no layouts yet, so their rows are judged on their schematics (as ROW/schematic items) with the extracted primitives around them.
+`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The PWM core, the bias generator, the pump and pd_logic are laid out, so their rows are judged on their extracted netlists. The block's top level (pwll) and the comparator have no layouts yet, so their rows are judged on their schematics (as ROW/schematic items) with the extracted primitives around them.
 
 ### Block cells
 
-`make blocks` (part of `make`) draws pwm_core, biasgen and pump from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. `make plots` draws each cell to doc/layout_CELL.png.
+`make blocks` (part of `make`) draws pwm_core, biasgen and pump from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. A row may also be a run of gate cells, and an instance may be turned a quarter clockwise (the long resistors of pd_logic and boostdly lie along their rows). `make plots` draws each cell to doc/layout_CELL.png, and the start of pd_logic's first gate row to doc/layout_gaterow.png.
+
+The gate cells inv1, nand2, nor2, nor3 and edgeff and the tap cell tap1 are drawn by terramp/blocks/gates.py from their own schematics, 4.0 um high on a 0.46 um site (terramp_core), with VDD and VSS rails on metal1 that join by abutment, li1 inside the gates and metal1 pads for their pins. edgeff holds its six gates in one cell and joins them on metal2 tracks inside it, and its ports leave from pads above those tracks. The build writes a LEF abstract of each to build/lef/ with the site in build/lef/site.lef. tap1 ties the n-well and the substrate and holds a small decoupling nfet (gate on VDD), because signoff's LVS refuses an analog cell with no device; pd_logic and boostdly place their taps as instances of their schematics, so that the layout and the schematic hold the same decoupling nfets. `python -m terramp.truth CELL ...` simulates each gate cell's truth table at tt from its extracted netlist (build/extracted/, from `signoff extract`), every input vector in Gray order and edgeff's clear, arm and set sequence, and fails on an output off its rail by more than a tenth of VDD, or on a missing or garbled figure.
 
 | Bench | Set-up | Figures |
 |---|---|---|
@@ -152,13 +154,14 @@ It pairs every finger, MiM unit or outer emitter with the one of its own device 
 |---|---|---|
 | mirror_finger_shift | tests/faults/mirror_finger_shift.patch moves one finger of mirror_plvt_pwll by 15 nm | `make geometry` |
 | ring_gap | tests/faults/ring_gap.patch cuts a 5 nm gap through every guard ring | `make geometry` |
-| pd_forced_fb | tests/faults/pd_forced_fb.patch takes the falling-edge clear off the phase detector and forces an FB edge on overflow | the pd_width row of signoff/pwll.toml |
+| pd_forced_fb | tests/faults/pd_forced_fb.patch takes the falling-edge clear off the phase detector and forces an FB edge on overflow, and places the gates it adds in pd_logic's layout | the pd_width row of signoff/pwll.toml, on the extracted pd_logic |
 | pd_forced_fb_startup | the same patch | the startup_lock row of signoff/pwll.toml: the start from below at its floor stop in the tenth period |
 | pump_dn_open | tests/faults/pump_dn_open.patch takes the source of the pump's main DN switch off Vcont on the schematic, until the top level is laid out | tests/test_startup_dn_open.py at tt: the start from above must end by the no-progress rule in under 60 periods |
 | pump_switch_open | tests/faults/pump_switch_open.patch leaves out the via1 between the drain of the pump's UP switch and its wire in the block drawer | the pump_mismatch row of signoff/pwll.toml, on the extracted pump (fault pump_switch_open), and LVS of the pump cell (fault pump_switch_open_lvs) |
 | cramp_cut | tests/faults/cramp_cut.patch turns a fifth of the internal Cramp group's units into dummies | the converter_peak row of signoff/pwll.toml |
 | converter_mirror_wide | tests/faults/converter_mirror_wide.patch draws the converter output fingers of the mirror 10% wider | the converter_peak row of signoff/pwll.toml |
 | pump_swapped | tests/faults/pump_swapped.patch swaps the pump's UP and DN steering at the top level | the loop_factor row of signoff/pwll.toml |
+| nand2_pfet_gate | tests/faults/nand2_pfet_gate.patch gates nand2's second pfet from input A in the gate-cell generator | LVS of nand2 (signoff fault nand2_pfet_gate), and its truth table at A high, B low in tests/test_truth.py |
 
 LVS judges every guard ring as the bulk net (B) of the devices inside it, in the guard ring cells as in the mirrors, pairs and resistors. A ring with a gap is still one net, so LVS cannot see the gap, and the ring check of `make geometry` catches it.
 
