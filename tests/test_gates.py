@@ -186,3 +186,27 @@ def test_preset_nets_keep_their_names_after_extraction(tmp_path):
         name = net.lower().replace(".", "_")
         print(f"{net}: {name}")
         assert name in words
+
+
+def test_gap_columns_take_the_nearest_free_lane():
+    print("two nets in one row with one gap, and a net that reaches two rows")
+    left, right = draw.Placed(Box(0, 0, 10000, 5000)), draw.Placed(Box(12000, 0, 20000, 5000))
+    other = draw.Placed(Box(0, 0, 20000, 5000))
+    pins = {(0, "bottom"): [draw.Pin("A", 9000, 0, "bottom"), draw.Pin("B", 1000, 0, "bottom")],
+            (0, "top"): [draw.Pin("A", 13000, 5000, "top"), draw.Pin("B", 2000, 5000, "top"),
+                         draw.Pin("C", 15000, 5000, "top")],
+            (1, "bottom"): [draw.Pin("C", 3000, 0, "bottom")], (1, "top"): []}
+    reached = {"A": [(0, "bottom"), (0, "top")], "B": [(0, "bottom"), (0, "top")],
+               "C": [(0, "top"), (1, "bottom")]}
+    found = draw.gap_columns([[left, right], [other]], pins, reached, ["A", "B", "C"])
+    lanes = list(range(10000 + draw.GAP_LANE_MARGIN, 12000 - draw.GAP_LANE_MARGIN + 1, draw.COLUMN_PITCH))
+    print(f"lanes {lanes}, columns {found}")
+    assert "C" not in found, "a net of two rows goes right of the rows"
+    assert set(found.values()) <= set(lanes) and len(set(found.values())) == len(found)
+    assert found["A"] == max(lanes) or found["B"] == min(lanes)
+    print("three nets for two lanes")
+    pins[(0, "bottom")].append(draw.Pin("D", 5000, 0, "bottom"))
+    pins[(0, "top")].append(draw.Pin("D", 6000, 5000, "top"))
+    crowded = draw.gap_columns([[left, right], [other]], pins, reached | {"D": [(0, "bottom"), (0, "top")]},
+                               ["A", "B", "D"])
+    assert len(lanes) == 2 and len(crowded) == 2
