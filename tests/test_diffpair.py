@@ -22,11 +22,11 @@ def test_odd_count_per_row_uses_two_rows():
     assert ["".join(slot.device for slot in row) for row in grid] == ["ABABAB", "BABABA"]
 
 
-def test_subcircuit_has_common_source_and_shorted_dummies():
+def test_subcircuit_has_common_source_and_no_dummies():
     text = DiffPair("p", "pfet_01v8_lvt", 4.0, 2.0, fingers=4).subcircuit().text()
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert Counter((d[1], d[2], d[3]) for d in devices) == {
-        ("D1", "G1", "S"): 4, ("D2", "G2", "S"): 4, ("B", "B", "B"): 2}
+        ("D1", "G1", "S"): 4, ("D2", "G2", "S"): 4}
     assert " m=" not in text
 
 

@@ -14,12 +14,12 @@ from tests.cases.shift import shift_polygon
 CAPM = (89, 44)
 
 
-def test_one_device_per_unit_and_dummies_shorted():
+def test_one_device_per_unit_and_no_dummies():
     array = MimArray("m", unit_um=10.0, ratio=(1, 1), unit_count=50, rows=12, columns=12)
     text = array.subcircuit().text()
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 144
-    assert Counter((d[1], d[2]) for d in devices) == {("T1", "VSS"): 50, ("T2", "VSS"): 50, ("VSS", "VSS"): 44}
+    assert len(devices) == 100
+    assert Counter((d[1], d[2]) for d in devices) == {("T1", "VSS"): 50, ("T2", "VSS"): 50}
     assert all(d[3:] == ["sky130_fd_pr__cap_mim_m3_1", "w=10", "l=10"] for d in devices)
     assert " m=" not in text
 

@@ -15,16 +15,14 @@ from terramp.primitives.mirror import Mirror
 PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined/continuous/models_fet.spice")
 
 
-def test_subcircuit_repeats_devices_and_shorts_dummies():
+def test_subcircuit_repeats_devices_and_leaves_out_dummies():
     generator = Mirror("m", "pfet_01v8_lvt", 20.0, 8.0, ratio=(1, 1, 1), unit_fingers=10, rows=2)
     text = generator.subcircuit().text()
     assert " m=" not in text and "mult" not in text
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     drains = Counter(device[1] for device in devices)
-    assert drains == {"IN": 10, "OUT1": 10, "OUT2": 10, "B": 4}
+    assert drains == {"IN": 10, "OUT1": 10, "OUT2": 10}
     for device in devices:
-        if device[1] == "B":
-            assert device[1:5] == ["B", "B", "B", "B"]
         assert device[5] == "sky130_fd_pr__pfet_01v8_lvt"
         assert device[6:] == ["w=20", "l=8"]
     assert text.splitlines()[1] == ".subckt m IN OUT1 OUT2 S B"

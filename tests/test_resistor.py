@@ -31,12 +31,10 @@ def test_solved_length_reaches_the_target():
     assert resistor.value() == pytest.approx(2.0e6, rel=1e-4)
 
 
-def test_subcircuit_lists_segments_in_series_and_dummies():
+def test_subcircuit_lists_segments_in_series_without_dummies():
     text = Resistor("r", w_um=0.69, segments=4, l_um=3.0).subcircuit().text()
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
-    assert [d[1:4] for d in devices] == [
-        ["B", "B", "B"], ["R0", "N1", "B"], ["N1", "N2", "B"], ["N2", "N3", "B"], ["N3", "R1", "B"],
-        ["B", "B", "B"]]
+    assert [d[1:4] for d in devices] == [["R0", "N1", "B"], ["N1", "N2", "B"], ["N2", "N3", "B"], ["N3", "R1", "B"]]
     assert all(d[4] == "sky130_fd_pr__res_xhigh_po_0p69" and d[5] == "l=3" for d in devices)
 
 

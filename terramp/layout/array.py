@@ -167,15 +167,14 @@ def draw(cell: Cell, plan: ArrayPlan) -> dict:
 
 
 def subcircuit(name: str, plan: ArrayPlan, ports: list[str], title: str) -> Subcircuit:
-    """Devices in grid order, each row closed by two shorted dummies."""
+    """Devices in grid order. The row-end dummies are drawn but left out here: shorted to the
+    bulk they carry nothing, LVS drops them, and each costs a simulation a transistor."""
     sub = Subcircuit(name, ports, title=title)
     model, b = plan.device.model, plan.bulk
     for row in plan.grid:
-        sub.mos(model, b, b, b, b, plan.w, plan.l)
         for slot in row:
             t = plan.nets[slot.device]
             sub.mos(model, t.drain, t.gate, t.source, b, plan.w, plan.l)
-        sub.mos(model, b, b, b, b, plan.w, plan.l)
     return sub
 
 

@@ -321,10 +321,12 @@ class MimArray:
         sub = Subcircuit(self.name, self.ports(),
                          title=f"cap_mim_m3_1 array, {ratio} with {self.unit_count} units per part, "
                                f"{self.unit_um} um units, {self.rows} x {self.columns} grid")
+        # dummy units, both plates on the bottom net, are drawn but left out, as LVS drops them
         for row in full:
             for group in row:
-                top = group if group is not None else self.bottom
-                sub.device("C", [top, self.bottom], "sky130_fd_pr__cap_mim_m3_1", f"w={fmt(unit)} l={fmt(unit)}")
+                if group is not None:
+                    sub.device("C", [group, self.bottom], "sky130_fd_pr__cap_mim_m3_1",
+                               f"w={fmt(unit)} l={fmt(unit)}")
         return sub
 
 

@@ -181,8 +181,9 @@ class Resistor:
                          title=f"serpentine res_xhigh_po, {self.segments} segments of w = {w / 1000:g} um, "
                                f"l = {l / 1000:g} um, {self.value():.6g} ohm typical")
         nodes = ["R0"] + [f"N{index}" for index in range(1, self.segments)] + ["R1"]
-        sub.device("R", ["B", "B", "B"], model, f"l={fmt(l)}")
+
+        # The two dummy segments are left out: shorted to B they carry nothing, LVS drops them,
+        # and every kit body costs a closed-loop run as much as a working one.
         for index in range(self.segments):
             sub.device("R", [nodes[index], nodes[index + 1], "B"], model, f"l={fmt(l)}")
-        sub.device("R", ["B", "B", "B"], model, f"l={fmt(l)}")
         return sub

@@ -2,7 +2,7 @@
 
 terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump with its acquisition boost (a second pair of pump branches of three times the pump current, switched once UP or DN has lasted a delay tb of about 1.15 us) and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows, and the startup bench judges the lock time from power-up, from below and from above. The PWM core, the bias generator and the pump are laid out as cells of their own and signed off on their extracted netlists. The layouts of the comparator, pd_logic and the top level, the drift and model benches, and the Verilog-A model are not built yet.
 
-Every layout is drawn by Python that writes Magic 8.3 Tcl, and every block schematic is drawn in xschem 3.4 (xschem/), which `make` netlists into build/spice. Magic runs in batch, one run folder for each cell, and writes the GDS. Each generator also writes the SPICE subcircuit of its cell from the same parameters, without reading the layout, so LVS compares two independent views. Devices are repeated rather than multiplied (no `m=`), and dummies appear as shorted devices. Nothing that is built is committed.
+Every layout is drawn by Python that writes Magic 8.3 Tcl, and every block schematic is drawn in xschem 3.4 (xschem/), which `make` netlists into build/spice. Magic runs in batch, one run folder for each cell, and writes the GDS. Each generator also writes the SPICE subcircuit of its cell from the same parameters, without reading the layout, so LVS compares two independent views. Devices are repeated rather than multiplied (no `m=`). Dummies are drawn but left out of the subcircuits: shorted to the bulk or the bottom plate they carry no current, signoff's LVS drops shorted dummies, and in the closed-loop benches they cost as much to evaluate as working devices (14 res_xhigh_po bodies of 52, 10 transistors and 44 MiM units of the block). Nothing that is built is committed.
 
 ## Primitives
 
