@@ -2171,7 +2171,11 @@ pd_logic's rows after extraction, from ``signoff sim signoff/pwll.toml pd`` with
      - 1.298
      - +0.0025
 
-Every row is met at the five CI corners. The two RC delays (the blanking and tb) are longer than
+Every row is met at the five CI corners, and at the nine crossings (``signoff sim
+signoff/crossings/pwll_cross.toml pd``, 2026-12-23), where tb lies between 0.983 us (ff, 125 C,
+res and cap low) and 1.764 us (ss, -40 C, res and cap high) and the blanking between 339 ns and
+646 ns. In the first arrangement of boostdly (see above) tb read 2.000 us at ss, -40 C with res
+and cap high, past the row's 2 us. The two RC delays (the blanking and tb) are longer than
 on the schematic, by the wiring capacitance on their nodes and on the long-channel inverters'
 outputs. The startup and lock benches hold the block on its schematic until the top cell is
 drawn, so they still see the schematic's tb. On silicon the longer tb helps the corner where
