@@ -863,3 +863,49 @@ and the model that test the rest are later parts.
      - Not mended. The bench should guard tbu (or list it in may_fail) so that the fault is
        caught by pd_width's own values.
      - None yet.
+   * - N26, the boost delay's node ran beside its inverter's output for 107 um
+     - In boostdly as first drawn (the resistor in a row of its own), the delay node D reached
+       a metal2 column right of the 128 um resistor, and its track ran beside DB, the
+       long-channel inverter's output, for 107 um. After extraction tb read 1.378 us at tt
+       against 1.150 us on the schematic, and 2.000 us at ss, -40 C with res and cap high, past
+       pd_tb's 2 us. The extracted netlist without its wiring capacitances gave 1.148 us.
+     - Medium
+     - boostdly is one row, and a net that reaches only the two channels of one row is joined by
+       a column in a gap of that row (terramp/blocks/draw.py, gap_columns). D holds 35 fF and no
+       coupling to DB over 1.5 fF.
+     - pd_tb on the extracted pd_logic: 1.220 us to 1.406 us at the CI corners, 0.983 us to
+       1.764 us at the crossings (runs of 2026-12-23); tests/test_gates.py for the gap columns.
+   * - N27, a turned subcell's pads were crossed by its own port's stub
+     - The first quarter-turned res_boost sent its metal1 port's stub down across the metal2
+       pads of its two ends, which then lie along the row, and shorted both ends to VSS.
+     - Low; LVS caught it
+     - A turned subcell's metal1 ports leave upwards.
+     - LVS of boostdly and pd_logic; tests/test_gates.py reads the turned resistor back from
+       the GDS.
+   * - N28, signoff's LVS refuses an analog cell with no device
+     - A tap cell with only the well and substrate ties failed LVS as "the schematic holds no
+       device", so the gate rows could not stand between own taps.
+     - Low
+     - tap1 holds a decoupling nfet (gate on VDD), and pd_logic and boostdly place their taps
+       as schematic instances, so that LVS matches the same nfets on both sides. The nfets add
+       14 transistors to every closed-loop run; a tap with a reverse-biased diode instead would
+       cost less and is not built.
+     - LVS of tap1, boostdly and pd_logic.
+   * - N29, the primitives' shorted dummies were simulated in every closed-loop run
+     - The generators wrote every dummy into the subcircuits: 14 of the block's 52 res_xhigh_po
+       bodies, 10 transistors and 44 MiM units, all on one net, each evaluated at every
+       time point.
+     - Low
+     - The subcircuits leave the dummies out; signoff's LVS drops shorted dummies, so the
+       layouts still match (signoff extract of res_rbias, mirror_plvt_pwll, mim_cramp and
+       diffpair_n_comp, and the CI run).
+     - The lock bench at tt and the start from above at tt gave the same figures before and
+       after (loop_factor 0.930006, 31 periods, start 0.1205 mV).
+   * - N30, pd_forced_fb no longer applied after the tap instances were added
+     - The patch's last hunk had the end of xschem/pd_logic.sch as its context, and the tap
+       instances appended there made it fail, which would have voided both pd_forced_fb faults.
+     - Medium; found with a dry run of the patch
+     - The patch was made again from the current files, and it now also places the three gates
+       it adds in pd_logic's last gate row, so that the layout follows the schematic, with
+       build = "make blocks".
+     - The faults check of the fresh-clone CI.
