@@ -2184,7 +2184,12 @@ ngspice's missing temperature coefficient would put it under 0.75 us (see "Acqui
 Run time of the pd bench at tt, in seconds of ``signoff sim`` on a shared machine: 172 on the
 schematic, 189 with c parasitics, and more than 1,800 with rc, where signoff stopped the run at
 its 30-minute time-out at all five CI corners (2026-12-23). The rc netlist holds 5,367 lines
-against 785 for c. pd_logic and boostdly are extracted with c. RCOMPARE
+against 785 for c. The rc decks that signoff wrote were then run by ngspice alone, without a
+time-out, one core each on a shared machine: 22 to 79 minutes a corner. Against them the c runs
+agreed within a tenth of every limit at the five CI corners: the largest differences were
+0.0066 us in the UP and DN widths and 0.0060 us in the boost widths (a tenth of their limit is
+0.01 us), 0.48 ns in the blanking (15 ns) and 0.0020 us in tb (0.075 us). pd_logic and boostdly
+are extracted with c.
 
 Parts not built yet
 -------------------
