@@ -60,6 +60,60 @@ def test_device_without_a_generator_stops_at_its_line(tmp_path):
         tiny(tmp_path, "tiny_unknown").layout()
 
 
+def loaded(tmp_path, rows=None, **options):
+    shutil.copyfile(CASES / "tiny_load.spice", tmp_path / "tiny.spice")
+    rows = rows or [[Group("ntap", "VDD")], [Group("ptap", "VSS")]]
+    return Block("tiny", rows, netlist_dir=str(tmp_path), generators=cells.generators("res_mid"), **options)
+
+
+def test_edge_column_stands_right_of_the_rows_on_the_first_row(tmp_path):
+    cell, rows = loaded(tmp_path, edge=["XR"]).draw()
+    (name, load), = cell.instances
+    print(f"load {load}, rows {rows}")
+    assert name == "res_mid"
+    assert load.x0 > rows.x1
+    assert load.y0 < rows.y0 + rows.height // 2
+    assert sorted(port.name for port in cell.ports) == ["A", "VDD", "VSS", "Y"]
+
+
+def test_upside_down_edge_column_reaches_the_last_row(tmp_path):
+    cell, rows = loaded(tmp_path, edge=["XR"], orientation={"XR": "v"}).draw()
+    (_, load), = cell.instances
+    print(f"load {load}, rows {rows}")
+    assert load.y1 > rows.y1 - 3000
+
+
+def test_edge_column_refuses_a_device_by_name(tmp_path):
+    with pytest.raises(LayoutError, match="cannot place XMN in the edge column"):
+        loaded(tmp_path, rows=[[Group("ntap", "VDD"), "XR"]], edge=["XMN"]).layout()
+
+
+def test_only_instances_turn(tmp_path):
+    with pytest.raises(LayoutError, match="cannot draw XMN turned 'h'"):
+        loaded(tmp_path, rows=[[Group("ntap", "VDD"), Group("ptap", "VSS"), "XR"]], orientation={"XMN": "h"}).layout()
+    with pytest.raises(LayoutError, match="cannot draw XR turned 'r'"):
+        loaded(tmp_path, rows=[[Group("ntap", "VDD"), Group("ptap", "VSS"), "XR"]], orientation={"XR": "r"}).layout()
+
+
+def test_left_nets_run_to_the_left_edge(tmp_path):
+    cell = loaded(tmp_path, edge=["XR"], left=("A",)).layout()
+    port = next(port for port in cell.ports if port.name == "A")
+    print(f"A at {port.box}, cell from x = {cell.bbox().x0} nm")
+    assert port.box.x0 == cell.bbox().x0
+    with pytest.raises(LayoutError, match="cannot take XR to the left edge"):
+        loaded(tmp_path, edge=["XR"], left=("XR",)).layout()
+
+
+def test_columns_beside_their_pins_shorten_the_wiring(tmp_path):
+    # both rows hold a gate and a drain of Y, so Y and A need columns
+    right = loaded(tmp_path, edge=["XR"]).layout()
+    beside = loaded(tmp_path, edge=["XR"], beside=True).layout()
+    lengths = [sum(max(box.width, box.height) for layer, box in cell.wires["A"] + cell.wires["Y"])
+               for cell in (right, beside)]
+    print(f"A and Y wiring: {lengths[0] / 1000:.1f} um with columns right of the rows, {lengths[1] / 1000:.1f} um beside")
+    assert lengths[1] < lengths[0]
+
+
 def test_missing_schematic_stops(tmp_path):
     with pytest.raises(netlist.NetlistError):
         Block("tiny", PLAN, netlist_dir=str(tmp_path)).layout()
@@ -140,3 +194,4 @@ def test_vcont_wiring_capacitance_against_hand_calculation(tmp_path):
     listed = ", ".join(f"{net} {value * 1e15:.2f} fF" for net, value in sorted(shares.items(), key=lambda item: -item[1]))
     print(f"Vcont in the pump cell: {sum(shares.values()) * 1e15:.2f} fF in all: {listed}")
     assert shares
+

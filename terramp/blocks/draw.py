@@ -10,7 +10,7 @@ from .. import netlist as schematic
 from ..layout import mos
 from ..layout import ring as guard
 from ..layout import rules as r
-from ..layout.tcl import Box, Cell, LayoutError, snap
+from ..layout.tcl import Box, Cell, LayoutError, Port, snap
 from ..primitives import mimarray
 
 MARGIN = 1000
@@ -34,13 +34,16 @@ DNW_IN = 1030
 @dataclass
 class Group:
     """MOS devices on one bulk net in one tap ring, in schematic order unless devices names them;
-    isolated puts the ring in a p-well over deep n-well, whose n-well ring goes to well_net."""
+    isolated puts the ring in a p-well over deep n-well, whose n-well ring goes to well_net, and
+    raised draws the ring against the top of a taller row, so that its gates reach the upper
+    channel by short stubs."""
 
     ring: str
     bulk: str
     isolated: bool = False
     well_net: str = "VDD"
     devices: list[str] | None = None
+    raised: bool = False
 
     def members(self, sheet: schematic.Netlist) -> list[str]:
         if self.devices is not None:
@@ -62,6 +65,7 @@ class Pin:
 class Placed:
     box: Box
     pins: list[Pin] = field(default_factory=list)
+    solid: bool = False
 
 
 @dataclass
@@ -69,7 +73,13 @@ class Block:
     """A block cell drawn from its netlisted schematic: groups of single devices in tap rings and
     subcell instances in rows, the first row lowest, each left to right. Each row is wired in a
     channel above it (gates) and one below it (sources, drains and bulks), and nets that reach
-    more than one channel are joined by columns right of the rows."""
+    more than one channel are joined by columns right of the rows, or with beside by columns among
+    their own pins where the rows leave room. Subcell instances in edge stand
+    right of the columns on the first row's base, as tall as they are, and are wired in the first
+    row's lower channel, or with their ports on top (drawn upside down, orientation "v") on the last
+    row's top beside the last row's upper channel. An instance with orientation "h" is mirrored left
+    to right, its side ports climbing a staircase on its right. The nets in left run their tracks
+    to the left edge of the cell."""
 
     name: str
     rows: list[list]
@@ -77,6 +87,10 @@ class Block:
     gds_dir: str = "build/gds"
     generators: dict = field(default_factory=dict)
     near: tuple[str, ...] = ()
+    edge: list[str] = field(default_factory=list)
+    left: tuple[str, ...] = ()
+    beside: bool = False
+    orientation: dict[str, str] = field(default_factory=dict)
 
     checks = ()
 
@@ -90,6 +104,10 @@ class Block:
         sheet = self.read()
         devices = {device.name: device for device in sheet.devices}
         instances = {instance.name: instance for instance in sheet.instances}
+        for item in self.edge:
+            if item not in instances:
+                raise LayoutError(f"{self.name}: cannot place {item} in the edge column, which holds subcell "
+                                  "instances only")
         named = []
         for item in self.items():
             named += item.members(sheet) if isinstance(item, Group) else [item]
@@ -115,25 +133,37 @@ class Block:
                     fingers_of(device)
             elif item in devices and devices[item].kind != "mim":
                 raise LayoutError(f"{self.name}: cannot place {item} ({devices[item].model}) outside a tap ring")
+        for name, turn in self.orientation.items():
+            if name not in instances or turn not in ("h", "v"):
+                raise LayoutError(f"{self.name}: cannot draw {name} turned '{turn}'; only instances turn, by h or v")
+        for net in self.left:
+            if net not in sheet.ports:
+                raise LayoutError(f"{self.name}: cannot take {net} to the left edge, it is no port")
         return sheet
 
     def items(self) -> list:
-        return [item for row in self.rows for item in row]
+        return [item for row in self.rows for item in row] + list(self.edge)
 
     def subcircuit(self):
         return None
 
     def layout(self) -> Cell:
+        return self.draw()[0]
+
+    def draw(self) -> tuple[Cell, Box]:
+        """The cell and the box of its rows with their channels and columns, the edge column left out."""
         sheet = self.validate()
         devices = {device.name: device for device in sheet.devices}
         instances = {instance.name: instance for instance in sheet.instances}
 
-        def draw_row(cell: Cell, row: list, y: int) -> list[Placed]:
-            x = 0
+        def draw_row(cell: Cell, row: list, y: int, x: int = 0, sizes: list[Placed] = ()) -> list[Placed]:
             placed = []
             for index, item in enumerate(row):
                 if isinstance(item, Group):
-                    part = draw_group(cell, item, [devices[name] for name in item.members(sheet)], x, y)
+                    lift = 0
+                    if item.raised and sizes:
+                        lift = max(part.box.y1 for part in sizes) - sizes[index].box.y1
+                    part = draw_group(cell, item, [devices[name] for name in item.members(sheet)], x, y + lift)
                 elif item in devices:
                     part = draw_mim(cell, devices[item], x, y)
                 else:
@@ -146,11 +176,13 @@ class Block:
 
         # draw each row once at y = 0 to size its channels, then in place
         trial = [draw_row(Cell(self.name), row, 0) for row in self.rows]
-        plan = Channels(trial, list(sheet.ports), self.near)
+        side = draw_row(Cell(self.name), self.edge, 0)
+        plan = Channels(trial, list(sheet.ports), self.near, side, self.left, self.beside)
         cell = Cell(self.name)
-        placed = [draw_row(cell, row, plan.base[index]) for index, row in enumerate(self.rows)]
-        plan.route(cell, placed)
-        return cell
+        placed = [draw_row(cell, row, plan.base[index], sizes=trial[index]) for index, row in enumerate(self.rows)]
+        side = draw_row(cell, self.edge, plan.edge_y, plan.edge_x) if self.edge else []
+        plan.route(cell, placed, side)
+        return cell, Box(cell.bbox().x0, plan.bottom, plan.rows_right, plan.top)
 
     def place_instance(self, cell: Cell, instance: schematic.Instance, x: int, y: int) -> Placed:
         generator = self.generators[instance.cell]
@@ -160,13 +192,19 @@ class Block:
             raise LayoutError(f"{self.name}: {instance.name} has {len(instance.nets)} nets, "
                               f"{instance.cell} has {len(names)} ports")
         nets = dict(zip(names, instance.nets))
-        bbox = sub.bbox()
-        left = [port for port in sub.ports if port.layer == "metal2" and port.box.x0 <= bbox.x0 + 100]
+        turn = self.orientation.get(instance.name, "")
+        bbox = flipped(sub.bbox(), turn)
+        ports = [Port(port.name, port.layer, flipped(port.box, turn)) for port in sub.ports]
+        edge = [port for port in ports if port.layer == "metal2"
+                and (port.box.x1 >= bbox.x1 - 100 if turn == "h" else port.box.x0 <= bbox.x0 + 100)]
+        left = [] if turn == "h" else edge
+        right = edge if turn == "h" else []
         origin_x = x + len(left) * COLUMN_PITCH + MARGIN - bbox.x0
         origin_y = y - bbox.y0
-        cell.place(instance.cell, str(Path(self.gds_dir, f"{instance.cell}.gds").resolve()), origin_x, origin_y, bbox)
-        box = Box(x, y, origin_x + bbox.x1, origin_y + bbox.y1)
-        part = Placed(box)
+        cell.place(instance.cell, str(Path(self.gds_dir, f"{instance.cell}.gds").resolve()), origin_x, origin_y, bbox,
+                   turn)
+        box = Box(x, y, origin_x + bbox.x1 + (len(right) * COLUMN_PITCH + STUB // 2 if right else 0), origin_y + bbox.y1)
+        part = Placed(box, solid=True)
 
         # ports on the left climb a staircase, the highest nearest the instance
         left.sort(key=lambda port: -port.box.y1)
@@ -176,14 +214,23 @@ class Block:
             cell.wire(nets[port.name], "m2", Box(column - STUB // 2, middle - STUB // 2, origin_x + port.box.x0 + STUB,
                                                  middle + STUB // 2))
             part.pins.append(Pin(nets[port.name], column, middle, "top"))
-        for port in sub.ports:
-            if port in left:
+
+        # and on the right of a mirrored instance
+        right.sort(key=lambda port: -port.box.y1)
+        for index, port in enumerate(right):
+            column = origin_x + bbox.x1 + (index + 1) * COLUMN_PITCH
+            middle = origin_y + (port.box.y0 + port.box.y1) // 2
+            cell.wire(nets[port.name], "m2", Box(origin_x + port.box.x1 - STUB, middle - STUB // 2, column + STUB // 2,
+                                                 middle + STUB // 2))
+            part.pins.append(Pin(nets[port.name], column, middle, "top"))
+        for port in ports:
+            if port in edge:
                 continue
             centre = origin_x + snap((port.box.x0 + port.box.x1) / 2)
             if port.layer == "metal1":
                 middle = origin_y + (port.box.y0 + port.box.y1) // 2
                 via(cell, centre, middle)
-                part.pins.append(Pin(nets[port.name], centre, middle, "bottom"))
+                part.pins.append(Pin(nets[port.name], centre, middle, "top" if turn == "v" else "bottom"))
             elif port.box.y0 <= bbox.y0 + 100:
                 part.pins.append(Pin(nets[port.name], centre, origin_y + port.box.y0 + STUB // 2, "bottom"))
             elif port.box.y1 >= bbox.y1 - 100:
@@ -191,6 +238,15 @@ class Block:
             else:
                 raise LayoutError(f"{self.name}: port {port.name} of {instance.cell} is not at an edge it can leave by")
         return part
+
+
+def flipped(box: Box, turn: str) -> Box:
+    """A box of a subcell drawn mirrored left to right (h) or upside down (v) about its origin."""
+    if turn == "h":
+        return Box(-box.x1, box.y0, -box.x0, box.y1)
+    if turn == "v":
+        return Box(box.x0, -box.y1, box.x1, -box.y0)
+    return box
 
 
 def fingers_of(device: schematic.Device) -> tuple[int, int, int]:
@@ -299,7 +355,7 @@ def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int) -> Placed:
     via2(cell, bottom_x, bottom_y)
     pins = [Pin(device.terminals["C0"], top_x, middle, "bottom"),
             Pin(device.terminals["C1"], bottom_x, bottom_y, "bottom")]
-    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins)
+    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins, solid=True)
 
 
 def via2(cell: Cell, x: int, y: int) -> None:
@@ -333,22 +389,99 @@ def pack(spans: dict[str, tuple[int, int]], near: tuple[str, ...] = ()) -> dict[
     return tracks
 
 
+def place_beside(rows: list[list[Placed]], pins: dict, reached: dict, nets: list[str]) -> dict[str, int]:
+    """Columns among the nets' own pins: each at the x that adds least track, clear of every other
+    pin's stub, every instance it would cross and every column beside it; a net with no such x
+    is left out, for a column right of the rows."""
+    order = [(index, side) for index in range(len(rows)) for side in ("bottom", "top")]
+    right = max(part.box.x1 for row in rows for part in row)
+    taken: list[tuple[int, int, int]] = []
+    columns = {}
+    for net in nets:
+        levels = sorted(order.index(key) for key in reached[net])
+        low, high = levels[0], levels[-1]
+        crossed = [index for index in range(len(rows)) if low <= 2 * index and high >= 2 * index + 1]
+        touched = {order[level] for level in range(low, high + 1)}
+
+        # blocked x ranges: stubs in every channel the column passes, and instances it crosses
+        blocked = []
+        for key in touched:
+            for pin in pins[key]:
+                if pin.net != net:
+                    blocked.append((pin.x - PIN_PITCH + 5, pin.x + PIN_PITCH - 5))
+                else:
+                    blocked += [(pin.x - PIN_PITCH + 5, pin.x - 5), (pin.x + 5, pin.x + PIN_PITCH - 5)]
+        for index in crossed:
+            for part in rows[index]:
+                if part.solid:
+                    blocked.append((part.box.x0 - PIN_PITCH, part.box.x1 + PIN_PITCH))
+                for pin in part.pins:
+                    if pin.net != net:
+                        blocked.append((pin.x - PIN_PITCH + 5, pin.x + PIN_PITCH - 5))
+        for x, one, two in taken:
+            if one <= high and two >= low:
+                blocked.append((x - COLUMN_PITCH + 5, x + COLUMN_PITCH - 5))
+
+        # candidates at the net's pins and just clear of each blocked range
+        xs = {key: [pin.x for pin in pins[key] if pin.net == net] for key in reached[net]}
+        every = [x for group in xs.values() for x in group]
+        candidates = set(every)
+        for start, stop in blocked:
+            candidates |= {snap(start - 5), snap(stop + 5)}
+        start = min(part.box.x0 for row in rows for part in row)
+        free = [x for x in candidates if start <= x <= right and not any(a <= x <= b for a, b in blocked)]
+        if not free:
+            continue
+
+        def added(x: int) -> int:
+            return sum(max(group + [x]) - min(group + [x]) for group in xs.values() if group)
+
+        middle = sorted(every)[len(every) // 2]
+        best = min(free, key=lambda x: (added(x), abs(x - middle), x))
+        columns[net] = best
+        taken.append((best, low, high))
+    return columns
+
+
 class Channels:
     """Tracks of the channel below and above each row, the rows' heights between them, and the
     columns that join a net's tracks in several channels."""
 
-    def __init__(self, rows: list[list[Placed]], ports: list[str], near: tuple[str, ...] = ()):
+    def __init__(self, rows: list[list[Placed]], ports: list[str], near: tuple[str, ...] = (),
+                 edge: list[Placed] = (), left: tuple[str, ...] = (), beside: bool = False):
         self.ports = ports
         pins = {(index, side): [pin for part in row for pin in part.pins if pin.side == side]
                 for index, row in enumerate(rows) for side in ("bottom", "top")}
-        nets = sorted({pin.net for group in pins.values() for pin in group} | set(ports))
+        edge_pins = [pin for part in edge for pin in part.pins]
+        sides = {pin.side for pin in edge_pins}
+        if len(sides) > 1:
+            raise LayoutError("the edge column has ports on its bottom and on its top edge")
+        joined = (0, "bottom") if sides != {"top"} else (len(rows) - 1, "top")
+        self.joined = joined
+        nets = sorted({pin.net for group in pins.values() for pin in group} | {pin.net for pin in edge_pins}
+                      | set(ports))
         reached = {net: [key for key, group in pins.items() if any(pin.net == net for pin in group)] for net in nets}
+        for net in {pin.net for pin in edge_pins}:
+            if joined not in reached[net]:
+                reached[net].append(joined)
         for net in ports:
             if not reached[net]:
                 raise LayoutError(f"port {net} reaches no device")
         right = max(part.box.x1 for row in rows for part in row)
         several = [net for net in nets if len(reached[net]) > 1]
-        self.columns = {net: right + MARGIN + index * COLUMN_PITCH for index, net in enumerate(several)}
+        self.columns = {}
+        if beside:
+            self.columns = place_beside(rows, pins, reached, [net for net in several if net in near]
+                                        + [net for net in several if net not in near])
+            several = [net for net in several if net not in self.columns]
+        self.columns.update({net: right + MARGIN + index * COLUMN_PITCH for index, net in enumerate(several)})
+        self.rows_right = right + MARGIN + (len(several) - 1) * COLUMN_PITCH + STUB // 2 if several else right
+
+        # move the edge column's pins right of the columns, into the channel they join
+        self.edge_x = right + MARGIN + len(several) * COLUMN_PITCH
+        pins[joined] = pins[joined] + [Pin(pin.net, pin.x + self.edge_x, pin.y, pin.side) for pin in edge_pins]
+        # a left track ends where an n-well ring's well may reach
+        start = min(part.box.x0 for row in rows for part in row) - r.NWELL_ENCLOSURE
 
         # tracks packed in each channel, rows stacked with their channels
         self.tracks: dict[tuple, int] = {}
@@ -368,6 +501,8 @@ class Channels:
                     if net in self.columns:
                         xs.append(self.columns[net])
                     spans[net] = (min(xs) - 200, max(xs) + 200)
+                    if net in left:
+                        spans[net] = (start, spans[net][1])
                 packed = pack(spans, near)
                 counts[side] = max(packed.values(), default=-1) + 1
                 for net, track in packed.items():
@@ -375,9 +510,12 @@ class Channels:
                     self.tracks[(net, index, side)] = track
             bottom = y + counts["bottom"] * TRACK_PITCH
             self.base.append(bottom + CHANNEL_GAP - low)
+            self.edge_y = self.base[0]
+            if joined[1] == "top" and edge:
+                self.edge_y = self.base[-1] + high - max(part.box.y1 for part in edge)
             y = bottom + CHANNEL_GAP + (high - low) + CHANNEL_GAP + counts["top"] * TRACK_PITCH + CHANNEL_GAP
 
-    def route(self, cell: Cell, rows: list[list[Placed]]) -> None:
+    def route(self, cell: Cell, rows: list[list[Placed]], edge: list[Placed] = ()) -> None:
         pins = {}
         boxes = {}
         for index, row in enumerate(rows):
@@ -385,6 +523,8 @@ class Channels:
             high = max(part.box.y1 for part in row)
             for side in ("bottom", "top"):
                 group = [pin for part in row for pin in part.pins if pin.side == side]
+                if (index, side) == self.joined:
+                    group += [pin for part in edge for pin in part.pins]
                 pins[(index, side)] = group
 
                 # every net of a channel must leave its pins at distinct columns
@@ -404,6 +544,9 @@ class Channels:
                 box = Box(start, y0, stop, y0 + TRACK)
                 cell.wire(net, "m1", box)
                 boxes[(net, index, side)] = box
+
+        self.top = max([box.y1 for box in boxes.values()] + [part.box.y1 for row in rows for part in row])
+        self.bottom = min([box.y0 for box in boxes.values()] + [part.box.y0 for row in rows for part in row])
 
         # stubs from pins to their tracks
         reach = STUB // 2 + VIA_END

@@ -81,13 +81,14 @@ class Cell:
         self.lines.append(f"box {box.tcl()}")
         self.lines.append(f"paint {layer}")
 
-    def place(self, name: str, gds: str, x: int, y: int, bbox: Box) -> None:
-        """Place subcell name, read from gds, with its origin at (x, y); bbox is its own box."""
+    def place(self, name: str, gds: str, x: int, y: int, bbox: Box, orientation: str = "") -> None:
+        """Place subcell name, read from gds, with its origin at (x, y); bbox is its own box as placed,
+        and orientation (h or v) mirrors it about its origin."""
         if gds not in self.reads:
             self.reads.append(gds)
         self.instances.append((name, bbox.moved(x, y)))
         self.lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")
-        self.lines.append(f"getcell {name} child 0 0")
+        self.lines.append(f"getcell {name} {orientation} child 0 0" if orientation else f"getcell {name} child 0 0")
 
     def wire(self, net: str, layer: str, box: Box) -> None:
         """Paint a routing shape and keep it under its net."""
