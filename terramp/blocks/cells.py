@@ -14,6 +14,16 @@ FOLLOWER = ["XMBT", "XMBA", "XMBB"]
 FOLLOWER_LOAD = ["XMBL1", "XMBL2"]
 SWITCH_NODES = ("XUP", "XDN", "XUPB", "XDNB")
 
+# The comparator's loads carry the first stage's output at 3.2 Mohm, so every femtofarad on O1M and
+# O1P costs about 3 ns of delay. The pair is mirrored so that its drains face the loads, which
+# stand upside down with their terminals in the pair row's upper channel, and the second-stage
+# inputs are raised beside the pair so that their gates reach that channel directly.
+COMPARATOR_BIAS = ["XMNB", "XMT1a", "XMT1b", "XMT1c", "XMT2a", "XMT2b", "XMT2c"]
+COMPARATOR_NFETS = ["XML3A", "XML3B", "XMCS", "XMNOR1N", "XMNOR2N"]
+COMPARATOR_PFETS = ["XMI3A", "XMI3B", "XMCSP", "XMNOR1P", "XMNOR2P"]
+COMPARATOR_LOADS = ["XMPB", "XML2A", "XML2B", "XMT3a", "XMT3b", "XMT3c"]
+SECOND_STAGE = ["XMI2A", "XMI2B"]
+
 
 def generators(*names: str) -> dict:
     return {name: sweep.by_name(name) for name in names}
@@ -26,6 +36,13 @@ def blocks() -> list[Block]:
                         Group("ptap", "VSS", devices=PUMP_NFETS)],
                        [Group("ntap", "VDD", devices=FOLLOWER), Group("ptap", "VSS", devices=FOLLOWER_LOAD)]],
               near=SWITCH_NODES),
+        Block("comparator", [[Group("ptap", "VSS", devices=COMPARATOR_BIAS)],
+                             [Group("ptap", "VSS", devices=COMPARATOR_NFETS)],
+                             [Group("ntap", "VDD", devices=COMPARATOR_PFETS)],
+                             [Group("ntap", "VDD", devices=COMPARATOR_LOADS)],
+                             ["XPAIR", Group("ptap", "VSS", devices=SECOND_STAGE, raised=True)]],
+              generators=generators("diffpair_n_comp", "res_cmpload"), edge=["XRA", "XRB"], left=("INP", "INN"),
+              beside=True, orientation={"XPAIR": "h", "XRA": "v", "XRB": "v"}),
         Block("pwm_core", [["XMIR", "XRB", "XCC"], [Group("ntap", "VDD"), "XPAIR", Group("ptap", "VSS")]],
               generators=generators("mirror_plvt_pwll", "diffpair_plvt_ota", "res_rbias")),
     ]
