@@ -10,7 +10,7 @@ import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
-CELLS = ("pwm_core", "biasgen", "pump")
+CELLS = ("pwm_core", "biasgen", "pump", "comparator")
 WIDTH = 900
 MAX_BYTES = 150_000
 MARGIN = 0.03

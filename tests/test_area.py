@@ -85,3 +85,19 @@ def test_bias_generator_and_pump_fit_under_cp():
     print(f"mim_cp {cp.width / 1000:.1f} um x {cp.height / 1000:.1f} um")
     assert max(box.width for box in boxes) <= cp.width
     assert sum(box.height for box in boxes) <= cp.height
+
+
+def test_comparator_fits_its_entry():
+    # Area table of the architecture: 2,750 um2 outside Cp, the two loads in the edge column
+    # going under it. The cell's full height counts beside the column, since the loads set it.
+    from terramp.blocks.cells import blocks
+    block = next(block for block in blocks() if block.name == "comparator")
+    cell, rows = block.draw()
+    box = cell.bbox()
+    total = box.width * box.height / 1e6
+    outside = rows.width * box.height / 1e6
+    print(f"comparator {box.width / 1000:.1f} um x {box.height / 1000:.1f} um, {total:.0f} um2 in all")
+    print(f"rows {rows.width / 1000:.1f} um x {rows.height / 1000:.1f} um; beside the loads' column "
+          f"({(box.width - rows.width) / 1000:.1f} um wide) {rows.width / 1000:.1f} um x {box.height / 1000:.1f} um, "
+          f"{outside:.0f} um2 against 2750 um2")
+    assert outside <= 2750.0
