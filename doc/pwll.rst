@@ -275,6 +275,9 @@ The offset sigma over 30 fixed-seed samples at tt is 2.36 mV against the own lim
 27.9 ns and 23.2 ns, which a chain of equal poles scales to 71 ns at the ramp's slope against
 the 93.8 ns of the bench.
 
+The comparator's layout and its figures after extraction, where it misses its delay and input
+charge rows, are given under "Layout of the cells".
+
 Bias generator
 --------------
 
@@ -1754,17 +1757,42 @@ times to about 10,640, 91 minutes, before the top cell's own DRC, LVS and extrac
 Layout of the cells
 -------------------
 
-The PWM core, the bias generator and the pump are drawn from their netlisted schematics by
-``python -m terramp blocks`` (``make blocks``), so a device size lives in the schematic only and
-LVS compares the layout with the same file. terramp/netlist.py reads build/spice/CELL.spice into
-devices (model, W, L, finger count, terminals) and subcell instances. terramp/blocks/draw.py
-places the MOS devices of one bulk net in a row inside their own tap ring, splits a device into
-fingers of at most 10 um, places the primitives (mirror_plvt_pwll, diffpair_plvt_ota, res_rbias,
-res_biasgen) from their own GDS and draws the OTA's Miller MiM on its own plate. Every row is
-wired on metal1 tracks in a channel above it, which takes the gates, and one below it, which takes
-sources, drains and bulks, through metal2 stubs; a net that reaches more than one channel is
-joined by a metal2 column right of the rows. Every net carries its schematic name on its track,
-and the ports are metal1 labels there. terramp/blocks/cells.py gives each cell's rows.
+The PWM core, the bias generator, the pump and the comparator are drawn from their netlisted
+schematics by ``python -m terramp blocks`` (``make blocks``), so a device size lives in the
+schematic only and LVS compares the layout with the same file. terramp/netlist.py reads
+build/spice/CELL.spice into devices (model, W, L, finger count, terminals) and subcell instances.
+terramp/blocks/draw.py places the MOS devices of one bulk net in a row inside their own tap ring,
+splits a device into fingers of at most 10 um, places the primitives (mirror_plvt_pwll,
+diffpair_plvt_ota, res_rbias, res_biasgen, diffpair_n_comp, res_cmpload) from their own GDS and
+draws the OTA's Miller MiM on its own plate. Every row is wired on metal1 tracks in a channel
+above it, which takes the gates, and one below it, which takes sources, drains and bulks, through
+metal2 stubs; a net that reaches more than one channel is joined by a metal2 column right of the
+rows. Every net carries its schematic name on its track, and the ports are metal1 labels there.
+terramp/blocks/cells.py gives each cell's rows.
+
+The comparator uses five more options of the drawer, which the other three cells leave off, so
+their Tcl and GDS are the same as before (compared before and after the change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Effect
+   * - ``edge``
+     - subcell instances stand in a column right of the rows and the columns, and join the first
+       row's lower channel, or the last row's upper channel when their ports are on top
+   * - ``orientation``
+     - an instance is mirrored left to right (``h``), its side ports then climbing a staircase on
+       its right, or turned upside down (``v``)
+   * - ``raised``
+     - a ring is drawn against the top of a taller row, so that its gates reach the upper channel
+       by short stubs
+   * - ``left``
+     - the tracks of the named ports run to the cell's left edge, where their labels sit
+   * - ``beside``
+     - a net that reaches several channels is joined by a column among its own pins, at the x that
+       adds the least track and clears every other stub, crossed instance and column, and only
+       falls back to a column right of the rows where no such x exists
 
 .. list-table::
    :header-rows: 1
@@ -1791,6 +1819,15 @@ and the ports are metal1 labels there. terramp/blocks/cells.py gives each cell's
      - 119.3 x 39.4
      - 4,694, under Cp with the bias generator
      - VDD, VSS, VCONT, PGATE, IFLOOR, UPON, UPOFF, DNON, DNOFF, BUPON, BUPOFF, BDNON, BDNOFF
+   * - comparator
+     - the bias nfets (XMNB, XMT1, XMT2); the third stage's nfet mirror, the push nfet and the
+       NOR's nfets; the third stage's pfets, the push source and the NOR's pfets; the bias pfet,
+       the second stage's diode loads and the third stage's tail; diffpair_n_comp mirrored with
+       the second-stage pair raised beside it. The two res_cmpload stand upside down in the edge
+       column
+     - 52.5 x 83.75
+     - 4,397 in all, 2,393 beside the loads' column against 2,750
+     - VDD, VSS, INP, INN, ICN, ICP, RESET, B
 
 .. figure:: layout_pwm_core.png
 
@@ -1804,10 +1841,19 @@ and the ports are metal1 labels there. terramp/blocks/cells.py gives each cell's
 
    pump, drawn by ``make plots``.
 
+.. figure:: layout_comparator.png
+
+   comparator, drawn by ``make plots``. The two loads stand in the column on the right, the pair
+   at the top left.
+
 The areas are signoff's figures (``signoff run signoff/pwll.toml --only drc,lvs,pex``,
 2026-12-23). tests/test_area.py holds the bias generator and the pump, stacked, to Cp's footprint
 (123.9 um x 93.1 um; 82.9 um wide and 86.8 um high together) and lists pwm_core over its entry as
-a strict xfail. The mirror alone is 173 um wide and takes 8,951 um2, and the drawer gives every
+a strict xfail. It also holds the comparator to its entry of 2,750 um2 outside its two loads.
+The loads' column is 23.8 um wide and goes under Cp, and beside it the cell is 28.6 um wide over
+its full 83.6 um height (2,393 um2 by the drawer's box), of which the rows and their channels take
+28.6 um x 70.1 um (2,007 um2). The loads set the height, and the rows stand 13.5 um above the
+column's foot, because the loads' terminals meet the pair row's upper channel at the top. The mirror alone is 173 um wide and takes 8,951 um2, and the drawer gives every
 row two channels of one track per net, so pwm_core is almost twice its entry. The block's
 60,000 um2 limit is judged when the top cell is drawn; the stacked cap_mim_m3_2 over Cp is the
 plan's lever if it is needed.
@@ -1823,7 +1869,39 @@ and 6.0 fF (Magic's extraction of the cell alone, all coupling counted). The 20 
 reads 7 ns to 17 ns after extraction at the CI corners, against 7.5 ns to 10.8 ns on the
 schematic ("Rows after extraction").
 
-DRC (Magic and KLayout decks), LVS and extraction are clean for the three cells in
+The comparator keeps to li1, metal1 and metal2, with its primitives (tests/test_blocks.py), so
+that its loads can go under Cp. Its inputs INP and INN leave at the left edge, which faces the
+Cramp array, and the internal ramp reaches INP (XCMP in xschem/pwll.sch). The first stage's
+outputs O1M and O1P, which the lock bench gives nodesets, carry labels, like every other net of
+the cell. The 3.2 Mohm loads drive O1M and O1P, so every femtofarad there costs about 3 ns of
+delay. diffpair_n_comp is therefore mirrored, so that its drains leave on the side that faces the
+loads, the loads stand upside down with their terminals in the pair row's upper channel, and the
+second-stage pair (XMI2A, XMI2B) is raised beside the diffpair, so that O1M and O1P each stay in
+one channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port or label
+     - Layer
+     - Place from the cell's lower-left corner (um)
+   * - INP, INN
+     - metal1
+     - 0.0, 82.1 and 0.0, 81.5, on the left edge
+   * - VDD, VSS
+     - metal1
+     - 22.3, 83.3 and 22.9, 82.7, the pair row's upper channel
+   * - ICN, ICP
+     - metal1
+     - 2.7, 21.8 and 4.9, 45.1
+   * - RESET, B
+     - metal1
+     - 9.7, 32.3 and 9.0, 23.9
+   * - O1M, O1P (labels)
+     - metal1
+     - 20.5, 82.1 and 19.9, 81.5
+
+DRC (Magic and KLayout decks), LVS and extraction are clean for the four cells in
 ``signoff run signoff/pwll.toml --only drc,lvs,pex`` (2026-12-23).
 
 Rows after extraction
@@ -1942,6 +2020,128 @@ sixth of its current. The OTA bench now starts such a point again 10 uV higher, 
 at its operating point or at the start of its transient. tests/test_rbias_probe.py and
 tests/test_pump_bench.py run both on stand-in blocks just either side of their bounds.
 
+Comparator after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's rows at the five CI corners, on the schematic (``signoff sim signoff/pwll.toml
+comparator comparator_trip ramp_charge --schematic``) and on the extracted cell with c
+parasitics (the same without ``--schematic``), 2026-12-23. Each cell gives the schematic figure
+first. The delay is the longer of the bias generator's currents and the silicon drift's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - comparator_delay (<= 150 ns)
+     - 92.4, 236.4
+     - 110.8, 276.6
+     - 86.0, 220.0
+     - 88.1, 223.2
+     - 104.1, 262.9
+   * - comparator_offset (within 1 mV)
+     - 0.001, 0.091
+     - 0.003, 0.093
+     - -0.001, 0.071
+     - 0.004, 0.079
+     - -0.002, 0.081
+   * - comparator_offset_silicon (within 1 mV)
+     - 0.001, 0.090
+     - 0.003, 0.093
+     - -0.002, 0.068
+     - 0.003, 0.077
+     - -0.002, 0.089
+   * - comparator_offset_sigma (<= 3 mV, tt, 30 samples)
+     - 2.16, 2.24
+     -
+     -
+     -
+     -
+   * - comparator_hysteresis (within 0.5 mV)
+     - 0.101, 0.255
+     - 0.100, 0.279
+     - 0.092, 0.221
+     - 0.092, 0.223
+     - 0.100, 0.259
+   * - comparator_reset (<= 0.1 V)
+     - 7e-7, 6e-7
+     - 6e-9, 6e-9
+     - 4.0e-4, 3.3e-4
+     - 1.4e-5, 1.2e-5
+     - 7e-8, 6e-8
+   * - comparator_supply (<= 1.2 uA, tt)
+     - 0.972, 0.972
+     -
+     -
+     -
+     -
+   * - comparator_input_charge (34.6 fC to 44.6 fC)
+     - 39.60, 53.26
+     - 39.02, 52.65
+     - 40.69, 54.38
+     - 39.78, 53.37
+     - 39.55, 53.19
+
+The offset, offset sigma, hysteresis, reset and supply rows are met after extraction, and their
+pending rows are gone. The delay and the input charge are missed at every corner and stay in
+signoff/pending with these figures.
+
+The delay grows by about 145 ns at tt. The first stage's loads are 3.2 Mohm, so its outputs' time
+constant is about 3 ns for each femtofarad on O1M or O1P, and the drain wiring of
+diffpair_n_comp alone holds 14.0 fF on D1 (7.9 fF of it to the source bus) in the pair's own
+extraction. A run of benches/comparator.sp at tt on the schematic with only the pair's extracted
+netlist (rc) put in place of its generated subcircuit gave 154 ns, so the row cannot be met with
+this pair and this first stage whatever the cell's wiring does. The cell's own wiring adds about
+80 ns more. Six arrangements were drawn and run at tt with c parasitics, from 446 ns (the first
+draw, with every column right of the rows) to the 236 ns of the cell as built. In the cell
+as built O1M holds 21.6 fF and O1P 18.6 fF in all. In runs of the bench's deck at tt with the
+capacitors of some nets taken out of the extracted netlist, the delay fell to 157 ns without O1M and O1P, to 196 ns
+without O3, O4 and D3, and to 212 ns without the tail nodes S1, S2 and S3, so the first stage's
+outputs carry most of what is left.
+
+The input charge grows by about 13.7 fC. The gate buses of diffpair_n_comp hold 10.1 fF of INP in
+the pair's own extraction, 4.6 fF of it to INN, and the cell's INP wiring across the pair to the
+left edge adds 2.2 fF more. The RAMP trim is sized for the schematic's 39.6 fC (terramp/sizing.py),
+so when the top cell uses the laid-out comparator, the trim must be sized again from the extracted
+figure. Before the pair was mirrored its inputs left it on the left and INP read 51.3 fC at tt,
+but O1M and O1P then crossed the whole row and the delay read 322 ns.
+
+INP's wiring. tests/test_blocks.py finds from the top level's netlist that the internal ramp
+(RAMP_INT) reaches the comparator's INP, draws INP's tracks, stubs and vias of the comparator cell
+alone and extracts them with Magic, which gives 2.241 fF against the 2.251 fF that
+terramp/wiring.py computes from their merged metal1 and metal2 areas and perimeters and the
+nominal figures of the kit's Magic tech file (metal1 25.78 aF/um2 and 40.57 aF/um, metal2
+17.5 aF/um2 and 37.76 aF/um, metal2 counted only where no metal1 of the net lies under it). The
+test holds the ratio within 0.9 to 1.1. In the whole cell INP holds 13.2 fF, 6.4 fF of it to INN
+and 3.8 fF to VSS (the same test, Magic's extraction of the cell alone).
+
+At the nine corner crossings (``signoff sim signoff/crossings/pwll_cross.toml comparator
+comparator_trip ramp_charge``, with and without ``--schematic``, 2026-12-23) the extracted
+comparator misses two rows at every crossing and meets the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row missed
+     - Schematic
+     - Extracted
+     - Worst crossing
+   * - comparator_delay (<= 150 ns)
+     - 66.2 ns to 127.8 ns
+     - 174.4 ns to 314.9 ns
+     - ss_cold_rc_high (and its rdrift twin)
+   * - comparator_input_charge (34.6 fC to 44.6 fC)
+     - 38.9 fC to 40.5 fC
+     - 52.5 fC to 54.1 fC
+     - ff_hot_rc_low (and its rdrift twin)
+
+Of the rows met there, the offset read at most 0.098 mV (0.123 mV with the silicon drift, both at
+sf_cold), the hysteresis at most 0.288 mV (ss_cold_rc_high) and the reset at most 0.22 mV (fs_hot).
+
 Run time and parasitics
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1981,6 +2181,38 @@ c parasitics. The lock and startup benches hold the whole block, whose top cell 
 so they run on the schematic and their time does not change (lock at tt: 31.6 s on the
 schematic and 33.7 s in the same run set).
 
+The comparator's benches at tt, one at a time, in seconds of ``signoff sim CONFIG BENCH --corner tt
+--samples 0 -j 1`` (2026-12-23, on three cores of an eight-core machine shared with other runs).
+The rc runs took a copy of signoff/parts/pwll.toml without the comparator's ``parasitics = "c"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic
+     - rc
+     - c (kept)
+   * - comparator
+     - 11.1
+     - 35.7
+     - 13.3
+   * - comparator_trip
+     - 4.2
+     - 13.5
+     - 5.8
+   * - ramp_charge
+     - 2.3
+     - 7.9
+     - 3.7
+
+Each of the three ran 3.2 to 3.5 times as long on rc as on the schematic, so c was tried. Both
+were run at the five CI corners with the 30 mismatch samples (``signoff sim`` of the three
+benches with each configuration, 2026-12-23), and every figure agreed within a tenth of its
+row's limit. The largest differences were 0.17 ns of delay at sf_hot (a tenth is 15 ns),
+0.006 mV of hysteresis at fs_cold (0.05 mV), 0.005 mV of offset at fs_cold (0.1 mV), 0.0014 mV of
+offset sigma (0.3 mV), 0.001 fC of input charge (0.5 fC, a tenth of its 5 fC half-window) and
+0.12 mV at the reset (10 mV). The comparator is extracted with c parasitics.
+
 Vcont's wiring in the pump. tests/test_blocks.py draws Vcont's tracks, stubs and vias of the
 pump cell alone and extracts them with Magic: 15.21 fF, against 17.56 fF that the test computes
 from their metal1 and metal2 areas and perimeters with the kit's area (25.78 and 17.5 aF/um2) and
@@ -2008,7 +2240,7 @@ startup bench holds the whole block.
 Parts not built yet
 -------------------
 
-The layouts of the comparator, pd_logic and the top cell, the LEF, the drift and model benches,
+The layouts of pd_logic and the top cell, the LEF, the drift and model benches,
 the Verilog-A model and the DN companion of pump_switch_open on the layout are not built yet
 (the companion stands on the schematic as tests/test_startup_dn_open.py). These rules must hold
 there:
@@ -2022,3 +2254,6 @@ there:
   reaches them in the extracted netlist (design review T4).
 * pump_switch_open must also fail the start from below by the no-progress rule, which the boost
   would otherwise let rest just outside tb (A1).
+* The RAMP trim must be sized again from the extracted comparator's input charge (53.3 fC at tt
+  against the 39.6 fC it is sized for), and the comparator's loads go under Cp with the pump and
+  the bias generator.

@@ -1,6 +1,6 @@
 # terramp
 
-terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump with its acquisition boost (a second pair of pump branches of three times the pump current, switched once UP or DN has lasted a delay tb of about 1.15 us) and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows, and the startup bench judges the lock time from power-up, from below and from above. The PWM core, the bias generator and the pump are laid out as cells of their own and signed off on their extracted netlists. The layouts of the comparator, pd_logic and the top level, the drift and model benches, and the Verilog-A model are not built yet.
+terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump with its acquisition boost (a second pair of pump branches of three times the pump current, switched once UP or DN has lasted a delay tb of about 1.15 us) and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows, and the startup bench judges the lock time from power-up, from below and from above. The PWM core, the bias generator, the pump and the comparator are laid out as cells of their own and judged on their extracted netlists, where the comparator misses its delay and input charge rows (doc/pwll.rst, "Layout of the cells"). The layouts of pd_logic and the top level, the drift and model benches, and the Verilog-A model are not built yet.
 
 Every layout is drawn by Python that writes Magic 8.3 Tcl, and every block schematic is drawn in xschem 3.4 (xschem/), which `make` netlists into build/spice. Magic runs in batch, one run folder for each cell, and writes the GDS. Each generator also writes the SPICE subcircuit of its cell from the same parameters, without reading the layout, so LVS compares two independent views. Devices are repeated rather than multiplied (no `m=`), and dummies appear as shorted devices. Nothing that is built is committed.
 
@@ -111,11 +111,11 @@ Each of the two jobs runs under `python -m terramp.cputime run`, which samples i
 
 The resistor and pnp benches print raw figures, and `python -m terramp post-resistor` and `post-pnp` turn them into the judged figures against the generator's value and (kT/q) ln 8 at the corner's temperature.
 
-`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The PWM core, the bias generator and the pump are laid out, so their rows are judged on their extracted netlists. The block's top level (pwll), the comparator and pd_logic have no layouts yet, so their rows are judged on their schematics (as ROW/schematic items) with the extracted primitives around them.
+`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The PWM core, the bias generator, the pump and the comparator are laid out, so their rows are judged on their extracted netlists. The block's top level (pwll) and pd_logic have no layouts yet, so their rows are judged on their schematics (as ROW/schematic items) with the extracted primitives around them.
 
 ### Block cells
 
-`make blocks` (part of `make`) draws pwm_core, biasgen and pump from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. `make plots` draws each cell to doc/layout_CELL.png.
+`make blocks` (part of `make`) draws pwm_core, biasgen, pump and the comparator from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. A cell may also place such a column among the net's own pins where the rows leave room, stand subcell instances in an edge column right of the rows (the comparator's loads), mirror an instance left to right or turn it upside down, raise a small ring to the top of a taller row, and run chosen ports' tracks to the left edge. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. `make plots` draws each cell to doc/layout_CELL.png.
 
 | Bench | Set-up | Figures |
 |---|---|---|
