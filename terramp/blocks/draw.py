@@ -74,12 +74,11 @@ class Block:
     subcell instances in rows, the first row lowest, each left to right. Each row is wired in a
     channel above it (gates) and one below it (sources, drains and bulks), and nets that reach
     more than one channel are joined by columns right of the rows, or with beside by columns among
-    their own pins where the rows leave room. Subcell instances in edge stand
-    right of the columns on the first row's base, as tall as they are, and are wired in the first
-    row's lower channel, or with their ports on top (drawn upside down, orientation "v") on the last
-    row's top beside the last row's upper channel. An instance with orientation "h" is mirrored left
-    to right, its side ports climbing a staircase on its right. The nets in left run their tracks
-    to the left edge of the cell."""
+    their own pins where the rows leave room. Subcell instances in edge stand right of the
+    columns, as tall as they are, on the first row's base and wired in its lower channel, or, with
+    their ports on top (orientation "v", upside down), level with the last row's top and wired in
+    its upper channel. An instance with orientation "h" is mirrored left to right, its side ports
+    climbing a staircase on its right. The nets in left run their tracks to the cell's left edge."""
 
     name: str
     rows: list[list]
@@ -428,8 +427,8 @@ def place_beside(rows: list[list[Placed]], pins: dict, reached: dict, nets: list
         candidates = set(every)
         for start, stop in blocked:
             candidates |= {snap(start - 5), snap(stop + 5)}
-        start = min(part.box.x0 for row in rows for part in row)
-        free = [x for x in candidates if start <= x <= right and not any(a <= x <= b for a, b in blocked)]
+        leftmost = min(part.box.x0 for row in rows for part in row)
+        free = [x for x in candidates if leftmost <= x <= right and not any(a <= x <= b for a, b in blocked)]
         if not free:
             continue
 
@@ -480,6 +479,7 @@ class Channels:
         # move the edge column's pins right of the columns, into the channel they join
         self.edge_x = right + MARGIN + len(several) * COLUMN_PITCH
         pins[joined] = pins[joined] + [Pin(pin.net, pin.x + self.edge_x, pin.y, pin.side) for pin in edge_pins]
+
         # a left track ends where an n-well ring's well may reach
         start = min(part.box.x0 for row in rows for part in row) - r.NWELL_ENCLOSURE
 
