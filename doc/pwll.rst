@@ -1849,14 +1849,15 @@ their Tcl and GDS are the same as before (compared before and after the change).
 The areas are signoff's figures (``signoff run signoff/pwll.toml --only drc,lvs,pex``,
 2026-12-23). tests/test_area.py holds the bias generator and the pump, stacked, to Cp's footprint
 (123.9 um x 93.1 um; 82.9 um wide and 86.8 um high together) and lists pwm_core over its entry as
-a strict xfail. It also holds the comparator to its entry of 2,750 um2 outside its two loads.
-The loads' column is 23.8 um wide and goes under Cp, and beside it the cell is 28.6 um wide over
-its full 83.6 um height (2,393 um2 by the drawer's box), of which the rows and their channels take
-28.6 um x 70.1 um (2,007 um2). The loads set the height, and the rows stand 13.5 um above the
-column's foot, because the loads' terminals meet the pair row's upper channel at the top. The mirror alone is 173 um wide and takes 8,951 um2, and the drawer gives every
-row two channels of one track per net, so pwm_core is almost twice its entry. The block's
-60,000 um2 limit is judged when the top cell is drawn; the stacked cap_mim_m3_2 over Cp is the
-plan's lever if it is needed.
+a strict xfail. The mirror alone is 173 um wide and takes 8,951 um2, and the drawer gives every
+row two channels of one track per net, so pwm_core is almost twice its entry. tests/test_area.py
+also holds the comparator to its entry of 2,750 um2 outside its two loads. The loads' column is
+23.8 um wide and goes under Cp, and beside it the cell is 28.6 um wide over its full 83.6 um
+height (2,393 um2 by the drawer's box), of which the rows and their channels take 28.6 um x 70.1
+um (2,007 um2). The loads set the height, and the rows stand 13.5 um above the column's foot,
+because the loads' terminals meet the pair row's upper channel at the top. The block's 60,000 um2
+limit is judged when the top cell is drawn; the stacked cap_mim_m3_2 over Cp is the plan's lever
+if it is needed.
 
 Floorplan rules that the cells keep. The pump and the bias generator use li1, metal1 and metal2
 only (tests/test_blocks.py), because they go under Cp. The pump's eight switch nfets sit in a
