@@ -10,7 +10,7 @@ import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
-CELLS = ("pwm_core", "biasgen", "pump", "boostdly", "pd_logic", "gaterow")
+CELLS = ("pwm_core", "biasgen", "pump", "comparator", "boostdly", "pd_logic", "gaterow")
 # pictures of a part of a cell: the first row of gate cells in pd_logic, with its channel
 PARTS = {"gaterow": ("pd_logic", ("tap1", "inv1", "nand2", "nor2", "nor3", "edgeff"), 24.0)}
 WIDTH = 900

@@ -114,7 +114,7 @@ def test_cell_widths_are_whole_sites():
 
 def pd_block(rows):
     return draw.Block("pd_logic", rows, generators=cells.generators("res_biasgen") | {"boostdly": cells.boostdly()},
-                      turned=("XR",))
+                      orientation={"XR": "90"})
 
 
 def test_gate_row_must_start_and_end_with_a_tap():

@@ -15,6 +15,16 @@ FOLLOWER = ["XMBT", "XMBA", "XMBB"]
 FOLLOWER_LOAD = ["XMBL1", "XMBL2"]
 SWITCH_NODES = ("XUP", "XDN", "XUPB", "XDNB")
 
+# The comparator's loads carry the first stage's output at 3.2 Mohm, so every femtofarad on O1M and
+# O1P costs about 3 ns of delay. The pair is mirrored so that its drains face the loads, which
+# stand upside down with their terminals in the pair row's upper channel, and the second-stage
+# inputs are raised beside the pair so that their gates reach that channel directly.
+COMPARATOR_BIAS = ["XMNB", "XMT1a", "XMT1b", "XMT1c", "XMT2a", "XMT2b", "XMT2c"]
+COMPARATOR_NFETS = ["XML3A", "XML3B", "XMCS", "XMNOR1N", "XMNOR2N"]
+COMPARATOR_PFETS = ["XMI3A", "XMI3B", "XMCSP", "XMNOR1P", "XMNOR2P"]
+COMPARATOR_LOADS = ["XMPB", "XML2A", "XML2B", "XMT3a", "XMT3b", "XMT3c"]
+SECOND_STAGE = ["XMI2A", "XMI2B"]
+
 
 def generators(*names: str) -> dict:
     return {name: sweep.by_name(name) for name in names}
@@ -32,7 +42,7 @@ def boostdly() -> Block:
     # right of them, D ran beside DB for 107 um and tb grew by a fifth.
     return Block("boostdly", [[Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"),
                                "XCT", "XR"]],
-                 generators=generators("res_boost"), ports_up=True, turned=("XR",), columns_in_gaps=True)
+                 generators=generators("res_boost"), ports_up=True, orientation={"XR": "90"}, columns_in_gaps=True)
 
 
 def stages() -> list[list]:
@@ -43,7 +53,7 @@ def stages() -> list[list]:
 def pd_logic() -> Block:
     return Block("pd_logic", [["XBU"], ["XBD"], [Gates(DETECTOR), Gates(OUTPUTS), Group("ntap", "VDD"),
                                                  Group("ptap", "VSS"), "XCD", "XR"]],
-                 generators=generators("res_biasgen") | {"boostdly": boostdly()}, turned=("XR",),
+                 generators=generators("res_biasgen") | {"boostdly": boostdly()}, orientation={"XR": "90"},
                  columns_in_gaps=True)
 
 
@@ -54,6 +64,13 @@ def blocks() -> list[Block]:
                         Group("ptap", "VSS", devices=PUMP_NFETS)],
                        [Group("ntap", "VDD", devices=FOLLOWER), Group("ptap", "VSS", devices=FOLLOWER_LOAD)]],
               near=SWITCH_NODES),
+        Block("comparator", [[Group("ptap", "VSS", devices=COMPARATOR_BIAS)],
+                             [Group("ptap", "VSS", devices=COMPARATOR_NFETS)],
+                             [Group("ntap", "VDD", devices=COMPARATOR_PFETS)],
+                             [Group("ntap", "VDD", devices=COMPARATOR_LOADS)],
+                             ["XPAIR", Group("ptap", "VSS", devices=SECOND_STAGE, raised=True)]],
+              generators=generators("diffpair_n_comp", "res_cmpload"), edge=["XRA", "XRB"], left=("INP", "INN"),
+              beside=True, orientation={"XPAIR": "h", "XRA": "v", "XRB": "v"}),
         Block("pwm_core", [["XMIR", "XRB", "XCC"], [Group("ntap", "VDD"), "XPAIR", Group("ptap", "VSS")]],
               generators=generators("mirror_plvt_pwll", "diffpair_plvt_ota", "res_rbias")),
     ]

@@ -1,6 +1,6 @@
 # terramp
 
-terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump with its acquisition boost (a second pair of pump branches of three times the pump current, switched once UP or DN has lasted a delay tb of about 1.15 us) and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows, and the startup bench judges the lock time from power-up, from below and from above. The PWM core, the bias generator and the pump are laid out as cells of their own and signed off on their extracted netlists. The layouts of the comparator, pd_logic and the top level, the drift and model benches, and the Verilog-A model are not built yet.
+terramp is a Python library of SKY130 analog layout primitives and the PVT-compensated ramp generator that is built from them. The ramp generator is a pulse-width-locked loop (PWLL) for a low-power single-slope converter. Its ramp duration is locked to half the REFCLK period and its height is set by VREF, so a second ramp on the same current mirror reaches VREF over process, supply and temperature. Release 0.1 holds the primitives. Of the ramp block, the sizing, the PWM core (the OTA, follower, Rbias and cascoded mirror), the comparator, the bias generator, the phase detector with the ramp logic, the charge pump with its acquisition boost (a second pair of pump branches of three times the pump current, switched once UP or DN has lasted a delay tb of about 1.15 us) and the block's top level are built and signed off on their schematics, and doc/pwll.rst describes them. The lock bench closes the loop and judges the specification's ramp time, converter peak, peak sigma and supply current rows, and the startup bench judges the lock time from power-up, from below and from above. The PWM core, the bias generator, the pump and the comparator are laid out as cells of their own and judged on their extracted netlists, where the comparator misses its delay and input charge rows (doc/pwll.rst, "Layout of the cells"). The layouts of pd_logic and the top level, the drift and model benches, and the Verilog-A model are not built yet.
 
 Every layout is drawn by Python that writes Magic 8.3 Tcl, and every block schematic is drawn in xschem 3.4 (xschem/), which `make` netlists into build/spice. Magic runs in batch, one run folder for each cell, and writes the GDS. Each generator also writes the SPICE subcircuit of its cell from the same parameters, without reading the layout, so LVS compares two independent views. Devices are repeated rather than multiplied (no `m=`). Dummies are drawn but left out of the subcircuits: shorted to the bulk or the bottom plate they carry no current, signoff's LVS drops shorted dummies, and in the closed-loop benches they cost as much to evaluate as working devices (14 res_xhigh_po bodies of 52, 10 transistors and 44 MiM units of the block). Nothing that is built is committed.
 
@@ -111,11 +111,11 @@ Each of the two jobs runs under `python -m terramp.cputime run`, which samples i
 
 The resistor and pnp benches print raw figures, and `python -m terramp post-resistor` and `post-pnp` turn them into the judged figures against the generator's value and (kT/q) ln 8 at the corner's temperature.
 
-`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The PWM core, the bias generator, the pump and pd_logic are laid out, so their rows are judged on their extracted netlists. The block's top level (pwll) and the comparator have no layouts yet, so their rows are judged on their schematics (as ROW/schematic items) with the extracted primitives around them.
+`signoff run signoff/pwll.toml` judges the ramp block against signoff/pwll.limits.toml at its five corners. Its cells, benches and own rows are in signoff/parts/pwll.toml, which every PWLL configuration includes. The PWM core, the bias generator, the pump, the comparator and pd_logic are laid out, so their rows are judged on their extracted netlists. The block's top level (pwll) has no layout yet, so its rows are judged on its schematic (as ROW/schematic items) with the extracted primitives around them.
 
 ### Block cells
 
-`make blocks` (part of `make`) draws pwm_core, biasgen and pump from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. A row may also be a run of gate cells, and an instance may be turned a quarter clockwise (the long resistors of pd_logic and boostdly lie along their rows). `make plots` draws each cell to doc/layout_CELL.png, and the start of pd_logic's first gate row to doc/layout_gaterow.png.
+`make blocks` (part of `make`) draws pwm_core, biasgen, pump, the comparator, boostdly and pd_logic from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. A cell may also place such a column among the net's own pins where the rows leave room, stand subcell instances in an edge column right of the rows (the comparator's loads), mirror an instance left to right or turn it upside down, raise a small ring to the top of a taller row, and run chosen ports' tracks to the left edge. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A row may also be a run of gate cells, an instance may be turned a quarter clockwise (the long resistors of pd_logic and boostdly lie along their rows), and a net that stays in one row may be joined by a column in a gap of that row. A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. `make plots` draws each cell to doc/layout_CELL.png, and the start of pd_logic's first gate row to doc/layout_gaterow.png.
 
 The gate cells inv1, nand2, nor2, nor3 and edgeff and the tap cell tap1 are drawn by terramp/blocks/gates.py from their own schematics, 4.0 um high on a 0.46 um site (terramp_core), with VDD and VSS rails on metal1 that join by abutment, li1 inside the gates and metal1 pads for their pins. edgeff holds its six gates in one cell and joins them on metal2 tracks inside it, and its ports leave from pads above those tracks. The build writes a LEF abstract of each to build/lef/ with the site in build/lef/site.lef. tap1 ties the n-well and the substrate and holds a small decoupling nfet (gate on VDD), because signoff's LVS refuses an analog cell with no device; pd_logic and boostdly place their taps as instances of their schematics, so that the layout and the schematic hold the same decoupling nfets. `python -m terramp.truth CELL ...` simulates each gate cell's truth table at tt from its extracted netlist (build/extracted/, from `signoff extract`), every input vector in Gray order and edgeff's clear, arm and set sequence, and fails on an output off its rail by more than a tenth of VDD, or on a missing or garbled figure.
 
