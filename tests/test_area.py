@@ -64,8 +64,8 @@ def test_sub_block_primitives_fit_their_entry(block):
 # block cells against their entries: pwm_core has its own, and the bias generator and the pump
 # go under Cp, stacked
 def block_box(name):
-    from terramp.blocks.cells import blocks
-    block = next(block for block in blocks() if block.name == name)
+    from terramp.blocks.cells import stages
+    block = next(block for stage in stages() for block in stage if block.name == name)
     return block.layout().bbox()
 
 
@@ -87,15 +87,9 @@ def test_bias_generator_and_pump_fit_under_cp():
     assert sum(box.height for box in boxes) <= cp.height
 
 
-def drawn_box(name):
-    from terramp.blocks.cells import stages
-    block = next(block for stage in stages() for block in stage if block.name == name)
-    return block.layout().bbox()
-
-
 @pytest.mark.xfail(strict=True, reason="pd_logic takes 24,612 um2 against 6,000 um2 in the plan's cell table")
 def test_pd_logic_fits_its_entry():
-    box = drawn_box("pd_logic")
+    box = block_box("pd_logic")
     area = box.width * box.height / 1e6
     print(f"pd_logic {box.width / 1000:.1f} um x {box.height / 1000:.1f} um, {area:.0f} um2 against 6000 um2")
     assert area <= 6000.0

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import netlist as schematic
 from ..layout.tcl import Box, Cell, LayoutError
-from .draw import via
+from .draw import Pin, via
 
 SITE = "terramp_core"
 SITE_WIDTH = 460
@@ -41,16 +41,6 @@ PORT_PAD = (2930, 3270)
 TRACKS = (820, 1280, 1740, 2200, 2660)
 TRACK_HALF = 130
 SUPPLIES = ("VDD", "VSS")
-
-
-@dataclass
-class Pin:
-    """Where a channel reaches a port of a row cell: a metal1 pad at (x, y)."""
-
-    net: str
-    x: int
-    y: int
-    side: str
 
 
 @dataclass
