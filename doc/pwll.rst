@@ -1754,6 +1754,24 @@ times to about 10,640, 91 minutes, before the top cell's own DRC, LVS and extrac
   (the plan's fifth lever): the pd bench and its planted case take 923 CPU-seconds, and its
   power-up cases repeat what the startup bench judges.
 
+The fresh-clone CI of 7507561 (the last commit of these levers) passed on two cores in 4,055 s
+(67.6 min) of wall time and 7,651 CPU-seconds, with pytest at 1,226 s, pwll spec at 3,026 s
+(5,020 CPU-s) and pwll faults at 950 s (1,620 CPU-s). Five to eight other simulations ran on the
+machine's other cores throughout, and the CPU-seconds of the same work grew with them (6,943 in
+the run of 50a56db, with fewer beside it), so this time measures a loaded machine more than the
+change. The CI service ran the same commit in 1,466 s.
+
+A lever found since: the primitives' subcircuits carried their shorted dummies, which signoff's
+LVS drops and every closed-loop run evaluated (14 of the block's 52 res_xhigh_po bodies, 10
+transistors and 44 MiM units). The subcircuits now leave them out (design review N29); the lock
+bench at tt and the start from above at tt give the same figures as before. By the profile's
+shares (res_xhigh_po bodies about 46% of device evaluation, device evaluation about three
+quarters of a run) the bodies alone should save about 9% of a closed-loop period. Timed runs of
+one lock search before and after, five pairs on one core of the loaded machine, spread by more
+than the change (22 s to 28 s for each), so no measured saving is given. The tap cells of
+pd_logic and boostdly add 14 decoupling nfets to the block's 277 other transistors (design
+review N28).
+
 Layout of the cells
 -------------------
 
