@@ -409,7 +409,11 @@ as built. Its findings are T1 to T5.
        -0.04% to +0.02%), the 35 fF less 65 fF difference at tt against the hand calculation
        within 0.05% and a 65 fF build that adds 15 fF and keeps its ports
        (tests/test_lock_bench.py and tests/test_ramp_trim.py), and the comparator_input_charge
-       row at every corner.
+       row at every corner. On the extracted comparator (2026-12-23) the input takes 52.6 fC to
+       54.4 fC at the CI corners, past the row's 44.6 fC: the pair's gate buses hold 10.1 fF of
+       INP and the cell's INP wiring 2.2 fF more (tests/test_blocks.py holds that wiring within
+       a tenth of the hand calculation). The row stays open, and the trim must be sized again
+       from the extracted comparator when the top cell uses it.
    * - T3, the startup-against-lock comparison could not agree within 0.05%
      - A startup case stops ten periods after it enters the 1% band, about 0.48% from the
        equilibrium at a contraction of 0.929.
