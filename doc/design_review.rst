@@ -904,7 +904,9 @@ and the model that test the rest are later parts.
        layouts still match (signoff extract of res_rbias, mirror_plvt_pwll, mim_cramp and
        diffpair_n_comp, and the CI run).
      - The lock bench at tt and the start from above at tt gave the same figures before and
-       after (loop_factor 0.930006, 31 periods, start 0.1205 mV).
+       after (loop_factor 0.930006, 31 periods, start 0.1205 mV). The converter_mirror_wide
+       patch edited the dummy lines and no longer applied (the faults check of the fresh-clone
+       CI of 6187c77 stopped on it); it was made again.
    * - N30, pd_forced_fb no longer applied after the tap instances were added
      - The patch's last hunk had the end of xschem/pd_logic.sch as its context, and the tap
        instances appended there made it fail, which would have voided both pd_forced_fb faults.
