@@ -50,9 +50,10 @@ build/.blocks: build/.layouts $(NETLISTS)
 geometry: layouts
 	$(PY) -m terramp geometry --sweep build/gds
 
-# pictures of the block cells for the documents, committed with them
+# pictures of the block cells and the floorplan for the documents, committed with them
 plots: blocks
 	$(PY) -m terramp.plots --gds build/gds --out doc
+	$(PY) -m terramp.floorplan --gds build/gds --spice build/spice --out doc
 
 # each check's process tree is sampled for its CPU time (terramp/cputime.py)
 CPU = $(PYTHON) -m terramp.cputime run --out

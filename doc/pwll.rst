@@ -2442,6 +2442,42 @@ agreed within a tenth of every limit at the five CI corners: the largest differe
 0.01 us), 0.48 ns in the blanking (15 ns) and 0.0020 us in tb (0.075 us). pd_logic and boostdly
 are extracted with c.
 
+Floorplan of the top cell
+-------------------------
+
+The top cell is floorplanned on paper before it is drawn. terramp/floorplan.py reads the box of
+every cell and the place of each of its ports from the cell's GDS (the first label of the port's
+name), takes the nets between the cells from build/spice/pwll.spice, and places the cells in two
+rows with a 5 um channel between neighbours and a 3 um ring at the boundary for the pins and the
+outer straps. ``make plots`` writes the tables below to doc/floorplan.rst and a sketch to
+doc/floorplan.png, which places each cell's own GDS at its place and outlines every box.
+
+* The lower row holds pwm_core, turned so that its mirror row is on top, and pd_logic.
+* The upper row holds the comparator, mim_cramp and mim_cp. mim_cramp is turned a quarter so
+  that both ramp nodes leave on its lower edge, above the mirror row, and the comparator stands
+  left of the array beside the internal ramp node (T1) and the VREF pin.
+* mim_cp covers the pump and the bias generator and stands above pd_logic, so that the eight
+  pump controls run only between pd_logic and the pump, away from the array.
+* The reset switches (each a single nfet in a ptap ring, the box of ring_ptap_small) and the
+  trim stand in the strip under the comparator and under mim_cp, at the array's lower corners.
+* The ramp wires are routed at the length of the longer one, so that both ramp nodes carry the
+  same metal4. Of the two turns of pwm_core that put its mirror row on top, the floorplan keeps
+  the smaller plan, and of two as large the one with the shorter ramp wires.
+
+The pins sit on the edge nearest the centre of the ports they reach. The wire length of a net is
+half the perimeter of the box round its ports and pin.
+
+.. include:: floorplan.rst
+
+With the cells as drawn at main the floorplan takes 437.3 um x 261.6 um, 114,387 um2 (``make
+plots``, 2026-12-23, on the build of the fresh-clone CI of 3d96e85), about twice the 54,000 um2
+that the plan's area table aims at and over the 60,000 um2 limit. With every cell that is over
+its entry scaled to it, at its own aspect ratio, the same floorplan takes 59,356 um2, still over
+54,000 um2, because the cells' own aspect ratios leave about 5,000 um2 of empty corners beyond
+the channels. The lever table names the saving of each cell brought to its entry alone. The
+largest is pd_logic (37,018 um2), whose boost delays spend two 200 um rows on their resistors.
+tests/test_area.py holds the floorplan to 54,000 um2 as a listed miss.
+
 Parts not built yet
 -------------------
 
