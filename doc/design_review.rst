@@ -436,8 +436,9 @@ as built. Its findings are T1 to T5.
      - Built. Both start cases run with VDD up and their state set through the
        operating point (.ic without uic), and the power-up case ramps VDD and REFCLK and must
        show UP for 90% of the high half and the bias started. On the extracted pd_logic
-       the pd bench's two power-up instances (DN set with REFCLK low, UP set with REFCLK
-       high) give the full UP and DN widths at the five CI corners (pd_width, 2026-12-23).
+       the two power-up instances of the pd benches (DN set with REFCLK low, UP set with
+       REFCLK high) give the full UP and DN widths at the five CI corners (pd_width,
+       2026-12-23, and pd_edge_width, which holds them since the split of the pd bench).
        pd_logic labels PHI, PHIB, UFQB and DFQB on its tracks and the UP flip-flop's ARM
        and ARMB as XFU.ARM and XFU.ARMB on the flip-flop's metal2 tracks, and
        tests/test_gates.py finds them in signoff's extraction (as xfu_arm and xfu_armb).

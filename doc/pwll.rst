@@ -457,10 +457,12 @@ two behavioural elements in ngspice: with res_biasgen in both delays the pd benc
 
 ``benches/pd.sp`` drives REFCLK and B and integrates UPON and DNON over each period. The cases
 are FB 3 us early, 3 us late, missing, 50 ns after the falling edge and held high for 1 us, so
-that it outlasts CLR at every corner, and 2 us after the falling edge, and four
-more instances that power up with the UP or the DN flip-flop set, with REFCLK high or low, and
-no FB. A second instance takes FB 0.5 us early and 0.5 us late, both under tb, and a period with
-no FB while OVERRIDE is high. The bench prints tb from the first 3 us DN and from the first 3 us
+that it outlasts CLR at every corner, and 2 us after the falling edge. ``benches/pd_edge.sp``
+holds the other cases on instances of their own: one takes FB 0.5 us early and 0.5 us late,
+both under tb, and a period with no FB while OVERRIDE is high, and two power up with the UP or
+the DN flip-flop set, in the REFCLK phases that the startup bench does not start in, and no
+FB. Its rows are pd_edge_width and pd_edge_boost, with the limits of pd_width and pd_boost. The
+benches print tb from the first 3 us DN and from the first 3 us
 UP, and the widths of BOOST_UP and BOOST_DN in each of those cases against the case's pulse less
 tb (3 us less tb, the high half less tb when FB is missing) or against none (the other sense,
 the 0.5 us pulses and OVERRIDE). Each case defines its UP and DN widths, and in
@@ -470,7 +472,19 @@ width lies within -1.0 ns to +10.9 ns of them at the CI corners, against an own 
 crossings (2026-12-22, with the boost). The largest errors are at the hot corners, where an off output sits about 0.15 mV
 above VSS by leakage, which the integral over a window of about 100 us counts as about 8 ns. The planted fault
 tests/faults/pd_forced_fb.patch takes the falling-edge clear off and forces an FB edge on
-overflow, and the power-up cases must then fail.
+overflow, and pd_width must then fail (in the fresh-clone CI of 3d96e85 the early DN read 47 us
+long at tt and the late UP 3 us short).
+
+The four instances ran in one deck until the cases were split. Every instance is evaluated at
+every time point of a run and each brings its own edges, so the four together cost more than
+the two decks apart: at tt, one thread on an idle core, 142.6 s of CPU for the one deck against
+25.6 s for pd.sp and 65.6 s for pd_edge.sp (2026-12-23, the run folders of ``signoff sim
+signoff/pwll.toml pd --corner tt`` on the extracted pd_logic of 3d96e85, run again with
+``/usr/bin/time``). The planted case pd_forced_fb, which pd_width catches, then runs pd.sp
+alone. Against the one deck of the fresh-clone CI of 3d96e85, the split decks (``signoff sim``
+of pd and pd_edge at the five CI corners on the same tree) gave every one of the 34 figures:
+the UP and DN widths within 0.04 ns, the boost widths within 0.18 ns, tb within 0.5 ns and the
+blanking within 1.04 ns, each less than a tenth of its row's margin.
 
 The bench steps at most 100 ns. Runs of it before the boost at tt, ss_cold and ff_hot with time
 steps of 20 ns, 50 ns and 200 ns (2026-12-22, outside CI) gave every width error within 0.02 ns
