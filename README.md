@@ -115,7 +115,7 @@ The resistor and pnp benches print raw figures, and `python -m terramp post-resi
 
 ### Block cells
 
-`make blocks` (part of `make`) draws pwm_core, biasgen, pump, the comparator, boostdly and pd_logic from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. A cell may also place such a column among the net's own pins where the rows leave room, stand subcell instances in an edge column right of the rows (the comparator's loads), mirror an instance left to right or turn it upside down, raise a small ring to the top of a taller row, and run chosen ports' tracks to the left edge. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A row may also be a run of gate cells, an instance may be turned a quarter clockwise (the long resistors of pd_logic and boostdly lie along their rows), and a net that stays in one row may be joined by a column in a gap of that row. A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. `make plots` draws each cell to doc/layout_CELL.png, and the start of pd_logic's first gate row to doc/layout_gaterow.png.
+`make blocks` (part of `make`) draws pwm_core, biasgen, pump, the comparator, boostdly and pd_logic from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. A cell may also place such a column among the net's own pins where the rows leave room, stand subcell instances in an edge column right of the rows (the comparator's loads), mirror an instance left to right or turn it upside down, raise a small ring to the top of a taller row, and run chosen ports' tracks to the left edge. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A row may also be a run of gate cells, an instance may be turned a quarter clockwise (the long resistors of pd_logic and boostdly lie along their rows), and a net that stays in one row may be joined by a column in a gap of that row. A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. `make plots` draws each cell to doc/layout_CELL.png, the start of pd_logic's first gate row to doc/layout_gaterow.png, and the floorplan of the top cell to doc/floorplan.png with its tables in doc/floorplan.rst (`python -m terramp.floorplan`, which reads every cell's box and port labels from its GDS and the nets between the cells from build/spice/pwll.spice).
 
 The gate cells inv1, nand2, nor2, nor3 and edgeff and the tap cell tap1 are drawn by terramp/blocks/gates.py from their own schematics, 4.0 um high on a 0.46 um site (terramp_core), with VDD and VSS rails on metal1 that join by abutment, li1 inside the gates and metal1 pads for their pins. edgeff holds its six gates in one cell and joins them on metal2 tracks inside it, and its ports leave from pads above those tracks. The build writes a LEF abstract of each to build/lef/ with the site in build/lef/site.lef. tap1 ties the n-well and the substrate and holds a small decoupling nfet (gate on VDD), because signoff's LVS refuses an analog cell with no device; pd_logic and boostdly place their taps as instances of their schematics, so that the layout and the schematic hold the same decoupling nfets. `python -m terramp.truth CELL ...` simulates each gate cell's truth table at tt from its extracted netlist (build/extracted/, from `signoff extract`), every input vector in Gray order and edgeff's clear, arm and set sequence, and fails on an output off its rail by more than a tenth of VDD, or on a missing or garbled figure.
 
@@ -126,7 +126,8 @@ The gate cells inv1, nand2, nor2, nor3 and edgeff and the tap cell tap1 are draw
 | benches/comparator.sp | the comparator from the bias generator, and a copy at the bias currents that the bias resistor's silicon drift gives, on a 20 mV/us ramp | delay_ns, reset_b_v, supply_ua |
 | benches/comparator_trip.sp | the same two comparators on a 0.25 mV/us ramp, also over 30 mismatch samples | offset_mv, offset_silicon_mv, hysteresis_mv |
 | benches/bias.sp | the bias generator from VDD ramped in 10 us out of its zero-current state | supply_ua, and from `python -m terramp post-bias` start_us and each output current |
-| benches/pd.sp | pd_logic with REFCLK and B from the bench, in twelve cases on two instances and two power-up instances (DN set with REFCLK low, UP set with REFCLK high; the startup bench holds the other two pairings at every corner), 0.5 us and 3 us pulses among them | width_error_us of UP and DN in each case, blanking_ns, tb_us from UP and from DN, boost_error_us of BOOST_UP and BOOST_DN in each case |
+| benches/pd.sp | pd_logic with REFCLK and B from the bench on one instance: FB 3 us early, 3 us late, missing, 50 ns after the falling edge and held for 1 us, and 2 us after it | width_error_us of UP and DN in each case, blanking_ns, tb_us from UP and from DN, boost_error_us of BOOST_UP and BOOST_DN in each case |
+| benches/pd_edge.sp | the other cases of pd_logic on instances of their own, so that they do not share the first instance's time points: 0.5 us pulses of either sense and a period with OVERRIDE high, and two power-up instances (DN set with REFCLK low, UP set with REFCLK high; the startup bench holds the other two pairings at every corner) | width_error_us and boost_error_us of each case |
 | benches/pump.sp | the pump on the PWM core and the bias generator, Vcont held at 0.24 V, 0.62 V and 0.92 V | up_na, dn_na, mismatch_pct, up_charge_fc, dn_charge_fc, pair_error_ns, leakage_pa, override_rbias_v, boost_up_na, boost_dn_na, boost_error_pct (against 4 Ip of its sense), vdum_offset_mv during each boosted pulse; an operating point whose Rbias top lies more than 0.1 V from Vcont is solved again from 10 uV higher, and the bench stops after three such points |
 | benches/lock.sp | the whole block (pwll), one-period closed-loop runs from a preset Vcont, a secant search for the Vcont whose change over a period is zero; its nodesets are benches/lock_nodesets.inc. A mismatch sample starts where the typical run locked and takes its first step with the typical loop_factor (benches/lock_typical.inc, written by `make lock-typical`), and prints no loop_factor when its first run already lies within the search's 100 uV | ramp_time_error_pct, peak_error_pct, supply_current_ua, vcont_v, loop_factor, widest_pulse_ns (the longer of the UP and DN time of the locked period) |
 | benches/startup.sp | the whole block, one case a run, chosen by the parameter case: 0 the start from below (Vcont 0 V, DN set, REFCLK high), 1 the start from above (Vcont 0.3 V above the lock value at its first FB, UP set, REFCLK low), each until ten periods in a row hold the ramp time within 1%, an early stop, or 200 periods, and 2 a power-up with VDD and REFCLK ramped in 10 us. The locked rows startup_lock and lock_time give no case and judge the start from below; startup_lock_above, startup_start and the power-up rows give theirs with `at`, so signoff runs the three cases side by side | powerup_up_pct and powerup_bias_mv (case 2), floor_stop_mv, start_v, lock_periods and lock_time_ms (periods times 100 us, printed only when the case locked) of cases 0 and 1, start_error_mv of case 1 |
