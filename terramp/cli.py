@@ -50,17 +50,18 @@ def _cells(args) -> int:
 def _geometry(args) -> int:
     from . import geometry
     if args.sweep:
-        if args.gds or args.fingers or args.ring or args.mim or args.pnp:
+        if args.gds or args.fingers or args.ring or args.mim or args.stacked or args.pnp:
             print("terramp geometry: --sweep takes no files or check flags", file=sys.stderr)
             return 2
         status = 0
-        for kind in ("fingers", "ring", "mim", "pnp"):
+        for kind in ("fingers", "ring", "mim", "mim_stacked", "pnp"):
             paths = [str(Path(args.sweep) / f"{generator.name}.gds")
                      for generator in sweep.PRIMITIVES if kind in generator.checks]
             if paths:
                 print(f"== {kind}: {len(paths)} cells", flush=True)
                 status |= geometry.main(argparse.Namespace(
-                    gds=paths, fingers=kind == "fingers", ring=kind == "ring", mim=kind == "mim",
+                    gds=paths, fingers=kind == "fingers", ring=kind == "ring",
+                    mim=kind in ("mim", "mim_stacked"), stacked=kind == "mim_stacked",
                     pnp=kind == "pnp", tolerance_nm=args.tolerance_nm))
         return status
     if not args.gds:
@@ -156,6 +157,8 @@ def main(argv: list[str] | None = None) -> int:
     geometry.add_argument("--fingers", action="store_true", help="pair every finger about the common centre")
     geometry.add_argument("--ring", action="store_true", help="require one closed guard ring")
     geometry.add_argument("--mim", action="store_true", help="centre every MiM group on the common centre")
+    geometry.add_argument("--stacked", action="store_true",
+                          help="with --mim, check both MiM layers (capm and capm2) of a stacked array")
     geometry.add_argument("--pnp", action="store_true", help="centre the eight pnp emitters on the single one")
     geometry.add_argument("--tolerance-nm", type=float, default=None)
     geometry.set_defaults(run=_geometry)

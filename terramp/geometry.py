@@ -16,9 +16,15 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "via4": (71, 44), "m5": (72, 20), "capm2": (97, 44),
 }
 TEXTS = {"li": [(67, 5), (67, 16)], "m1": [(68, 5), (68, 16)], "m2": [(69, 5), (69, 16)],
-         "m3": [(70, 5), (70, 16)], "m4": [(71, 5), (71, 16)]}
+         "m3": [(70, 5), (70, 16)], "m4": [(71, 5), (71, 16)], "m5": [(72, 5), (72, 16)]}
+
+# The MiM layers with the metal under each. A capm unit's group is its own net (its top plate,
+# reached by via3 from metal4); a capm2 unit's top plate is reached by via4 from metal5, the
+# common net of a stacked array, so its group is the net of the metal4 plate under it.
+MIM_LAYERS = {"capm": ("m3", "top"), "capm2": ("m4", "bottom")}
 
 
 class GeometryError(Exception):
@@ -104,18 +110,24 @@ def _extract(layout, top):
     l2n.register(gate, "gate")
     l2n.register(sd, "sd")
 
-    # a via3 over a MiM top plate joins that plate, not metal3, to metal4
+    # a via3 over a MiM top plate joins that plate, not metal3, to metal4, and a via4 over an
+    # upper MiM plate joins it, not metal4, to metal5
     top_via = layers["via3"] & layers["capm"]
     plate_via = layers["via3"] - layers["capm"]
-    l2n.register(top_via, "top_via")
-    l2n.register(plate_via, "plate_via")
+    top_via4 = layers["via4"] & layers["capm2"]
+    plate_via4 = layers["via4"] - layers["capm2"]
+    for region, name in ((top_via, "top_via"), (plate_via, "plate_via"), (top_via4, "top_via4"),
+                         (plate_via4, "plate_via4")):
+        l2n.register(region, name)
     stack = [
         ("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"),
         ("mcon", "m1"), ("m1", "via1"), ("via1", "m2"), ("m2", "via2"), ("via2", "m3"),
         ("m3", "plate_via"), ("plate_via", "m4"), ("capm", "top_via"), ("top_via", "m4"),
+        ("m4", "plate_via4"), ("plate_via4", "m5"), ("capm2", "top_via4"), ("top_via4", "m5"),
     ]
-    regions = dict(layers, sd=sd, top_via=top_via, plate_via=plate_via)
-    del regions["via3"]
+    regions = dict(layers, sd=sd, top_via=top_via, plate_via=plate_via, top_via4=top_via4,
+                   plate_via4=plate_via4)
+    del regions["via3"], regions["via4"]
     for name, region in regions.items():
         l2n.connect(region)
     for lower, upper in stack:
@@ -224,45 +236,78 @@ def _pairs(points, centre):
     return cost[rows, columns]
 
 
-def check_mim(path: str | Path, tolerance_nm: float = TOLERANCE_NM) -> UnitReport:
-    """Every group of MiM units has its centroid on the common centre of all active units,
-    and each unit has a partner of its group at its point reflection."""
+def mim_units(l2n, regions, layout, path, layer: str) -> dict[str, list[tuple[float, float]]]:
+    """Centres in nm of the active units on one MiM layer, by group."""
     import klayout.db as db
 
-    layout, top = load(path)
-    l2n, regions, _ = _extract(layout, top)
+    if layer not in MIM_LAYERS:
+        raise GeometryError(f"{layer!r} is not a MiM layer; use one of {', '.join(MIM_LAYERS)}")
+    under, side = MIM_LAYERS[layer]
     dbu = layout.dbu * 1000.0
     groups: dict[str, list[tuple[float, float]]] = {}
-    for polygon in regions["capm"].merged().each():
+    for polygon in regions[layer].merged().each():
         box = polygon.bbox()
         point = db.DPoint((box.left + box.right) / 2, (box.bottom + box.top) / 2) * layout.dbu
-        plate = l2n.probe_net(regions["capm"], point)
-        bottom = l2n.probe_net(regions["m3"], point)
+        plate = l2n.probe_net(regions[layer], point)
+        bottom = l2n.probe_net(regions[under], point)
         if plate is None or bottom is None:
-            raise GeometryError(f"{path}: the MiM unit at ({point.x:.3f}, {point.y:.3f}) um has no "
+            raise GeometryError(f"{path}: the {layer} unit at ({point.x:.3f}, {point.y:.3f}) um has no "
                                 "top or bottom plate net")
         if plate.cluster_id == bottom.cluster_id:
             continue
-        groups.setdefault(_net_name(plate), []).append(((box.left + box.right) / 2 * dbu,
-                                                        (box.bottom + box.top) / 2 * dbu))
-    if not groups:
-        raise GeometryError(f"{top.name}: the cell holds no active MiM units")
-    every = np.array([point for points in groups.values() for point in points])
-    centre = every.mean(axis=0)
-    report = UnitReport(top.name, len(every), {name: len(points) for name, points in groups.items()},
-                        (float(centre[0]), float(centre[1])))
-    for name, points in sorted(groups.items()):
-        array = np.array(points)
-        offset = float(np.linalg.norm(array.mean(axis=0) - centre))
-        report.centroid_offsets[name] = offset
-        if offset > tolerance_nm:
-            report.problems.append(f"group {name}: its centroid lies {offset:.1f} nm from the common "
-                                   f"centre (tolerance {tolerance_nm:g} nm)")
-        worst = float(_pairs(array, centre).max())
-        report.worst_pair_nm = max(report.worst_pair_nm, worst)
-        if worst > tolerance_nm:
-            report.problems.append(f"group {name}: a unit's partner lies {worst:.1f} nm from its mirror "
-                                   f"image (tolerance {tolerance_nm:g} nm)")
+        group = _net_name(plate if side == "top" else bottom)
+        groups.setdefault(group, []).append(((box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu))
+    return groups
+
+
+def check_mim(path: str | Path, tolerance_nm: float = TOLERANCE_NM,
+              layers: tuple[str, ...] = ("capm",)) -> UnitReport:
+    """Every group of MiM units has its centroid on the common centre of all active units of
+    its layer, and each unit has a partner of its group at its point reflection. With both
+    layers of a stacked array, every group must also hold as many units on one as on the other."""
+    layout, top = load(path)
+    l2n, regions, _ = _extract(layout, top)
+    found = {layer: mim_units(l2n, regions, layout, path, layer) for layer in layers}
+    for layer, groups in found.items():
+        if not groups:
+            where = "" if layers == ("capm",) else f" on {layer}"
+            raise GeometryError(f"{top.name}: the cell holds no active MiM units{where}")
+
+    # a single layer keeps the plain group names
+    def key(group, layer):
+        return group if len(layers) == 1 else f"{group} on {layer}"
+
+    every = [point for groups in found.values() for points in groups.values() for point in points]
+    report = UnitReport(top.name, len(every),
+                        {key(group, layer): len(points) for layer, groups in found.items()
+                         for group, points in groups.items()}, (0.0, 0.0))
+    for layer, groups in found.items():
+        points_of_layer = np.array([point for points in groups.values() for point in points])
+        centre = points_of_layer.mean(axis=0)
+        if layer == layers[0]:
+            report.centre = (float(centre[0]), float(centre[1]))
+        for group, points in sorted(groups.items()):
+            name = key(group, layer)
+            array = np.array(points)
+            offset = float(np.linalg.norm(array.mean(axis=0) - centre))
+            report.centroid_offsets[name] = offset
+            if offset > tolerance_nm:
+                report.problems.append(f"group {name}: its centroid lies {offset:.1f} nm from the common "
+                                       f"centre (tolerance {tolerance_nm:g} nm)")
+            worst = float(_pairs(array, centre).max())
+            report.worst_pair_nm = max(report.worst_pair_nm, worst)
+            if worst > tolerance_nm:
+                report.problems.append(f"group {name}: a unit's partner lies {worst:.1f} nm from its mirror "
+                                       f"image (tolerance {tolerance_nm:g} nm)")
+
+    # the same units on both layers
+    if len(layers) > 1:
+        names = sorted({group for groups in found.values() for group in groups})
+        for group in names:
+            counts = {layer: len(found[layer].get(group, [])) for layer in layers}
+            if len(set(counts.values())) > 1:
+                text = ", ".join(f"{count} on {layer}" for layer, count in counts.items())
+                report.problems.append(f"group {group}: {text}")
     return report
 
 
@@ -392,6 +437,7 @@ def check_ring(path: str | Path) -> RingReport:
 def main(args) -> int:
     tolerance = args.tolerance_nm if args.tolerance_nm is not None else TOLERANCE_NM
     mim, pnp = getattr(args, "mim", False), getattr(args, "pnp", False)
+    layers = ("capm", "capm2") if getattr(args, "stacked", False) else ("capm",)
     if not (args.fingers or args.ring or mim or pnp):
         print("terramp geometry: give --fingers, --ring, --mim or --pnp", file=sys.stderr)
         return 2
@@ -416,7 +462,7 @@ def main(args) -> int:
             for wanted, check, what in ((mim, check_mim, "units"), (pnp, check_pnp, "emitters")):
                 if not wanted:
                     continue
-                units = check(path, tolerance)
+                units = check(path, tolerance, layers) if check is check_mim else check(path, tolerance)
                 offsets = ", ".join(f"{name} {offset:.1f} nm" for name, offset in units.centroid_offsets.items())
                 print(f"{units.cell}: {units.units} {what} in groups {units.groups}, centroid offsets "
                       f"{offsets}, worst partner offset {units.worst_pair_nm:.1f} nm "

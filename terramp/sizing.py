@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field, replace
 
+from .primitives.mimarray import STACK_TAB
 from .primitives.resistor import SHEET_OHM, segment_ohm
 
 # kit MiM area capacitance (F/um2) and width growth (um) at each cap corner
@@ -17,12 +18,20 @@ SHEET_CORNERS = {"typical": SHEET_OHM, "high": 2300.0, "low": 1700.0}
 RBIAS_WIDTH_UM = 0.35
 RBIAS_SEGMENTS = 6
 
-# Wiring of each Cramp group and of Cp as Magic extracts it: the metal4 tracks and buses over
-# the metal3 plate (mim_cramp reads 10.447 pF and 10.451 pF against 10.302 pF of units, mim_cp
-# 21.881 pF against 21.817 pF, benches/mim.sp at tt in the primitives sign-off run). Every row
+# Wiring of each Cramp group and of Cp as Magic extracts it. A stacked Cramp group's metal4
+# plates lie between the metal3 and metal5 sheets, which Magic counts beside the two MiM devices
+# (mim_cramp reads 10.415 pF and 10.421 pF against 9.887 pF of units; mim_cp 21.881 pF against
+# 21.817 pF; benches/mim.sp at tt, `signoff run signoff/primitives.toml` of 2026-12-23). Every row
 # is judged on the extracted netlist, so the loop is sized on these node values.
-CRAMP_WIRING_F = 0.147e-12
+CRAMP_WIRING_F = 0.531e-12
 CP_WIRING_F = 0.064e-12
+
+# Cramp of stacked units (a cap_mim_m3_2 over each cap_mim_m3_1) in whole columns of five, an
+# even number of columns a group, so that both groups share a centre and a cut of one fifth of
+# the internal group stays exact
+CRAMP_UNIT_UM = 8.75
+CRAMP_ROWS = 5
+CRAMP_TAB_UM = STACK_TAB / 1000
 
 TEMPERATURES_C = (-40.0, 27.0, 125.0)
 
@@ -35,9 +44,10 @@ RAMP_LOAD_WINDOW_F = (35e-15, 65e-15)
 # read 39.6 fC; tt, ss, ff, sf and fs at 27 C and 1.8 V lay between 39.3 fC and 39.9 fC.
 COMPARATOR_INPUT_CHARGE_C = 39.6e-15
 
-# Converter group (T2) less internal group (T1) of mim_cramp as Magic extracts its wiring
-# (148.4 fF against 144.2 fF, `signoff extract signoff/primitives.toml mim_cramp`)
-CRAMP_GROUP_SKEW_F = 4.2e-15
+# Converter group (T2) less internal group (T1) of mim_cramp as Magic extracts its wiring, the
+# converter group holding the columns beside the dummies (531.1 fF against 525.6 fF to VSS, the
+# substrate and the other group, `signoff extract signoff/primitives.toml mim_cramp` of 2026-12-23)
+CRAMP_GROUP_SKEW_F = 5.4e-15
 
 # The ramp switches and the mirror cascodes are the same devices on both ramps, so their
 # charge cancels. The trim is one cap_mim_m3_1 of the kit's smallest side or larger.
@@ -67,6 +77,15 @@ def mim_unit_f(unit_um: float, corner: str = "typical") -> float:
     return area_cap * (unit_um + growth) ** 2
 
 
+def stacked_unit_f(unit_um: float, corner: str = "typical") -> float:
+    """Capacitance of one stacked Cramp unit: the lower cap_mim_m3_1, longer by the strip that
+    holds its contact, and the square cap_mim_m3_2 over it, of the same area capacitance."""
+    if corner not in MIM_CORNERS:
+        raise SizingError(f"cap corner {corner!r} is not one of {', '.join(MIM_CORNERS)}")
+    area_cap, growth = MIM_CORNERS[corner]
+    return area_cap * (unit_um + growth) * (unit_um + CRAMP_TAB_UM + growth) + mim_unit_f(unit_um, corner)
+
+
 def square_grid(count: float) -> int:
     """The unit count nearest to count that fills a grid of r x r or r x (r + 1) units."""
     if count <= 0:
@@ -89,7 +108,7 @@ class Specification:
     crossover_fraction: float = 0.01
     pump_ratio: int = 20
     floor_a: float = 2e-9
-    cramp_unit_um: float = 10.0
+    cramp_unit_um: float = CRAMP_UNIT_UM
     cp_unit_um: float = 30.0
     cramp_wiring_f: float = CRAMP_WIRING_F
     cp_wiring_f: float = CP_WIRING_F
@@ -153,7 +172,7 @@ class Sizing:
         return RBIAS_SEGMENTS * segment_ohm(w, l, temp, SHEET_CORNERS[res])
 
     def cramp_value(self, cap: str = "typical") -> float:
-        return self.cramp_units * mim_unit_f(self.spec.cramp_unit_um, cap) + self.spec.cramp_wiring_f
+        return self.cramp_units * stacked_unit_f(self.spec.cramp_unit_um, cap) + self.spec.cramp_wiring_f
 
     def cp_value(self, cap: str = "typical") -> float:
         return self.cp_units * mim_unit_f(self.spec.cp_unit_um, cap) + self.spec.cp_wiring_f
@@ -228,9 +247,10 @@ def size(spec: Specification = Specification()) -> Sizing:
     period = 1 / spec.refclk_hz
     ramp_time = period / 2
 
-    # Cramp in whole groups of five units, so a cut of one fifth stays exact
-    unit = mim_unit_f(spec.cramp_unit_um)
-    cramp_units = max(5, 5 * round(spec.cramp_f / unit / 5))
+    # Cramp in pairs of whole columns
+    unit = stacked_unit_f(spec.cramp_unit_um)
+    step = 2 * CRAMP_ROWS
+    cramp_units = max(step, step * round(spec.cramp_f / unit / step))
     cramp_node = cramp_units * unit + spec.cramp_wiring_f
 
     # equations 5 to 8 at the nominal Vcont
@@ -264,8 +284,8 @@ def table(sizing: Sizing | None = None) -> str:
     low_si, high_si = sizing.vcont_range(silicon=True)
     rows = [
         ("REFCLK period T, ramp time T2", f"{sizing.period_s * 1e6:.0f} us, {sizing.ramp_time_s * 1e6:.0f} us"),
-        ("Cramp units per group", f"{sizing.cramp_units} of {spec.cramp_unit_um:g} um "
-                                  f"({sizing.cramp_units * mim_unit_f(spec.cramp_unit_um) * 1e12:.2f} pF)"),
+        ("Cramp units per group", f"{sizing.cramp_units} stacked units of {spec.cramp_unit_um:g} um "
+                                  f"({sizing.cramp_units * stacked_unit_f(spec.cramp_unit_um) * 1e12:.2f} pF)"),
         ("Cramp node with extracted wiring", f"{sizing.cramp_node_f * 1e12:.2f} pF"),
         ("Iramp = Ibias", f"{sizing.iramp_a * 1e6:.4f} uA"),
         ("Rbias (equation 7)", f"{sizing.rbias_ohm / 1e6:.4f} Mohm"),

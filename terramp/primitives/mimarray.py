@@ -25,6 +25,19 @@ BUS = 500
 BUS_GAP = 1000
 DUMMY_VIA = 320
 
+# Stacked units. The upper capacitor's metal4 plate encloses it by 0.14 um and other metal4 keeps
+# 1.34 um from it, so plates of neighbouring columns sit 1.22 um apart (1.2 um needed). The lower
+# capacitor reaches 0.72 um past the upper one on one side, where its contact lies clear of the
+# upper capacitor, because no via3 may lie under cap_mim_m3_2.
+STACK_SPACE = 1500
+STACK_TAB = 720
+STACK_ENCLOSURE = 140
+STACK_CONTACT = 1180
+STACK_EXIT = 1300
+TIE = 2200
+TIE_VIA3 = (280, 600)
+TIE_VIA4 = (820, 2000)
+
 
 @dataclass
 class MimArray:
@@ -46,6 +59,13 @@ class MimArray:
     column, and every column leaves through the same exit, T1 up and T2 down, so each group's
     wiring grows with its unit count. A single group has its centre contacts strapped along
     each row, and the rows are joined along the first column.
+
+    A stacked array puts a cap_mim_m3_2 over every cap_mim_m3_1, in parallel: metal3 and metal5
+    are sheets on the bottom net and each column of units shares one metal4 plate, the top plate
+    node of its group. Every ratio is then placed in whole columns, T1 plates rising to a bus
+    above the array and T2 plates falling to a bus below, by exits of one length. Its dummy ring
+    is the two outer columns, whose plates tie metal3 and metal5 together, because whole columns
+    already give every group the same units at the upper and lower edges.
     """
 
     name: str
@@ -57,9 +77,17 @@ class MimArray:
     dummy_ring: bool = True
     bottom: str = "VSS"
     device: str = "cap_mim_m3_1"
+    stacked: bool = False
     _grid: list | None = field(default=None, repr=False)
 
-    checks = ("mim",)
+    @property
+    def checks(self) -> tuple[str, ...]:
+        return ("mim_stacked",) if self.stacked else ("mim",)
+
+    def unit_nm(self) -> tuple[int, int]:
+        """Width and length of the lower capacitor of a unit; the upper one is square."""
+        unit = r.nm(self.unit_um, "unit_um")
+        return unit, unit + STACK_TAB if self.stacked else unit
 
     def groups(self) -> list[str]:
         return [f"T{index}" for index in range(1, len(self.ratio) + 1)]
@@ -76,6 +104,9 @@ class MimArray:
         if not UNIT_MIN <= unit <= UNIT_MAX:
             raise LayoutError(f"unit_um = {self.unit_um} um is outside the kit's {UNIT_MIN / 1000:g} um "
                               f"to {UNIT_MAX / 1000:g} um for one cap_mim_m3_1")
+        if self.stacked and unit + STACK_TAB > UNIT_MAX:
+            raise LayoutError(f"unit_um = {self.unit_um} um makes the lower capacitor of a stacked unit "
+                              f"{(unit + STACK_TAB) / 1000:g} um long, above the kit's {UNIT_MAX / 1000:g} um")
         if not 1 <= len(self.ratio) <= 2:
             raise LayoutError(f"ratio = {self.ratio} must have one or two groups")
         if any(isinstance(part, bool) or not isinstance(part, int) or part < 1 for part in self.ratio):
@@ -83,14 +114,20 @@ class MimArray:
         r.whole_number(self.unit_count, "unit_count")
         r.whole_number(self.rows, "rows")
         r.whole_number(self.columns, "columns")
-        if len(self.ratio) == 1 and self.dummy_ring:
+        if len(self.ratio) == 1 and self.dummy_ring and not self.stacked:
             raise LayoutError("a single group is strapped as one net on metal4, without a dummy ring; "
                               "set dummy_ring = False")
         if self.bottom in self.groups():
             raise LayoutError(f"bottom = {self.bottom!r} clashes with a top plate port")
 
         rows, columns = self.rows, self.columns
-        if self.dummy_ring:
+        if self.stacked:
+            if self.dummy_ring:
+                if columns < 3:
+                    raise LayoutError(f"the dummy columns of a stacked array need at least 3 columns; "
+                                      f"columns = {columns} leaves no room for them")
+                columns -= 2
+        elif self.dummy_ring:
             if rows < 3 or columns < 3:
                 raise LayoutError(f"a dummy ring needs at least 3 x 3 units; rows = {rows} and "
                                   f"columns = {columns} leave no room for it")
@@ -106,7 +143,13 @@ class MimArray:
                     if count % rows:
                         raise LayoutError(f"group {group} has {count} units, which do not fill whole "
                                           f"columns of the {rows}-row active grid")
-                order = centroid.place({group: count // rows for group, count in counts.items()}, 1)[0]
+                # in a stacked array the last group takes the outer columns, beside the dummies, so
+                # that the converter group of mim_cramp carries the larger wiring and the trim on
+                # the internal ramp stays above the kit's smallest MiM
+                columns_of = {group: count // rows for group, count in counts.items()}
+                if self.stacked:
+                    columns_of = dict(reversed(list(columns_of.items())))
+                order = centroid.place(columns_of, 1)[0]
                 grid = [[order[column] for column in range(columns)] for _ in range(rows)]
             else:
                 grid = centroid.place(counts, rows)
@@ -116,6 +159,8 @@ class MimArray:
         return grid
 
     def mode(self) -> str:
+        if self.stacked:
+            return "columns"
         if len(self.ratio) == 1:
             return "sheet"
         return "checker" if self.ratio[0] == self.ratio[1] else "columns"
@@ -125,10 +170,14 @@ class MimArray:
         grid = self.validate()
         if not self.dummy_ring:
             return [[slot.device for slot in row] for row in grid]
+        if self.stacked:
+            return [[None] + [slot.device for slot in row] + [None] for row in grid]
         blank = [None] * self.columns
         return [blank] + [[None] + [slot.device for slot in row] + [None] for row in grid] + [blank]
 
     def layout(self) -> Cell:
+        if self.stacked:
+            return self._stacked()
         full = self.full_grid()
         unit = r.nm(self.unit_um, "unit_um")
         pitch = unit + SPACE
@@ -311,22 +360,112 @@ class MimArray:
             cell.paint("m4", bus)
             cell.port(group, "metal4", Box(bus.x0, bus.y0, bus.x0 + 1000, bus.y1))
 
+    def _stacked(self) -> Cell:
+        full = self.full_grid()
+        width, length = self.unit_nm()
+        pitch_x, pitch_y = width + STACK_SPACE, length + SPACE
+        rows, columns = self.rows, self.columns
+        cell = Cell(self.name)
+
+        # one metal4 plate a column, enclosing its upper capacitors and the lower contacts
+        top = (rows - 1) * pitch_y + length
+        plates = [Box(column * pitch_x - STACK_ENCLOSURE, 0, column * pitch_x + width + STACK_ENCLOSURE,
+                      top + STACK_ENCLOSURE) for column in range(columns)]
+
+        # bottom-net ties on the outer side of each dummy column, or on a bar of their own
+        ties = []
+        if self.dummy_ring:
+            left, right = plates[0], plates[-1]
+            ties = [Box(left.x0 - TIE, left.y0, left.x0, left.y1), Box(right.x1, right.y0, right.x1 + TIE, right.y1)]
+        else:
+            bar = plates[0].x0 - STACK_SPACE + STACK_ENCLOSURE
+            ties = [Box(bar - TIE, plates[0].y0, bar, plates[0].y1)]
+        outer = Box(min(box.x0 for box in ties + plates), 0, max(box.x1 for box in ties + plates),
+                    top + STACK_ENCLOSURE)
+        sheet = outer.grow(PLATE_MARGIN)
+        cell.paint("m3", sheet)
+        cell.paint("m5", sheet)
+        for plate in plates:
+            cell.paint("m4", plate)
+        for tie in ties:
+            cell.paint("m4", tie)
+
+        # units: the lower capacitor with its contact in the strip below the upper one
+        for row in range(rows):
+            for column in range(columns):
+                x, y = column * pitch_x, row * pitch_y
+                lower = Box(x, y, x + width, y + length)
+                upper = Box(x, y + STACK_TAB, x + width, y + length)
+                cell.paint("mimcap", lower)
+                cell.paint("mimcap2", upper)
+                middle_x = snap(x + width / 2)
+                via = Box(middle_x - CONTACT // 2, y + CONTACT_INSET, middle_x + CONTACT // 2,
+                          y + CONTACT_INSET + CONTACT)
+                cell.paint("mimcc", via)
+                middle_y = snap(y + STACK_TAB + width / 2)
+                half = STACK_CONTACT // 2
+                cell.paint("mim2cc", Box(middle_x - half, middle_y - half, middle_x + half, middle_y + half))
+
+        # via3 and via4 down the ties, one pair a row
+        for tie in ties:
+            leftward = tie.x1 <= plates[0].x0
+            edge, sign = (tie.x1, -1) if leftward else (tie.x0, 1)
+            for row in range(rows):
+                y = snap(row * pitch_y + length / 2)
+                for layer, (near, far), size in (("via3", TIE_VIA3, DUMMY_VIA), ("via4", TIE_VIA4, STACK_CONTACT)):
+                    a, b = edge + sign * near, edge + sign * far
+                    cell.paint(layer, Box(min(a, b), y - size // 2, max(a, b), y + size // 2))
+
+        # exits of one length to the buses, T1 up and T2 down. A bus spans its own group's columns,
+        # so that it runs over no exit of the other group; equal groups take the whole width, so
+        # that their buses are alike.
+        groups = self.groups()
+        active = [column for column in range(columns) if full[0][column] is not None]
+        equal = len(set(self.ratio)) == 1
+        buses = {}
+        for index, group in enumerate(groups):
+            own = active if equal else [column for column in active if full[0][column] == group]
+            x0, x1 = plates[own[0]].x0, plates[own[-1]].x1
+            if index == 0:
+                bus_y = top + STACK_ENCLOSURE + STACK_EXIT
+                buses[group] = Box(x0, bus_y, x1, bus_y + BUS)
+            else:
+                buses[group] = Box(x0, -STACK_EXIT - BUS, x1, -STACK_EXIT)
+        for column in active:
+            plate = plates[column]
+            if full[0][column] == groups[0]:
+                cell.paint("m4", Box(plate.x0, plate.y1, plate.x1, buses[groups[0]].y0))
+            else:
+                cell.paint("m4", Box(plate.x0, buses[groups[1]].y1, plate.x1, plate.y0))
+        for group, bus in buses.items():
+            cell.paint("m4", bus)
+            cell.port(group, "metal4", Box(bus.x0, bus.y0, bus.x0 + 1000, bus.y1))
+        cell.port(self.bottom, "metal3", Box(sheet.x0, sheet.y0, sheet.x0 + 1000, sheet.y0 + 1000))
+        return cell
+
     def capacitance_units(self) -> dict[str, int]:
         return {group: part * self.unit_count for group, part in zip(self.groups(), self.ratio)}
 
     def subcircuit(self) -> Subcircuit:
         full = self.full_grid()
-        unit = r.nm(self.unit_um, "unit_um")
         ratio = ":".join(str(part) for part in self.ratio)
+        kind = "stacked cap_mim_m3_1 and cap_mim_m3_2" if self.stacked else "cap_mim_m3_1"
         sub = Subcircuit(self.name, self.ports(),
-                         title=f"cap_mim_m3_1 array, {ratio} with {self.unit_count} units per part, "
+                         title=f"{kind} array, {ratio} with {self.unit_count} units per part, "
                                f"{self.unit_um} um units, {self.rows} x {self.columns} grid")
+        width, length = self.unit_nm()
+
         # dummy units, both plates on the bottom net, are drawn but left out, as LVS drops them
         for row in full:
             for group in row:
-                if group is not None:
-                    sub.device("C", [group, self.bottom], "sky130_fd_pr__cap_mim_m3_1",
-                               f"w={fmt(unit)} l={fmt(unit)}")
+                if group is None:
+                    continue
+                sub.device("C", [group, self.bottom], "sky130_fd_pr__cap_mim_m3_1",
+                           f"w={fmt(width)} l={fmt(length)}")
+                # the upper capacitor's top plate is the metal5 sheet on the bottom net
+                if self.stacked:
+                    sub.device("C", [self.bottom, group], "sky130_fd_pr__cap_mim_m3_2",
+                               f"w={fmt(width)} l={fmt(width)}")
         return sub
 
 
