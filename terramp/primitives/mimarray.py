@@ -394,16 +394,14 @@ class MimArray:
         for row in range(rows):
             for column in range(columns):
                 x, y = column * pitch_x, row * pitch_y
-                lower = Box(x, y, x + width, y + length)
-                upper = Box(x, y + STACK_TAB, x + width, y + length)
-                cell.paint("mimcap", lower)
-                cell.paint("mimcap2", upper)
                 middle_x = snap(x + width / 2)
-                via = Box(middle_x - CONTACT // 2, y + CONTACT_INSET, middle_x + CONTACT // 2,
-                          y + CONTACT_INSET + CONTACT)
-                cell.paint("mimcc", via)
+                cell.paint("mimcap", Box(x, y, x + width, y + length))
+                cell.paint("mimcc", Box(middle_x - CONTACT // 2, y + CONTACT_INSET, middle_x + CONTACT // 2,
+                                        y + CONTACT_INSET + CONTACT))
+
                 middle_y = snap(y + STACK_TAB + width / 2)
                 half = STACK_CONTACT // 2
+                cell.paint("mimcap2", Box(x, y + STACK_TAB, x + width, y + length))
                 cell.paint("mim2cc", Box(middle_x - half, middle_y - half, middle_x + half, middle_y + half))
 
         # via3 and via4 down the ties, one pair a row
