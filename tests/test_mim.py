@@ -119,10 +119,10 @@ def test_top_plate_contacts_are_minimum_squares():
             assert len(inside) == 1
 
 
-def test_cramp_units_carry_only_a_pad_and_a_stub_of_metal4():
+def test_checkerboard_units_carry_only_a_pad_and_a_stub_of_metal4():
     import klayout.db as db
 
-    cell = sweep.by_name("mim_cramp").layout()
+    cell = sweep.by_name("mim_checker").layout()
 
     def region(layer):
         return db.Region([db.Box(box.x0, box.y0, box.x1, box.y1) for name, box in cell.shapes if name == layer])
@@ -130,8 +130,8 @@ def test_cramp_units_carry_only_a_pad_and_a_stub_of_metal4():
     # one pad, and a minimum-width stub from the pad to the edge of the unit
     pad = mimarray.CONTACT + 2 * mimarray.PAD_SURROUND
     expected = (pad * pad + mimarray.TRACK * (mimarray.CONTACT_INSET - mimarray.PAD_SURROUND)) / 1e6
-    over = (region("m4") & region("mimcap")).area() / 1e6 / 144
-    print(f"mim_cramp: {over:.4f} um2 of metal4 over each unit, {expected:.4f} um2 expected")
+    over = (region("m4") & region("mimcap")).area() / 1e6 / 36
+    print(f"mim_checker: {over:.4f} um2 of metal4 over each unit, {expected:.4f} um2 expected")
     assert over == pytest.approx(expected, rel=1e-9)
 
 

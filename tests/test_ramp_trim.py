@@ -16,11 +16,11 @@ from tests.decks import figure
 
 
 def test_trim_against_hand_calculation():
-    # 50 fF of load, plus the 4.2 fF by which the converter group's wiring exceeds the internal
+    # 50 fF of load, plus the 5.4 fF by which the converter group's wiring exceeds the internal
     # group's, less the 39.6 fC that the comparator input takes at 1.0 V
-    assert sizing.trim_f(50e-15) == pytest.approx(50e-15 + 4.2e-15 - 39.6e-15, abs=1e-18)
+    assert sizing.trim_f(50e-15) == pytest.approx(50e-15 + 5.4e-15 - 39.6e-15, abs=1e-18)
     side = sizing.trim_side_um(50e-15)
-    assert 2e-15 * (side + 0.15) ** 2 == pytest.approx(14.6e-15, rel=1e-9)
+    assert 2 * (side + 0.15) ** 2 == pytest.approx(15.8, rel=1e-9, abs=0)
 
 
 def test_built_trim_is_the_sized_one():
@@ -52,10 +52,10 @@ def test_a_65_ff_build_adds_the_charge_of_15_ff(tmp_path):
 
 
 def test_load_too_small_for_any_trim_stops():
-    # 44 fF needs 8.6 fF, under the 9.2 fF of a 2 um MiM; 45 fF needs 9.6 fF and is built
-    with pytest.raises(LayoutError, match="ramp_load = 44 fF"):
-        RampTrim("ramp_trim", ramp_load_f=44e-15).validate()
-    assert RampTrim("ramp_trim", ramp_load_f=45e-15).validate() >= 2000
+    # 43 fF needs 8.8 fF, under the 9.2 fF of a 2 um MiM; 44 fF needs 9.8 fF and is built
+    with pytest.raises(LayoutError, match="ramp_load = 43 fF"):
+        RampTrim("ramp_trim", ramp_load_f=43e-15).validate()
+    assert RampTrim("ramp_trim", ramp_load_f=44e-15).validate() >= 2000
 
 
 @pytest.mark.parametrize("load", [-1e-15, math.nan, math.inf])

@@ -22,10 +22,11 @@ def test_mim_unit_from_the_kit_formula():
 
 
 def test_operating_point_against_hand_calculation(nominal):
-    # Cramp: 50 units of 206.045 fF and the extracted wiring
-    cramp = 50 * 206.045e-15 + sizing.CRAMP_WIRING_F
-    assert nominal.cramp_units == 50
-    assert nominal.cramp_node_f == pytest.approx(cramp, rel=1e-9)
+    # Cramp: 30 stacked units of 8.75 um, each 2 fF/um2 over 8.9 x 9.62 um below and 8.9 x 8.9 um
+    # above (329.656 fF), and the extracted wiring
+    cramp = 30 * 329.656e-15 + sizing.CRAMP_WIRING_F
+    assert nominal.cramp_units == 30
+    assert nominal.cramp_node_f * 1e12 == pytest.approx(cramp * 1e12, rel=1e-9, abs=0)
 
     # Iramp = Cramp Vref / T2 with T2 = 50 us, Rbias = 0.4 V / Iramp, K = -T2 / Vcont = -125 us/V
     iramp = cramp * 1.0 / 50e-6

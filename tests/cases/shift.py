@@ -48,3 +48,35 @@ def shift_polygon(source, target, layer, index, dx_nm, inside=None):
     top.shapes(number).clear()
     top.shapes(number).insert((region - moved) + moved.moved(step, 0))
     layout.write(str(target))
+
+
+def remove_polygon(source, target, layer, index, also=()):
+    """Delete the index-th polygon (ordered by y, then x) of one layer, and the shapes of the
+    layers in also that it holds, and write the flattened layout to target."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    top.flatten(True)
+    number = layout.layer(*layer)
+    region = db.Region(top.shapes(number)).merged()
+    polygons = sorted(region.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    chosen = db.Region(polygons[index])
+    top.shapes(number).clear()
+    top.shapes(number).insert(region - chosen)
+    for other in also:
+        shapes = top.shapes(layout.layer(*other))
+        kept = db.Region(shapes).merged() - db.Region(shapes).merged().inside(chosen)
+        shapes.clear()
+        shapes.insert(kept)
+    layout.write(str(target))
+
+
+def remove_layer(source, target, *layers):
+    """Delete every shape of the layers given and write the flattened layout to target."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    top.flatten(True)
+    for layer in layers:
+        top.shapes(layout.layer(*layer)).clear()
+    layout.write(str(target))
