@@ -4,9 +4,9 @@
 
 * the sizing's lock Vcont for this REFCLK and the corner's sheet resistance and MiM capacitance
 * (0.4 V at 10 kHz with typical Rbias and Cramp, whose 30 stacked units a group scale with the
-* corner and whose 0.531 pF of wiring does not; tests/test_lock_bench.py holds it to the sizing)
+* corner and whose 0.528 pF of wiring does not; tests/test_lock_bench.py holds it to the sizing)
 .param rratio = {sw_sky130_fd_pr__res_xhigh_po_rs / 2000}
-.param cratio = {(30 * sw_cap_mim_ca * ((8.75 + sw_cap_mim_dw * 1e6) * (9.47 + sw_cap_mim_dw * 1e6) + (8.75 + sw_cap_mim_dw * 1e6) * (8.75 + sw_cap_mim_dw * 1e6)) + 0.531p) / (30 * 2e-15 * (8.9 * 9.62 + 8.9 * 8.9) + 0.531p)}
+.param cratio = {(30 * sw_cap_mim_ca * ((8.75 + sw_cap_mim_dw * 1e6) * (9.47 + sw_cap_mim_dw * 1e6) + (8.75 + sw_cap_mim_dw * 1e6) * (8.75 + sw_cap_mim_dw * 1e6)) + 0.528p) / (30 * 2e-15 * (8.9 * 9.62 + 8.9 * 8.9) + 0.528p)}
 .param vlock = {0.4 * refclk_hz / 10000 * rratio * cratio}
 
 Vdd vdd 0 {vdd}

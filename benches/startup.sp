@@ -2,10 +2,10 @@
 .param period = {1 / refclk_hz} half = {period / 2}
 
 * the sizing's lock Vcont for this REFCLK and the corner's sheet resistance and MiM capacitance,
-* as in the lock bench, with the 30 stacked Cramp units of a group and their 0.531 pF of wiring
+* as in the lock bench, with the 30 stacked Cramp units of a group and their 0.528 pF of wiring
 * (tests/test_lock_bench.py holds it to the sizing)
 .param rratio = {sw_sky130_fd_pr__res_xhigh_po_rs / 2000}
-.param cratio = {(30 * sw_cap_mim_ca * ((8.75 + sw_cap_mim_dw * 1e6) * (9.47 + sw_cap_mim_dw * 1e6) + (8.75 + sw_cap_mim_dw * 1e6) * (8.75 + sw_cap_mim_dw * 1e6)) + 0.531p) / (30 * 2e-15 * (8.9 * 9.62 + 8.9 * 8.9) + 0.531p)}
+.param cratio = {(30 * sw_cap_mim_ca * ((8.75 + sw_cap_mim_dw * 1e6) * (9.47 + sw_cap_mim_dw * 1e6) + (8.75 + sw_cap_mim_dw * 1e6) * (8.75 + sw_cap_mim_dw * 1e6)) + 0.528p) / (30 * 2e-15 * (8.9 * 9.62 + 8.9 * 8.9) + 0.528p)}
 .param vlock = {0.4 * refclk_hz / 10000 * rratio * cratio}
 
 * The early stop before the ramp first reaches VREF: Vcont must rise over ten periods by at

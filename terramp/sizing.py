@@ -20,10 +20,10 @@ RBIAS_SEGMENTS = 6
 
 # Wiring of each Cramp group and of Cp as Magic extracts it. A stacked Cramp group's metal4
 # plates lie between the metal3 and metal5 sheets, which Magic counts beside the two MiM devices
-# (mim_cramp reads 10.415 pF and 10.421 pF against 9.887 pF of units; mim_cp 21.881 pF against
+# (mim_cramp reads 10.415 pF and 10.421 pF against 9.890 pF of units; mim_cp 21.881 pF against
 # 21.817 pF; benches/mim.sp at tt, `signoff run signoff/primitives.toml` of 2026-12-23). Every row
 # is judged on the extracted netlist, so the loop is sized on these node values.
-CRAMP_WIRING_F = 0.531e-12
+CRAMP_WIRING_F = 0.528e-12
 CP_WIRING_F = 0.064e-12
 
 # Cramp of stacked units (a cap_mim_m3_2 over each cap_mim_m3_1) in whole columns of five, an

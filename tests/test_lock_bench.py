@@ -132,15 +132,15 @@ def deck_start(refclk, sheet, area_cap, growth_um):
     expected = [
         ".param rratio = {sw_sky130_fd_pr__res_xhigh_po_rs / 2000}",
         ".param cratio = {(30 * sw_cap_mim_ca * ((8.75 + sw_cap_mim_dw * 1e6) * (9.47 + sw_cap_mim_dw * 1e6) "
-        "+ (8.75 + sw_cap_mim_dw * 1e6) * (8.75 + sw_cap_mim_dw * 1e6)) + 0.531p) "
-        "/ (30 * 2e-15 * (8.9 * 9.62 + 8.9 * 8.9) + 0.531p)}",
+        "+ (8.75 + sw_cap_mim_dw * 1e6) * (8.75 + sw_cap_mim_dw * 1e6)) + 0.528p) "
+        "/ (30 * 2e-15 * (8.9 * 9.62 + 8.9 * 8.9) + 0.528p)}",
         ".param vlock = {0.4 * refclk_hz / 10000 * rratio * cratio}",
     ]
     for line in expected:
         assert line in text, f"the lock bench's start point has changed; update this test with it: {line}"
-    # 30 stacked Cramp units of 8.75 um, the lower capacitor 0.72 um longer, and 0.531 pF of wiring
+    # 30 stacked Cramp units of 8.75 um, the lower capacitor 0.72 um longer, and 0.528 pF of wiring
     unit = (8.75 + growth_um) * (9.47 + growth_um) + (8.75 + growth_um) ** 2
-    cramp = (30 * area_cap * unit + 0.531e-12) / (30 * 2e-15 * (8.9 * 9.62 + 8.9 ** 2) + 0.531e-12)
+    cramp = (30 * area_cap * unit + 0.528e-12) / (30 * 2e-15 * (8.9 * 9.62 + 8.9 ** 2) + 0.528e-12)
     return 0.4 * refclk / 10000 * sheet / 2000 * cramp
 
 
