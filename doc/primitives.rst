@@ -68,8 +68,11 @@ Sweep
      - 4 segments at 2.85 um, l 20 um
      - 646
    * - mim_cramp
-     - 10 um units, 1:1 with 50 units per group, 12 x 12 with a dummy ring
-     - 17,459
+     - stacked 8.75 um units, 1:1 with 30 units per group, 5 x 14 with two dummy columns
+     - 8,063
+   * - mim_checker
+     - 10 um units, 1:1 with 8 units per group, 6 x 6 with a dummy ring (the checkerboard)
+     - 4,500
    * - mim_1to8
      - 5 um units, 1:8 with 2 units per part, 4 x 11 with a dummy ring
      - 1,744
@@ -79,6 +82,15 @@ Sweep
    * - mim_cp
      - 30 um units, 12 units (Cp), 3 x 4 without a ring
      - 11,534
+   * - mim_stack_1to8
+     - stacked 5 um units, 1:8 with 2 units per part, 2 x 11 with two dummy columns
+     - 1,219
+   * - mim_stack_odd
+     - stacked 8 um units, 1:2 with 3 units per part, 3 x 5 with two dummy columns
+     - 1,645
+   * - mim_stack_sheet
+     - stacked 20 um units, 4 units of one group, 2 x 2 without dummies
+     - 2,100
    * - pnp_w340, pnp_w068
      - 3 x 3 pnp_05v5 at W3p40L3p40 and W0p68L0p68
      - 449, 170
@@ -112,8 +124,8 @@ Results
      - met
    * - mim_ratio (%)
      - -0.5 to 0.5
-     - -0.147
-     - 0.102
+     - -0.441
+     - 0.121
      - met
    * - resistor_value (%, tt only)
      - -2 to 2
@@ -129,16 +141,91 @@ Results
 The mirror and the pair are matched by construction and their systematic errors are
 parts per million.
 
-Magic's extraction couples any metal4 over a MiM unit to the metal3 bottom plate, although
-the top plate lies between them at its own potential. Each unit is therefore contacted
-through one mimcc contact of the minimum 0.32 um, which holds a single via3 cut, under a
-0.33 um metal4 pad, and reached by a 0.3 um metal4 stub. In the checkerboard of mim_cramp the
-contact sits against the side of the unit that faces its track, so that 0.17 um2 of metal4
-lies over each unit. In the other arrays it sits at the centre of the unit, and the stubs
-become straps along each column or, in mim_cp, along each row. The kit model gives 2 fF/um2
-over each side of a unit grown by 0.15 um, so 10.30 pF for 50 units of 10 um and 21.82 pF
-for twelve of 30 um at tt. The table compares the extracted figures of that run with
-``signoff sim signoff/primitives.toml mim --schematic``, which holds the units alone.
+The MiM rows and areas above, and every MiM figure below, come from
+``signoff run signoff/primitives.toml`` on the build of da35b44 (2026-12-23), which made
+mim_cramp stacked and added the stacked instances and mim_checker. That run was clean in DRC,
+LVS and extraction for all 27 cells and passed both planted layout faults of the
+configuration. The mim_ratio row ran from -0.441% (mim_stack_1to8 at ff) to +0.121%
+(mim_checker at ff).
+
+MiM arrays
+----------
+
+An array of cap_mim_m3_1 units shares one metal3 bottom plate. Magic's extraction couples any
+metal4 over a MiM unit to the metal3 bottom plate, although the top plate lies between them at
+its own potential. Each unit of a single-layer array is therefore contacted through one mimcc
+contact of the minimum 0.32 um, which holds a single via3 cut, under a 0.33 um metal4 pad, and
+reached by a 0.3 um metal4 stub. In the checkerboard of mim_checker the contact sits against the
+side of the unit that faces its track, so that 0.17 um2 of metal4 lies over each unit. In the
+other single-layer arrays it sits at the centre of the unit, and the stubs become straps along
+each column or, in mim_cp, along each row. The kit model gives 2 fF/um2 over each side of a unit
+grown by 0.15 um, so 21.82 pF for twelve units of 30 um at tt, and mim_cp reads 21.881 pF
+(+0.29%) after extraction. Its straps carry 0.064 pF.
+
+Stacked arrays
+~~~~~~~~~~~~~~
+
+With ``stacked=True`` every unit is a cap_mim_m3_1 with a cap_mim_m3_2 over it, in parallel.
+Metal3 and metal5 are sheets on the bottom net (VSS), and metal4 between them is the top plate
+node of the unit's group. The two capacitors have the same area capacitance, so a stacked unit
+holds about twice the capacitance of a single one on the same footprint, and its node is
+shielded above and below. The units of one column share a single metal4 plate, so every group
+is placed in whole columns, and a 1:1 pair needs an even number of columns in each group to
+share a centre. The kit's rules for the upper capacitor set the geometry:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value
+     - Drawn
+   * - Metal4 enclosure of capm2 (cap2m.3)
+     - 0.14 um
+     - 0.14 um on every side of every upper capacitor
+   * - Metal4 plates apart (cap2m.2b)
+     - 1.2 um
+     - 1.22 um between column plates, from a 1.5 um gap between units
+   * - capm2 to other metal4 (cap2m.11 in Magic)
+     - 1.34 um
+     - 1.36 um to the next column's plate, 1.44 um to the bus above, 1.3 um exits
+   * - No via3 under capm2 (cap2m.8)
+     - 0.08 um clear in Magic
+     - the lower capacitor's contact lies 0.2 um clear of the upper capacitor
+   * - capm2 enclosure of via4 (cap2m.4)
+     - 0.2 um
+     - one 1.18 um mim2cc at the centre of each upper capacitor
+
+The lower capacitor's contact cannot lie under the upper capacitor, so the lower capacitor is
+drawn 0.72 um longer than the upper one, and its contact sits in that strip, beside the upper
+capacitor and under the column's metal4 plate. The upper capacitor keeps the square footprint
+(8.75 um x 8.75 um in mim_cramp over a lower capacitor of 8.75 um x 9.47 um). The generator
+writes both devices of every active unit into the subcircuit, the upper one with its top plate
+(metal5, the bottom net) first, as LVS expects.
+
+T1 plates rise to a metal4 bus above the array and T2 plates fall to a bus below it, each by an
+exit of 1.3 um from the plate's end, so both groups of a 1:1 pair have the same number of exits
+of one length on metal4. Their buses span the whole active width. The bus of a ratioed group
+spans only its own columns, so that it runs over no exit of the other group. The dummy ring of
+a stacked array is the two outer columns, with their plates tied to metal3 by via3 and to
+metal5 by via4 down ties outside the columns, because whole columns already give every group
+the same units at the upper and lower edges. The last group takes the outer columns, beside
+the dummies, so the converter group (T2) of mim_cramp carries the larger wiring, which keeps
+the RAMP trim on the internal ramp above the kit's smallest MiM.
+
+``make geometry`` checks a stacked array on both capacitor layers: every group's centroid and
+each unit's partner on capm and, separately, on capm2, where a unit's group is the metal4 plate
+under it. Every group must also hold as many units on one layer as on the other. All four
+stacked instances passed with every centroid and partner at 0.0 nm. The planted fault
+cramp_upper_missing leaves the upper capacitor out of one T1 unit of mim_cramp and must fail
+that check with "group T1 on capm2: its centroid lies ...". In a run by hand, T1 on capm2 lay
+885.9 nm off its layer's centre.
+
+The mim bench drives each group of every ratioed array alone, and compares the stacked units
+with a unit of the kit's own two devices. Magic counts the metal4 plate against both sheets
+beside the two MiM devices, although the capacitor plates lie between them, so an extracted
+stacked array reads 4% to 6% above the kit model. That excess is common to both groups, and
+the ratios hold. The figures are those of the run above. The model column is
+``signoff sim signoff/primitives.toml mim --schematic`` (2026-12-23), which holds the units alone.
 
 .. list-table::
    :header-rows: 1
@@ -147,33 +234,40 @@ for twelve of 30 um at tt. The table compares the extracted figures of that run 
      - Cramp, model
      - Cramp T1
      - Cramp T2
-     - Cp, model
-     - Cp
+     - 20 um stacked unit, kit
+     - mim_stack_sheet, a unit
    * - tt, 27 C
-     - 10.302 pF
-     - 10.447 pF (+1.40%)
-     - 10.451 pF (+1.44%)
-     - 21.817 pF
-     - 21.881 pF (+0.29%)
+     - 9.890 pF
+     - 10.415 pF (+5.31%)
+     - 10.421 pF (+5.37%)
+     - 1.653 pF
+     - 1.726 pF (+4.42%)
    * - ss, 125 C, cap high
-     - 11.703 pF
-     - 11.847 pF (+1.23%)
-     - 11.851 pF (+1.27%)
-     - 24.479 pF
-     - 24.543 pF (+0.26%)
+     - 11.259 pF
+     - 11.785 pF (+4.67%)
+     - 11.790 pF (+4.72%)
+     - 1.860 pF
+     - 1.934 pF (+3.93%)
    * - ff, -40 C, cap low
-     - 8.998 pF
-     - 9.142 pF (+1.60%)
-     - 9.147 pF (+1.65%)
-     - 19.295 pF
-     - 19.359 pF (+0.33%)
+     - 8.619 pF
+     - 9.144 pF (+6.10%)
+     - 9.150 pF (+6.16%)
+     - 1.458 pF
+     - 1.531 pF (+5.02%)
 
-Each Cramp group carries about 0.145 pF of wiring, and the two groups differ by 0.004 pF.
-Nearly all of it lies in the six metal4 tracks and the bus of the group, which run over the
-bottom plate in the column gaps. Six tracks of about 116 um at 0.3 um, at 84.03 aF/um2 and
-70.52 aF/um for each edge, already account for 0.12 pF. The groups therefore read within
-1.5% of the model at tt and ss, but 1.6% above it at ff, where the model is lowest. Cp
-carries 0.064 pF in its straps.
+Each Cramp group carries about 0.53 pF of wiring, and the converter group 5.4 fF more than the
+internal one (531.1 fF against 525.6 fF to VSS, the substrate and the other group in
+``signoff extract signoff/primitives.toml mim_cramp``, 2026-12-23). The ratio errors of the
+stacked arrays were +0.046% to +0.059% for mim_cramp, -0.334% to -0.441% for mim_stack_1to8 and
++0.059% to +0.077% for mim_stack_odd. The two units of mim_stack_1to8's small group face the
+plates of the large group on both sides at 1.22 um, with no room for a shield. With both of its
+buses across the whole width, it read -3.3% at ff.
+
+On the schematic a stacked unit reads 329.66 fF at tt for mim_cramp and 1,653.11 fF for 20 um.
+Both agree within 0.01% with the combined models that the benches load (2 fF/um2 over each side
+grown by 0.15 um, on both layers), and within 0.3% with the area and perimeter figures of both
+layers in the kit's ngspice models (tests/test_mim_stacked.py), so a missing upper plate would
+read half.
 
 The largest resistor error is res_short, a single 1 um segment of 3.15 kohm. Magic extracts
 about 27 ohm of contact resistance at each head, which the kit's head term already holds,
@@ -224,11 +318,10 @@ pnp_w068 between +1.95 mV and +3.89 mV, which the open pnp_delta_vbe row already
 Area against the plan
 ---------------------
 
-The area table of the architecture gives 16,800 um2 for the two Cramp with their dummy ring,
-11,500 um2 for Cp and 6,000 um2 for the mirror. mim_cramp takes 17,459 um2, because it holds
-100 units (50 per group, a multiple of five) where the table assumed 98, and its plate margin
-and buses add 3%. mim_cp takes 11,534 um2. mirror_plvt_pwll takes 8,951 um2, because its three
+The area table of the architecture gives 11,500 um2 for the stacked Cramp, 11,500 um2 for Cp
+and 6,000 um2 for the mirror. The stacked mim_cramp takes 148.08 um x 54.45 um, 8,063 um2
+(130.6 um x 133.6 um, 17,459 um2, in single-layer units of 10 um), because its dummies are two
+columns rather than a ring and its units sit 1.5 um apart. mim_cp takes 11,534 um2. mirror_plvt_pwll takes 8,951 um2, because its three
 1,600 um2 devices already hold 4,800 um2 of gate in fingers of 20 um by 20 um, each finger has
 its own diffusion, buses and tap strips, and the row-end dummies are as long as the
-fingers. Both overruns are listed as misses (tests/test_area.py). Together they take about
-3,600 um2 of the 11,000 um2 that the plan keeps under the 60,000 um2 limit.
+fingers. The mirror's overrun is listed as a miss (tests/test_area.py).
