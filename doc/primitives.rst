@@ -46,8 +46,9 @@ Sweep
      - nfet_01v8, W 4 um, L 1 um, 2 fingers of each device in each of 2 rows
      - 339
    * - res_rbias
-     - 6 segments at 0.35 um, solved for the Rbias of terramp/sizing.py (1.914 Mohm)
-     - 495
+     - 6 segments at 0.35 um, solved for the Rbias of terramp/sizing.py (1.920 Mohm with the
+       stacked Cramp, run of ab737ae)
+     - 496
    * - res_biasgen
      - 8 segments at 0.35 um, solved for 1.473 Mohm (the bias generator's resistor)
      - 374
@@ -143,10 +144,11 @@ parts per million.
 
 The MiM rows and areas above, and every MiM figure below, come from
 ``signoff run signoff/primitives.toml`` on the build of da35b44 (2026-12-23), which made
-mim_cramp stacked and added the stacked instances and mim_checker. That run was clean in DRC,
-LVS and extraction for all 27 cells and passed both planted layout faults of the
-configuration. The mim_ratio row ran from -0.441% (mim_stack_1to8 at ff) to +0.121%
-(mim_checker at ff).
+mim_cramp stacked and added the stacked instances and mim_checker. The run on ab737ae
+(2026-12-23), which adds the planted case cramp_upper_missing, gave the same MiM figures. Both
+runs were clean in DRC, LVS and extraction for all 27 cells, and the second caught all three
+planted layout faults of the configuration. The mim_ratio row ran from -0.441%
+(mim_stack_1to8 at ff) to +0.121% (mim_checker at ff).
 
 MiM arrays
 ----------
@@ -271,7 +273,8 @@ read half.
 
 The largest resistor error is res_short, a single 1 um segment of 3.15 kohm. Magic extracts
 about 27 ohm of contact resistance at each head, which the kit's head term already holds,
-so a short resistor reads high by 1.7%. The 1.914 Mohm Rbias reads 0.02% high.
+so a short resistor reads high by 1.7%. The 1.920 Mohm Rbias of the stacked Cramp reads 1.92004
+Mohm, 0.01% high, at tt in the run of ab737ae.
 
 pnp_w340 meets its row at +0.45 mV to +0.96 mV. pnp_w068 does not. The kit model of the
 W0p68L0p68 device has an ideality factor of 1.028 and 219 ohm of emitter resistance, so its

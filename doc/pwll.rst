@@ -23,8 +23,9 @@ Rbias and the PWM gain K, and the product of equations 4 and 8, abs(K) Ip / (T C
 open-loop gain. Equations 9 and 14 are printed without the period T, so they are not used.
 The pump current is a 1:20 copy of the locked Ibias plus a start-up floor of 2 nA, and Cp is
 the nearest whole grid of 30 um units to the capacitance that this pump current needs for
-the crossover. Cramp is drawn in groups of five units, so that the cramp_cut fault can remove
-exactly a fifth.
+the crossover. Each Cramp group holds 30 stacked units of 8.75 um (a cap_mim_m3_2 over each
+cap_mim_m3_1, doc/primitives.rst) in whole columns of five, an even number of columns a group,
+so that both groups share a centre and the cramp_cut fault can remove exactly a fifth.
 
 The capacitances are the node values that Magic extracts (units and their metal4 wiring),
 because every row is judged on the extracted netlist. ngspice drops the temperature
@@ -807,9 +808,11 @@ RAMP is the bare converter capacitor, so its load counts in the converter peak. 
 ramp carries the comparator input instead, whose first stage takes 39.6 fC from the ramp
 between 0 V and VREF inside the transistor model, where no extracted capacitor shows it. The
 trim is a generated cell (terramp/blocks/ramp_trim.py): one square cap_mim_m3_1 whose
-capacitance is the design load (ramp_load, 50 fF) plus the 4.2 fF by which Magic extracts more
+capacitance is the design load (ramp_load, 50 fF) plus the 5.4 fF by which Magic extracts more
 wiring on the converter group of mim_cramp than on the internal group, less the comparator's
-charge over VREF. That is 14.6 fF, a 2.55 um MiM. The generator writes the layout and the
+charge over VREF. That is 15.8 fF, a 2.66 um MiM. The converter group holds the outer columns
+of the stacked array, beside its dummies, so that this difference keeps the trim above the
+kit's smallest MiM (9.2 fF at 2 um). The generator writes the layout and the
 subcircuit from the same value, so a build for another load keeps matching its symbol. The
 ramp switches and the mirror cascodes are the same devices on both ramps and cancel.
 
@@ -966,11 +969,13 @@ committed file to catch that.
 Lock figures
 ~~~~~~~~~~~~
 
-The figures below come from ``signoff run signoff/pwll.toml --only spec`` on the build with the
-acquisition boost and the fitted nodesets (2026-12-22), on the schematics of the block and its
-sub-blocks with the extracted primitives. ramp_time, supply_current and loop_factor are taken at
-each corner's own supply, and converter_peak at 1.8 V with the corner's process and temperature,
-at RAMP loads of 35 fF and 65 fF.
+The figures below come from ``signoff sim signoff/pwll.toml lock --schematic --samples 0`` on
+the build of ab737ae with the stacked Cramp (2026-12-23). The runs hold the schematics of the
+block, its sub-blocks and its primitives, so the Cramp groups carry their 9.89 pF of units
+without the 0.53 pF of wiring that the sizing counts, and the loop locks about 15 mV under the
+sizing's 0.4 V. ramp_time, supply_current and loop_factor are taken at each corner's own supply, and
+converter_peak at 1.8 V with the corner's process and temperature, at RAMP loads of 35 fF and
+65 fF.
 
 .. list-table::
    :header-rows: 1
@@ -982,35 +987,44 @@ at RAMP loads of 35 fF and 65 fF.
      - converter_peak at 35 fF, 65 fF (%)
      - Supply (uA)
    * - tt, 27 C, 1.8 V
-     - 0.4002
+     - 0.3855
      - 0.930
-     - +0.062
-     - +0.318, +0.029
-     - 2.75
+     - +0.064
+     - +0.335, +0.034
+     - 2.72
    * - ss, -40 C, 1.62 V
-     - 0.4007
-     - 0.938
-     - +0.048
-     - +0.333, +0.043
-     - 2.16
+     - 0.3859
+     - 0.936
+     - +0.056
+     - +0.393, +0.090
+     - 2.13
    * - ff, 125 C, 1.98 V
-     - 0.3933
+     - 0.3787
      - 0.922
-     - +0.081
-     - +0.305, +0.015
-     - 4.94
+     - +0.076
+     - +0.329, +0.027
+     - 4.91
    * - sf, 125 C, 1.62 V
-     - 0.3996
+     - 0.3849
      - 0.930
-     - +0.068
-     - +0.296, +0.006
-     - 3.34
+     - +0.066
+     - +0.316, +0.014
+     - 3.30
    * - fs, -40 C, 1.98 V
-     - 0.4002
+     - 0.3855
      - 0.926
-     - +0.062
-     - +0.337, +0.047
-     - 2.45
+     - +0.065
+     - +0.350, +0.048
+     - 2.42
+
+With single-layer Cramp units (50 of 10 um a group), the sign-off run with the boost and the
+fitted nodesets (2026-12-22) gave at tt 0.4002 V, 0.930, +0.062%, +0.318% and +0.029%, 2.75 uA,
+and at the other corners loop factors of 0.922 to 0.938 and ramp times of +0.048% to +0.081%.
+The widest locked UP or DN pulse (lock_pulse) of the stacked Cramp is 27.5 ns to 58.0 ns. The
+same bench on the build of da35b44 gave Vcont within 0.2 mV, loop factors within 0.001 and
+ramp times and peaks within 0.002%, except the peaks at ss_cold with 35 fF and 65 fF, where its search ended 0.3 mV lower, nearer the equilibrium, and the peak read
++0.343% and +0.040%. The search stops within 0.1 mV of the equilibrium, which leaves about 0.05%
+of spread in the peak.
 
 Before the boost, the sign-off run of the top level with the fitted nodesets gave at tt 0.4000 V,
 0.943, +0.104%, +0.276% and -0.014%, 2.57 uA, and at the other corners loop factors of 0.930 to
@@ -1026,12 +1040,15 @@ printed an ngspice error; before the boost it was 0.66% as well (mean +0.02%). T
 run, with the hand nodesets, lost three of the 30 samples to the error; a run of the same bench
 before that gave a sigma of 0.55% over 30 samples, with three samples repeating one run for a
 false operating point, so the samples' search paths, not only the seeds, move the figure by
-about 0.1%.
+about 0.1%. With the stacked Cramp, the clean run of the faults check on the tree of 3922a26
+(2026-12-23) gave a sample standard deviation of 0.65% over the 30 samples (mean +0.08%, from
+-1.19% to +1.34%), with no false operating point and no ngspice error.
 
 The converter peak lies above VREF by about the comparator's delay over the ramp time (about
-0.2% at 100 ns) at 50 fF, and the two ends of the load window lie 0.29% apart. At tt the
-difference, 0.290%, agrees with the hand calculation of 30 fF over the converter node, 0.286%
-(tests/test_lock_bench.py, on the schematic primitives). The ramp time ends 35 ns to 87 ns
+0.2% at 100 ns) at 50 fF, and the two ends of the load window lie 0.30% apart. At tt the
+difference, 0.301%, agrees with 30 fF over the converter node of the schematic, 0.302%, which
+holds the Cramp units without their wiring. tests/test_lock_bench.py compares it with 30 fF over
+the sizing's node with wiring, 0.287%, within 0.05%. The ramp time ends 35 ns to 87 ns
 late, the static phase error of the pump's mismatch, which the converter peak budget allows
 100 ns for.
 
@@ -1165,14 +1182,21 @@ Planted cases
      - Patch
      - Row that catches it, in the sign-off run
    * - cramp_cut
-     - A fifth of the internal Cramp group's units become dummies
-     - converter_peak, -19.6% to -19.9% at every corner and load
+     - Six of the 30 units of the internal Cramp group (a fifth) left out
+     - converter_peak, -19.58% to -19.84% at nine of its ten corners and loads; at ss_cold with
+       35 fF the lock search did not converge in five runs, and the row fails there without a
+       figure
    * - converter_mirror_wide
      - The converter output fingers of mirror_plvt_pwll drawn 22 um wide, not 20 um
-     - converter_peak, +10.0% to +10.5%
+     - converter_peak, +10.03% to +10.52%
    * - pump_swapped
      - The pump's UP and DN steering swapped at the top level
      - loop_factor, 1.049 to 1.068 at every corner
+
+The cramp_cut and converter_mirror_wide figures are those of the stacked Cramp, from
+``signoff run --only faults`` of a copy of signoff/pwll.toml that holds only those two faults,
+on the tree of 3922a26 (2026-12-23). Under each patch converter_peak/schematic failed at every
+point, and the same rows without a patch are met in the lock figures below.
 
 Settling run
 ~~~~~~~~~~~~
