@@ -1196,7 +1196,7 @@ Planted cases
 The cramp_cut and converter_mirror_wide figures are those of the stacked Cramp, from
 ``signoff run --only faults`` of a copy of signoff/pwll.toml that holds only those two faults,
 on the tree of 3922a26 (2026-12-23). Under each patch converter_peak/schematic failed at every
-point, and the same rows without a patch are met in the lock figures below.
+point, and the same rows without a patch are met in the lock figures above.
 
 Settling run
 ~~~~~~~~~~~~
