@@ -373,7 +373,6 @@ class MimArray:
                       top + STACK_ENCLOSURE) for column in range(columns)]
 
         # bottom-net ties on the outer side of each dummy column, or on a bar of their own
-        ties = []
         if self.dummy_ring:
             left, right = plates[0], plates[-1]
             ties = [Box(left.x0 - TIE, left.y0, left.x0, left.y1), Box(right.x1, right.y0, right.x1 + TIE, right.y1)]
