@@ -135,6 +135,32 @@ def kit_stacked_unit_f(width_um: float, length_um: float) -> float:
     return total
 
 
+COMBINED_CAP = KIT.parent / "combined/continuous/parameters_cap_nom.spice"
+
+
+def combined_nominal(name: str, path: Path = COMBINED_CAP) -> float:
+    """The nominal value of a cap parameter of the kit's combined models, which the benches load."""
+    found = re.findall(rf"^\.param {name} = \{{([-+0-9.eE]+)\+corner_factor", path.read_text(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {name} is set {len(found)} times")
+    return float(found[0])
+
+
+def combined_stacked_unit_f(width_um: float, length_um: float) -> float:
+    """The same unit by the combined models: area capacitance over each side grown by sw_cap_mim_dw."""
+    area_cap, grow = combined_nominal("sw_cap_mim_ca"), combined_nominal("sw_cap_mim_dw") * 1e6
+    return area_cap * ((width_um + grow) * (length_um + grow) + (width_um + grow) ** 2)
+
+
+def test_combined_nominal_reader(tmp_path):
+    path = tmp_path / "cap.spice"
+    path.write_text(".param sw_cap_mim_ca = {2e-15+corner_factor*0.0} + x\n"
+                    ".param sw_cap_mim_dw = {1.5e-07}\n")
+    assert combined_nominal("sw_cap_mim_ca", path) == 2e-15
+    with pytest.raises(ValueError, match="set 0 times"):
+        combined_nominal("sw_cap_mim_dw", path)
+
+
 def test_kit_parameter_reader(tmp_path):
     path = tmp_path / "kit.spice"
     path.write_text(".param\n+ camimc=  2.00e-15  ; area\n+ m3_dw = -0.025u\n+ twice = 1\n+ twice = 2\n")
@@ -159,8 +185,18 @@ def test_stacked_unit_against_the_kit(mim_bench, cell, figure):
     bench = decks.single(mim_bench, figure) * 1e-12
     print(f"{cell}: {bench * 1e15:.2f} fF a unit in the mim bench, {hand * 1e15:.2f} fF by the kit's formula")
 
+    combined = combined_stacked_unit_f(width / 1000, length / 1000)
+    print(f"{cell}: {combined * 1e15:.2f} fF by the combined models' formula")
+
     # a missing upper plate would read about half
-    assert abs(bench / hand - 1) < 0.01
+    assert abs(bench / hand - 1) < 0.005
+    assert abs(bench / combined - 1) < 1e-4
+
+
+def test_sizing_unit_is_the_combined_models():
+    unit = sizing.CRAMP_UNIT_UM
+    combined = combined_stacked_unit_f(unit, unit + mimarray.STACK_TAB / 1000)
+    assert abs(sizing.stacked_unit_f(unit) / combined - 1) < 1e-9
 
 
 # check of both layers
