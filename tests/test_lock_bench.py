@@ -78,8 +78,11 @@ TYPICAL = measure.read_typical(Path("benches/lock_typical.inc").read_text())
 def test_sample_search_against_the_full_search(tmp_path, target, q):
     full = run_standin(tmp_path, target=target, q=q)
     short = run_standin(tmp_path, target=target, q=q, sample=1)
-    assert len(figure(full, "search_vcont_v")) == 3
-    # the typical slope lands the second run on a linear map of the same contraction
+
+    # The full search starts at the sizing's 0.4 V, which the schematic's stacked Cramp, without
+    # its wiring, puts about 15 mV above the lock: its second run lands on a linear map of 0.93
+    # and a third is needed at 0.95. The typical slope does the same for the sample search.
+    assert len(figure(full, "search_vcont_v")) == (2 if q == 0.93 else 3)
     assert len(figure(short, "search_vcont_v")) == (2 if q == 0.93 else 3)
     assert figure(short, "search_vcont_v")[0] == pytest.approx(0.4 + TYPICAL[0], abs=1e-6)
     # within a tenth of each row's margin: ramp_time and peak +-1%, supply 5 uA, loop_factor 0.98
