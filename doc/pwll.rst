@@ -1040,8 +1040,8 @@ printed an ngspice error; before the boost it was 0.66% as well (mean +0.02%). T
 run, with the hand nodesets, lost three of the 30 samples to the error; a run of the same bench
 before that gave a sigma of 0.55% over 30 samples, with three samples repeating one run for a
 false operating point, so the samples' search paths, not only the seeds, move the figure by
-about 0.1%. With the stacked Cramp, the clean run of the faults check on the tree of 3922a26
-(2026-12-23) gave a sample standard deviation of 0.65% over the 30 samples (mean +0.08%, from
+about 0.1%. With the stacked Cramp, the clean run of the faults check (2026-12-23), on the
+build of da35b44 with the typical start of 3922a26, gave a sample standard deviation of 0.65% over the 30 samples (mean +0.08%, from
 -1.19% to +1.34%), with no false operating point and no ngspice error.
 
 The converter peak lies above VREF by about the comparator's delay over the ramp time (about
