@@ -78,8 +78,11 @@ TYPICAL = measure.read_typical(Path("benches/lock_typical.inc").read_text())
 def test_sample_search_against_the_full_search(tmp_path, target, q):
     full = run_standin(tmp_path, target=target, q=q)
     short = run_standin(tmp_path, target=target, q=q, sample=1)
-    assert len(figure(full, "search_vcont_v")) == 3
-    # the typical slope lands the second run on a linear map of the same contraction
+
+    # The full search starts at the sizing's 0.4 V, which the schematic's stacked Cramp, without
+    # its wiring, puts about 15 mV above the lock: its second run lands on a linear map of 0.93
+    # and a third is needed at 0.95. The typical slope does the same for the sample search.
+    assert len(figure(full, "search_vcont_v")) == (2 if q == 0.93 else 3)
     assert len(figure(short, "search_vcont_v")) == (2 if q == 0.93 else 3)
     assert figure(short, "search_vcont_v")[0] == pytest.approx(0.4 + TYPICAL[0], abs=1e-6)
     # within a tenth of each row's margin: ramp_time and peak +-1%, supply 5 uA, loop_factor 0.98
@@ -131,12 +134,17 @@ def deck_start(refclk, sheet, area_cap, growth_um):
     text = DECK.read_text()
     expected = [
         ".param rratio = {sw_sky130_fd_pr__res_xhigh_po_rs / 2000}",
-        ".param cratio = {sw_cap_mim_ca * (10 + sw_cap_mim_dw * 1e6) * (10 + sw_cap_mim_dw * 1e6) / (2e-15 * 10.15 * 10.15)}",
+        ".param cratio = {(30 * sw_cap_mim_ca * ((8.75 + sw_cap_mim_dw * 1e6) * (9.47 + sw_cap_mim_dw * 1e6) "
+        "+ (8.75 + sw_cap_mim_dw * 1e6) * (8.75 + sw_cap_mim_dw * 1e6)) + 0.528p) "
+        "/ (30 * 2e-15 * (8.9 * 9.62 + 8.9 * 8.9) + 0.528p)}",
         ".param vlock = {0.4 * refclk_hz / 10000 * rratio * cratio}",
     ]
     for line in expected:
         assert line in text, f"the lock bench's start point has changed; update this test with it: {line}"
-    return 0.4 * refclk / 10000 * sheet / 2000 * area_cap * (10 + growth_um) ** 2 / (2e-15 * 10.15 ** 2)
+    # 30 stacked Cramp units of 8.75 um, the lower capacitor 0.72 um longer, and 0.528 pF of wiring
+    unit = (8.75 + growth_um) * (9.47 + growth_um) + (8.75 + growth_um) ** 2
+    cramp = (30 * area_cap * unit + 0.528e-12) / (30 * 2e-15 * (8.9 * 9.62 + 8.9 ** 2) + 0.528e-12)
+    return 0.4 * refclk / 10000 * sheet / 2000 * cramp
 
 
 def test_start_point_is_the_sizing_lock_vcont():
