@@ -16,18 +16,17 @@ def bbox_um2(name):
 
 
 def test_bounding_boxes_against_hand_calculation():
-    # Cramp: 12 x 12 units at a 10.84 um pitch less one 0.84 um gap, a 0.7 um plate margin on
-    # each side, and a 1.0 um gap and a 0.5 um bus above and below
-    cramp = (12 * 10.84 - 0.84 + 1.4) * (12 * 10.84 - 0.84 + 1.4 + 3.0)
+    # Cramp, stacked: 14 columns of 8.75 um units at a 10.25 um pitch less one 1.5 um gap, the
+    # 0.14 um plate enclosure and a 2.2 um bottom-net tie on each side, and a 0.7 um plate margin;
+    # 5 rows of 9.47 um lower capacitors at a 10.31 um pitch less one 0.84 um gap, the plate's
+    # 0.14 um above them, and a 1.3 um exit and a 0.5 um bus above and below
+    cramp = (14 * 10.25 - 1.5 + 2 * 0.14 + 2 * 2.2 + 2 * 0.7) * (5 * 10.31 - 0.84 + 0.14 + 2 * (1.3 + 0.5))
     # Cp: 4 x 3 units at a 30.84 um pitch, the same plate margin and no buses
     cp = (4 * 30.84 - 0.84 + 1.4) * (3 * 30.84 - 0.84 + 1.4)
     assert bbox_um2("mim_cramp") == pytest.approx(cramp, rel=1e-9)
     assert bbox_um2("mim_cp") == pytest.approx(cp, rel=1e-9)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the Cramp array takes 17,459 um2 against the 11,500 um2 that the "
-                          "plan's area table enters for it stacked")
 def test_cramp_array_fits_its_entry():
     area = bbox_um2("mim_cramp")
     print(f"mim_cramp {area:.0f} um2 against {TABLE_UM2['mim_cramp']:.0f} um2")
