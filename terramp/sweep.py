@@ -24,9 +24,9 @@ PRIMITIVES = [
     Resistor("res_rbias", w_um=sizing.RBIAS_WIDTH_UM, segments=sizing.RBIAS_SEGMENTS,
              value_ohm=round(sizing.size().rbias_ohm)),
     Resistor("res_biasgen", w_um=0.35, segments=8, value_ohm=1.47306e6),
-    # the boost delay's resistor: two long segments, so that a simulation carries four of the
-    # kit's behavioural elements for it rather than twenty
-    Resistor("res_boost", w_um=0.35, segments=2, l_um=120.0),
+    # the boost delay's resistor: four segments of about 60 um, so that boostdly's row stays short
+    # while a simulation carries eight of the kit's behavioural elements for both rather than forty
+    Resistor("res_boost", w_um=0.35, segments=4, value_ohm=1.7698e6),
     Resistor("res_cmpload", w_um=0.35, segments=6, value_ohm=3.2e6),
     Resistor("res_short", w_um=0.69, segments=1, l_um=1.0),
     Resistor("res_mid", w_um=1.41, segments=2, l_um=10.0),

@@ -39,10 +39,12 @@ OUTPUTS = ["XT6", "XRD1", "XRD2", "XRD3", "XRD4", "XRD5", "XRS2", "XT7", "XPH", 
 def boostdly() -> Block:
     # One row, its columns in the gaps between items, so that the delay node D runs only from
     # the resistor's end to the MiM and the long-channel inverter. In two rows with columns
-    # right of them, D ran beside DB for 107 um and tb grew by a fifth.
+    # right of them, D ran beside DB for 107 um and tb grew by a fifth. The MiM lies over the
+    # resistor, whose poly body needs no metal above it.
     return Block("boostdly", [[Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"),
-                               "XCT", "XR"]],
-                 generators=generators("res_boost"), ports_up=True, orientation={"XR": "90"}, columns_in_gaps=True)
+                               "XR", "XCT"]],
+                 generators=generators("res_boost"), ports_up=True, orientation={"XR": "90"}, columns_in_gaps=True,
+                 over={"XCT": "XR"})
 
 
 def stages() -> list[list]:
@@ -51,10 +53,13 @@ def stages() -> list[list]:
 
 
 def pd_logic() -> Block:
-    return Block("pd_logic", [["XBU"], ["XBD"], [Gates(DETECTOR), Gates(OUTPUTS), Group("ntap", "VDD"),
-                                                 Group("ptap", "VSS"), "XCD", "XR"]],
+    # The blanking delay's inverter and its RC sit at the detector's input end, and each MiM
+    # lies over a resistor.
+    blanking = [Group("ntap", "VDD", devices=["XMSP"]), Group("ptap", "VSS", devices=["XMSN"]), "XR", "XCD"]
+    comprst = [Group("ntap", "VDD", devices=["XMCSP"]), Group("ptap", "VSS", devices=["XMCSN"])]
+    return Block("pd_logic", [["XBU"], ["XBD"], blanking + [Gates(DETECTOR)], comprst + [Gates(OUTPUTS)]],
                  generators=generators("res_biasgen") | {"boostdly": boostdly()}, orientation={"XR": "90"},
-                 columns_in_gaps=True)
+                 beside=True, over={"XCD": "XR"})
 
 
 def blocks() -> list[Block]:

@@ -83,6 +83,7 @@ class Placed:
     box: Box
     pins: list[Pin] = field(default_factory=list)
     solid: bool = False
+    over: bool = False
 
 
 @dataclass
@@ -95,7 +96,11 @@ class Block:
     columns, as tall as they are, on the first row's base and wired in its lower channel, or, with
     their ports on top (orientation "v", upside down), level with the last row's top and wired in
     its upper channel. An instance with orientation "h" is mirrored left to right, its side ports
-    climbing a staircase on its right. The nets in left run their tracks to the cell's left edge."""
+    climbing a staircase on its right. The nets in left run their tracks to the cell's left edge.
+    A MiM in over is drawn over the item of its row that it names, its left edge on that item's,
+    from the foot of the row's lower channel up: it sets neither the row's height nor its
+    channels, its bottom plate joins the lower channel and its top plate the upper one, and the
+    next row starts above it."""
 
     name: str
     rows: list[list]
@@ -109,6 +114,7 @@ class Block:
     left: tuple[str, ...] = ()
     beside: bool = False
     orientation: dict[str, str] = field(default_factory=dict)
+    over: dict[str, str] = field(default_factory=dict)
 
     checks = ()
 
@@ -167,6 +173,14 @@ class Block:
         for net in self.left:
             if net not in sheet.ports:
                 raise LayoutError(f"{self.name}: cannot take {net} to the left edge, it is no port")
+        for name, under in self.over.items():
+            if name not in devices or devices[name].kind != "mim":
+                raise LayoutError(f"{self.name}: cannot draw {name} over {under}; only a MiM is drawn over an item")
+            row = next((row for row in self.rows if name in row), [])
+            if under not in row[:row.index(name) if row else 0]:
+                raise LayoutError(f"{self.name}: {name} is drawn over {under}, which must come before it in its row")
+            if under in self.over:
+                raise LayoutError(f"{self.name}: {under} is itself drawn over an item")
         return sheet
 
     def items(self) -> list:
@@ -186,9 +200,14 @@ class Block:
 
         labels = []
 
-        def draw_row(cell: Cell, row: list, y: int, x: int = 0, sizes: list[Placed] = ()) -> list[Placed]:
+        def draw_row(cell: Cell, row: list, y: int, x: int = 0, sizes: list[Placed] = (),
+                     floor: int | None = None) -> list[Placed]:
             placed = []
             for index, item in enumerate(row):
+                if isinstance(item, str) and item in self.over:
+                    under = placed[row.index(self.over[item])]
+                    placed.append(draw_mim(cell, devices[item], under.box.x0, y if floor is None else floor, over=True))
+                    continue
                 if isinstance(item, Group):
                     lift = 0
                     if item.raised and sizes:
@@ -213,7 +232,8 @@ class Block:
                         self.columns_in_gaps)
         cell = Cell(self.name)
         labels.clear()
-        placed = [draw_row(cell, row, plan.base[index], sizes=trial[index]) for index, row in enumerate(self.rows)]
+        placed = [draw_row(cell, row, plan.base[index], sizes=trial[index], floor=plan.floor[index])
+                  for index, row in enumerate(self.rows)]
         side = draw_row(cell, self.edge, plan.edge_y, plan.edge_x) if self.edge else []
         plan.route(cell, placed, side)
 
@@ -402,9 +422,10 @@ def draw_group(cell: Cell, group: Group, devices: list, x: int, y: int) -> Place
     return Placed(outer, pins)
 
 
-def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int) -> Placed:
+def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int, over: bool = False) -> Placed:
     """One cap_mim_m3_1: the bottom plate (C1) leaves through a via2 at its corner, the top plate
-    (C0) on metal4 to an island beside the plate, both down to metal2."""
+    (C0) on metal4 to an island beside the plate, both down to metal2. Drawn over another item,
+    the top plate's pin joins the upper channel."""
     w, l = snap(device.w_um * 1000), snap(device.l_um * 1000)
     if device.fingers != 1 or w > mimarray.UNIT_MAX or l > mimarray.UNIT_MAX:
         raise LayoutError(f"cannot place {device.name}: one cap_mim_m3_1 of at most 30 um a side, MF = 1")
@@ -426,9 +447,9 @@ def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int) -> Placed:
     bottom_x = plate.x0 + 400
     bottom_y = plate.y0 + 400
     via2(cell, bottom_x, bottom_y)
-    pins = [Pin(device.terminals["C0"], top_x, middle, "bottom"),
+    pins = [Pin(device.terminals["C0"], top_x, middle, "top" if over else "bottom"),
             Pin(device.terminals["C1"], bottom_x, bottom_y, "bottom")]
-    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins, solid=True)
+    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins, solid=True, over=over)
 
 
 def via2(cell: Cell, x: int, y: int) -> None:
@@ -587,10 +608,12 @@ class Channels:
         self.tracks: dict[tuple, int] = {}
         self.spans: dict[tuple, tuple[int, int]] = {}
         self.base = []
+        self.floor = []
         y = 0
         for index, row in enumerate(rows):
-            low = min(part.box.y0 for part in row)
-            high = max(part.box.y1 for part in row)
+            low = min(part.box.y0 for part in row if not part.over)
+            high = max(part.box.y1 for part in row if not part.over)
+            above = max((y + part.box.height for part in row if part.over), default=y)
             counts = {}
             for side in ("bottom", "top"):
                 spans = {}
@@ -613,15 +636,17 @@ class Channels:
             self.edge_y = self.base[0]
             if joined[1] == "top" and edge:
                 self.edge_y = self.base[-1] + high - max(part.box.y1 for part in edge)
+            self.floor.append(y)
             y = bottom + CHANNEL_GAP + (high - low) + CHANNEL_GAP + counts["top"] * TRACK_PITCH + CHANNEL_GAP
+            y = max(y, above)
         self.top = self.stack_top = y
 
     def route(self, cell: Cell, rows: list[list[Placed]], edge: list[Placed] = ()) -> None:
         pins = {}
         boxes = {}
         for index, row in enumerate(rows):
-            low = min(part.box.y0 for part in row)
-            high = max(part.box.y1 for part in row)
+            low = min(part.box.y0 for part in row if not part.over)
+            high = max(part.box.y1 for part in row if not part.over)
             for side in ("bottom", "top"):
                 group = [pin for part in row for pin in part.pins if pin.side == side]
                 if (index, side) == self.joined:
