@@ -210,3 +210,39 @@ def test_gap_columns_take_the_nearest_free_lane():
     crowded = draw.gap_columns([[left, right], [other]], pins, reached | {"D": [(0, "bottom"), (0, "top")]},
                                ["A", "B", "D"])
     assert len(lanes) == 2 and len(crowded) == 2
+
+
+def overlaps(one, two):
+    return one.x0 < two.x1 and two.x0 < one.x1 and one.y0 < two.y1 and two.y0 < one.y1
+
+
+def test_mims_lie_over_their_resistors_with_no_via2_under_a_plate():
+    from terramp import sweep
+    from terramp.primitives import mimarray
+    print("via2 under the MiM plates of boostdly and pd_logic")
+    for name in ("res_boost", "res_biasgen"):
+        assert not [box for layer, box in sweep.by_name(name).layout().shapes if layer == "via2"]
+    for maker in gates.cells():
+        assert not [box for layer, box in maker.drawn().cell.shapes if layer == "via2"], maker.name
+    for block in (cells.boostdly(), cells.pd_logic()):
+        cell = block.layout()
+        resistors = [box for name, box in cell.instances if name.startswith("res_")]
+        vias = [box for layer, box in cell.shapes if layer == "via2"]
+        for capm in [box for layer, box in cell.shapes if layer == "mimcap"]:
+            plate = capm.grow(mimarray.PLATE_MARGIN)
+            under = [box for box in resistors if overlaps(box, plate)]
+            inside = [via for via in vias if overlaps(via, plate)]
+            print(f"{block.name}: plate {plate} over {len(under)} resistor, {len(inside)} via2 under it")
+            assert under
+            # the plate's own contact at its lower left corner, and nothing else
+            assert len(inside) == 1
+            assert inside[0].x1 < capm.x0 and inside[0].y1 < capm.y0
+
+
+def test_mim_over_its_resistor_sets_the_height_of_boostdly():
+    from terramp.primitives import mimarray
+    cell = cells.boostdly().layout()
+    capm = next(box for layer, box in cell.shapes if layer == "mimcap")
+    box = cell.bbox()
+    print(f"boostdly {box.width / 1000:.2f} x {box.height / 1000:.2f} um, MiM plate {capm.height / 1000:.1f} um")
+    assert box.height <= capm.height + 2 * (mimarray.PLATE_MARGIN + draw.MARGIN)

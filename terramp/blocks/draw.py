@@ -84,6 +84,8 @@ class Placed:
     pins: list[Pin] = field(default_factory=list)
     solid: bool = False
     over: bool = False
+    # x ranges with metal2 of their own, which a column must not cross
+    keepout: list[tuple[int, int]] = field(default_factory=list)
 
 
 @dataclass
@@ -245,7 +247,7 @@ class Block:
     def place_gates(self, cell: Cell, chosen: list, x: int, y: int, labels: list) -> Placed:
         """Abut the gate and tap cells from x, in the order given."""
         from . import gates
-        cursor, run, pins = x, 0, []
+        cursor, run, pins, keepout = x, 0, [], []
         for instance in chosen:
             maker = gates.TapCell(self.netlist_dir, self.gds_dir) if instance.cell == gates.TAP else \
                 gates.GateCell(instance.cell, self.netlist_dir, self.gds_dir)
@@ -264,8 +266,10 @@ class Block:
                 via(cell, cursor + pin.x, y + pin.y)
                 pins.append(Pin(nets[pin.net], cursor + pin.x, y + pin.y, pin.side))
             labels.extend((f"{instance.name}.{net}", cursor + at[0], y + at[1]) for net, at in sorted(drawn.inner.items()))
+            if any(layer == "m2" for layer, _ in drawn.cell.shapes):
+                keepout.append((cursor, cursor + drawn.width))
             cursor += drawn.width
-        return Placed(Box(x, y, cursor, y + gates.HEIGHT), pins)
+        return Placed(Box(x, y, cursor, y + gates.HEIGHT), pins, keepout=keepout)
 
     def place_instance(self, cell: Cell, instance: schematic.Instance, x: int, y: int) -> Placed:
         generator = self.generators[instance.cell]
@@ -531,6 +535,7 @@ def place_beside(rows: list[list[Placed]], pins: dict, reached: dict, nets: list
             for part in rows[index]:
                 if part.solid:
                     blocked.append((part.box.x0 - PIN_PITCH, part.box.x1 + PIN_PITCH))
+                blocked += [(start - PIN_PITCH, stop + PIN_PITCH) for start, stop in part.keepout]
                 for pin in part.pins:
                     if pin.net != net:
                         blocked.append((pin.x - PIN_PITCH + 5, pin.x + PIN_PITCH - 5))
