@@ -37,14 +37,15 @@ OUTPUTS = ["XT6", "XRD1", "XRD2", "XRD3", "XRD4", "XRD5", "XRS2", "XT7", "XPH", 
 
 
 def boostdly() -> Block:
-    # One row, its columns in the gaps between items, so that the delay node D runs only from
-    # the resistor's end to the MiM and the long-channel inverter. In two rows with columns
-    # right of them, D ran beside DB for 107 um and tb grew by a fifth. The MiM lies over the
-    # resistor, whose poly body needs no metal above it.
+    # The gates, the rings and the MiM in one row, the resistor in a row above it under the
+    # MiM's plate, and the columns in the gaps between items, so that the delay node D runs
+    # only from the resistor's end to the MiM and the long-channel inverter. In an earlier
+    # arrangement D reached a column right of all rows, ran beside DB for 107 um and tb grew by
+    # a fifth.
     return Block("boostdly", [[Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"),
-                               "XR", "XCT"]],
+                               "XCT"], ["XR"]],
                  generators=generators("res_boost"), ports_up=True, orientation={"XR": "90"}, columns_in_gaps=True,
-                 over={"XCT": "XR"})
+                 tall=("XCT",))
 
 
 def stages() -> list[list]:
@@ -53,13 +54,13 @@ def stages() -> list[list]:
 
 
 def pd_logic() -> Block:
-    # The blanking delay's inverter and its RC sit at the detector's input end, and each MiM
-    # lies over a resistor.
+    # The blanking delay's inverter, its resistor and MiM in one row under the detector, whose
+    # input end they face. The MiM stands over the detector's row, which holds no metal3.
     blanking = [Group("ntap", "VDD", devices=["XMSP"]), Group("ptap", "VSS", devices=["XMSN"]), "XR", "XCD"]
     comprst = [Group("ntap", "VDD", devices=["XMCSP"]), Group("ptap", "VSS", devices=["XMCSN"])]
-    return Block("pd_logic", [["XBU"], ["XBD"], blanking + [Gates(DETECTOR)], comprst + [Gates(OUTPUTS)]],
+    return Block("pd_logic", [["XBU"], ["XBD"], blanking, [Gates(DETECTOR)], comprst + [Gates(OUTPUTS)]],
                  generators=generators("res_biasgen") | {"boostdly": boostdly()}, orientation={"XR": "90"},
-                 beside=True, over={"XCD": "XR"})
+                 beside=True, tall=("XCD",))
 
 
 def blocks() -> list[Block]:

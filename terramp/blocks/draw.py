@@ -84,6 +84,8 @@ class Placed:
     pins: list[Pin] = field(default_factory=list)
     solid: bool = False
     over: bool = False
+    tall: bool = False
+    metal3: bool = False
     # x ranges with metal2 of their own, which a column must not cross
     keepout: list[tuple[int, int]] = field(default_factory=list)
 
@@ -102,7 +104,8 @@ class Block:
     A MiM in over is drawn over the item of its row that it names, its left edge on that item's,
     from the foot of the row's lower channel up: it sets neither the row's height nor its
     channels, its bottom plate joins the lower channel and its top plate the upper one, and the
-    next row starts above it."""
+    next row starts above it. A MiM in tall is drawn the same way but takes its place in the row,
+    and the rows above run under its plate, so none of them may hold metal3 there."""
 
     name: str
     rows: list[list]
@@ -117,6 +120,7 @@ class Block:
     beside: bool = False
     orientation: dict[str, str] = field(default_factory=dict)
     over: dict[str, str] = field(default_factory=dict)
+    tall: tuple[str, ...] = ()
 
     checks = ()
 
@@ -183,6 +187,9 @@ class Block:
                 raise LayoutError(f"{self.name}: {name} is drawn over {under}, which must come before it in its row")
             if under in self.over:
                 raise LayoutError(f"{self.name}: {under} is itself drawn over an item")
+        for name in self.tall:
+            if name not in devices or devices[name].kind != "mim" or name in self.over:
+                raise LayoutError(f"{self.name}: cannot draw {name} tall; only a MiM of a row stands over the rows above")
         return sheet
 
     def items(self) -> list:
@@ -217,6 +224,9 @@ class Block:
                     part = draw_group(cell, item, [devices[name] for name in item.members(sheet)], x, y + lift)
                 elif isinstance(item, Gates):
                     part = self.place_gates(cell, [instances[name] for name in item.names], x, y, labels)
+                elif item in devices and item in self.tall:
+                    part = draw_mim(cell, devices[item], x, y if floor is None else floor, over=True)
+                    part.over, part.tall = False, True
                 elif item in devices:
                     part = draw_mim(cell, devices[item], x, y)
                 else:
@@ -237,12 +247,26 @@ class Block:
         placed = [draw_row(cell, row, plan.base[index], sizes=trial[index], floor=plan.floor[index])
                   for index, row in enumerate(self.rows)]
         side = draw_row(cell, self.edge, plan.edge_y, plan.edge_x) if self.edge else []
+        self.clear_above(placed)
         plan.route(cell, placed, side)
 
         # name the inner nets of gate cells where a channel cannot reach them
         for text, x, y in labels:
             cell.label(text, "metal2", Box(x - 130, y - 130, x + 130, y + 130))
         return cell, Box(cell.bbox().x0, plan.bottom, plan.rows_right, plan.top)
+
+    def clear_above(self, rows: list[list[Placed]]) -> None:
+        """Refuse metal3 of a later row under a tall MiM, which would touch its bottom plate."""
+        for index, row in enumerate(rows):
+            for part in row:
+                if not part.tall:
+                    continue
+                for later in rows[index + 1:]:
+                    for other in later:
+                        box = other.box
+                        if other.metal3 and box.x0 < part.box.x1 and part.box.x0 < box.x1 and box.y0 < part.box.y1:
+                            raise LayoutError(f"{self.name}: a tall MiM at {part.box} would lie on the metal3 of "
+                                              f"an item at {box}")
 
     def place_gates(self, cell: Cell, chosen: list, x: int, y: int, labels: list) -> Placed:
         """Abut the gate and tap cells from x, in the order given."""
@@ -291,7 +315,7 @@ class Block:
         cell.place(instance.cell, str(Path(self.gds_dir, f"{instance.cell}.gds").resolve()), origin_x, origin_y, bbox,
                    turn)
         box = Box(x, y, origin_x + bbox.x1 + (len(right) * COLUMN_PITCH + STUB // 2 if right else 0), origin_y + bbox.y1)
-        part = Placed(box, solid=True)
+        part = Placed(box, solid=True, metal3=any(layer in ("m3", "via2", "mimcap") for layer, _ in sub.shapes))
 
         # ports on the left climb a staircase, the highest nearest the instance
         left.sort(key=lambda port: -port.box.y1)
@@ -453,7 +477,7 @@ def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int, over: bool = 
     via2(cell, bottom_x, bottom_y)
     pins = [Pin(device.terminals["C0"], top_x, middle, "top" if over else "bottom"),
             Pin(device.terminals["C1"], bottom_x, bottom_y, "bottom")]
-    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins, solid=True, over=over)
+    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins, solid=True, over=over, metal3=True)
 
 
 def via2(cell: Cell, x: int, y: int) -> None:
@@ -614,11 +638,12 @@ class Channels:
         self.spans: dict[tuple, tuple[int, int]] = {}
         self.base = []
         self.floor = []
-        y = 0
+        y = reach = 0
         for index, row in enumerate(rows):
-            low = min(part.box.y0 for part in row if not part.over)
-            high = max(part.box.y1 for part in row if not part.over)
+            low = min(part.box.y0 for part in row if not (part.over or part.tall))
+            high = max(part.box.y1 for part in row if not (part.over or part.tall))
             above = max((y + part.box.height for part in row if part.over), default=y)
+            reach = max([reach] + [y + part.box.height for part in row if part.tall])
             counts = {}
             for side in ("bottom", "top"):
                 spans = {}
@@ -643,15 +668,20 @@ class Channels:
                 self.edge_y = self.base[-1] + high - max(part.box.y1 for part in edge)
             self.floor.append(y)
             y = bottom + CHANNEL_GAP + (high - low) + CHANNEL_GAP + counts["top"] * TRACK_PITCH + CHANNEL_GAP
+            for part in row:
+                # a tall MiM's top plate must reach its own upper channel from below the next row
+                if part.tall and max(pin.y - part.box.y0 for pin in part.pins) > y - self.floor[-1] - CHANNEL_GAP:
+                    raise LayoutError(f"the top plate pin of a tall MiM lies above its row's upper channel")
             y = max(y, above)
+        y = max(y, reach)
         self.top = self.stack_top = y
 
     def route(self, cell: Cell, rows: list[list[Placed]], edge: list[Placed] = ()) -> None:
         pins = {}
         boxes = {}
         for index, row in enumerate(rows):
-            low = min(part.box.y0 for part in row if not part.over)
-            high = max(part.box.y1 for part in row if not part.over)
+            low = min(part.box.y0 for part in row if not (part.over or part.tall))
+            high = max(part.box.y1 for part in row if not (part.over or part.tall))
             for side in ("bottom", "top"):
                 group = [pin for part in row for pin in part.pins if pin.side == side]
                 if (index, side) == self.joined:
