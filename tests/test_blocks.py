@@ -236,12 +236,3 @@ def test_ramp_input_wiring_capacitance_against_hand_calculation(tmp_path):
     listed = ", ".join(f"{net} {value * 1e15:.2f} fF" for net, value in sorted(shares.items(), key=lambda item: -item[1]))
     print(f"{port} in the comparator cell: {sum(shares.values()) * 1e15:.2f} fF in all: {listed}")
     assert sum(shares.values()) > extracted
-
-
-def test_only_a_mim_is_drawn_over_an_item_that_comes_before_it(tmp_path):
-    print("over with a transistor, and with a MiM over an item its row does not hold")
-    tiny(tmp_path)
-    with pytest.raises(LayoutError, match="only a MiM is drawn over an item"):
-        Block("tiny", PLAN, netlist_dir=str(tmp_path), over={"XMN": "XCL"}).layout()
-    with pytest.raises(LayoutError, match="must come before it in its row"):
-        Block("tiny", PLAN, netlist_dir=str(tmp_path), over={"XCL": "XMN"}).layout()

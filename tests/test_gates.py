@@ -216,7 +216,7 @@ def overlaps(one, two):
     return one.x0 < two.x1 and two.x0 < one.x1 and one.y0 < two.y1 and two.y0 < one.y1
 
 
-def test_mims_lie_over_their_resistors_with_no_via2_under_a_plate():
+def test_no_via2_lies_under_a_mim_plate_but_its_own_contact():
     from terramp import sweep
     from terramp.primitives import mimarray
     print("via2 under the MiM plates of boostdly and pd_logic")
@@ -226,23 +226,61 @@ def test_mims_lie_over_their_resistors_with_no_via2_under_a_plate():
         assert not [box for layer, box in maker.drawn().cell.shapes if layer == "via2"], maker.name
     for block in (cells.boostdly(), cells.pd_logic()):
         cell = block.layout()
-        resistors = [box for name, box in cell.instances if name.startswith("res_")]
         vias = [box for layer, box in cell.shapes if layer == "via2"]
         for capm in [box for layer, box in cell.shapes if layer == "mimcap"]:
             plate = capm.grow(mimarray.PLATE_MARGIN)
-            under = [box for box in resistors if overlaps(box, plate)]
+            under = [name for name, box in cell.instances if overlaps(box, plate)]
             inside = [via for via in vias if overlaps(via, plate)]
-            print(f"{block.name}: plate {plate} over {len(under)} resistor, {len(inside)} via2 under it")
-            assert under
+            print(f"{block.name}: plate {plate} over {', '.join(under) or 'no instance'}, {len(inside)} via2 under it")
             # the plate's own contact at its lower left corner, and nothing else
             assert len(inside) == 1
             assert inside[0].x1 < capm.x0 and inside[0].y1 < capm.y0
 
 
-def test_mim_over_its_resistor_sets_the_height_of_boostdly():
+def test_tall_mim_of_boostdly_stands_over_the_resistor_and_sets_the_height():
     from terramp.primitives import mimarray
     cell = cells.boostdly().layout()
     capm = next(box for layer, box in cell.shapes if layer == "mimcap")
+    resistor = next(box for name, box in cell.instances if name == "res_boost")
     box = cell.bbox()
-    print(f"boostdly {box.width / 1000:.2f} x {box.height / 1000:.2f} um, MiM plate {capm.height / 1000:.1f} um")
-    assert box.height <= capm.height + 2 * (mimarray.PLATE_MARGIN + draw.MARGIN)
+    print(f"boostdly {box.width / 1000:.2f} x {box.height / 1000:.2f} um, MiM plate {capm.height / 1000:.1f} um, "
+          f"resistor {resistor}")
+    assert overlaps(capm, resistor)
+    assert box.height <= capm.height + 2 * (mimarray.PLATE_MARGIN + draw.MARGIN) + draw.CHANNEL_GAP
+
+
+def test_tall_mim_refuses_metal3_above_it():
+    print("pd_logic's blanking MiM standing under both boost delays")
+    rows = [["XR", "XCD"], ["XBU"], ["XBD"], [draw.Gates(cells.DETECTOR)], [draw.Gates(cells.OUTPUTS)],
+            [draw.Group("ntap", "VDD"), draw.Group("ptap", "VSS")]]
+    block = draw.Block("pd_logic", rows, generators=cells.generators("res_biasgen") | {"boostdly": cells.boostdly()},
+                       orientation={"XR": "90"}, tall=("XCD",))
+    with pytest.raises(LayoutError, match="would lie on the metal3"):
+        block.layout()
+
+
+def test_tall_mim_top_plate_must_reach_its_own_channel():
+    print("boostdly with columns beside their pins, whose upper channel ends below the MiM's top plate pin")
+    block = cells.boostdly()
+    block.columns_in_gaps, block.beside = False, True
+    with pytest.raises(LayoutError, match="above its row's upper channel"):
+        block.layout()
+
+
+def test_only_a_mim_stands_tall():
+    block = cells.boostdly()
+    block.tall = ("XR",)
+    with pytest.raises(LayoutError, match="cannot draw XR tall"):
+        block.layout()
+
+
+def test_column_beside_its_pins_keeps_clear_of_metal2_inside_a_gate_row():
+    print("one net with a pin below and above a row, whose middle holds metal2 of its own")
+    pins = {(0, "bottom"): [draw.Pin("N", 5000, 0, "bottom")], (0, "top"): [draw.Pin("N", 5000, 4000, "top")]}
+    reached = {"N": [(0, "bottom"), (0, "top")]}
+    for keepout, clear in (([], True), ([(2000, 8000)], False)):
+        rows = [[draw.Placed(Box(0, 0, 10000, 4000), keepout=keepout)]]
+        x = draw.place_beside(rows, pins, reached, ["N"])["N"]
+        print(f"keepout {keepout}: column at {x} nm")
+        assert (x == 5000) == clear
+        assert not any(start - draw.PIN_PITCH < x < stop + draw.PIN_PITCH for start, stop in keepout)

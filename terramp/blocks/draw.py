@@ -83,7 +83,6 @@ class Placed:
     box: Box
     pins: list[Pin] = field(default_factory=list)
     solid: bool = False
-    over: bool = False
     tall: bool = False
     metal3: bool = False
     # x ranges with metal2 of their own, which a column must not cross
@@ -101,10 +100,8 @@ class Block:
     their ports on top (orientation "v", upside down), level with the last row's top and wired in
     its upper channel. An instance with orientation "h" is mirrored left to right, its side ports
     climbing a staircase on its right. The nets in left run their tracks to the cell's left edge.
-    A MiM in over is drawn over the item of its row that it names, its left edge on that item's,
-    from the foot of the row's lower channel up: it sets neither the row's height nor its
-    channels, its bottom plate joins the lower channel and its top plate the upper one, and the
-    next row starts above it. A MiM in tall is drawn the same way but takes its place in the row,
+    A MiM in tall stands in its row from the foot of the row's lower channel up, its bottom plate
+    wired in that channel and its top plate in the upper one. It does not set the row's height,
     and the rows above run under its plate, so none of them may hold metal3 there."""
 
     name: str
@@ -119,7 +116,6 @@ class Block:
     left: tuple[str, ...] = ()
     beside: bool = False
     orientation: dict[str, str] = field(default_factory=dict)
-    over: dict[str, str] = field(default_factory=dict)
     tall: tuple[str, ...] = ()
 
     checks = ()
@@ -179,16 +175,8 @@ class Block:
         for net in self.left:
             if net not in sheet.ports:
                 raise LayoutError(f"{self.name}: cannot take {net} to the left edge, it is no port")
-        for name, under in self.over.items():
-            if name not in devices or devices[name].kind != "mim":
-                raise LayoutError(f"{self.name}: cannot draw {name} over {under}; only a MiM is drawn over an item")
-            row = next((row for row in self.rows if name in row), [])
-            if under not in row[:row.index(name) if row else 0]:
-                raise LayoutError(f"{self.name}: {name} is drawn over {under}, which must come before it in its row")
-            if under in self.over:
-                raise LayoutError(f"{self.name}: {under} is itself drawn over an item")
         for name in self.tall:
-            if name not in devices or devices[name].kind != "mim" or name in self.over:
+            if name not in devices or devices[name].kind != "mim" or name in self.edge:
                 raise LayoutError(f"{self.name}: cannot draw {name} tall; only a MiM of a row stands over the rows above")
         return sheet
 
@@ -213,10 +201,6 @@ class Block:
                      floor: int | None = None) -> list[Placed]:
             placed = []
             for index, item in enumerate(row):
-                if isinstance(item, str) and item in self.over:
-                    under = placed[row.index(self.over[item])]
-                    placed.append(draw_mim(cell, devices[item], under.box.x0, y if floor is None else floor, over=True))
-                    continue
                 if isinstance(item, Group):
                     lift = 0
                     if item.raised and sizes:
@@ -225,8 +209,8 @@ class Block:
                 elif isinstance(item, Gates):
                     part = self.place_gates(cell, [instances[name] for name in item.names], x, y, labels)
                 elif item in devices and item in self.tall:
-                    part = draw_mim(cell, devices[item], x, y if floor is None else floor, over=True)
-                    part.over, part.tall = False, True
+                    part = draw_mim(cell, devices[item], x, y if floor is None else floor, upper=True)
+                    part.tall = True
                 elif item in devices:
                     part = draw_mim(cell, devices[item], x, y)
                 else:
@@ -450,10 +434,10 @@ def draw_group(cell: Cell, group: Group, devices: list, x: int, y: int) -> Place
     return Placed(outer, pins)
 
 
-def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int, over: bool = False) -> Placed:
+def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int, upper: bool = False) -> Placed:
     """One cap_mim_m3_1: the bottom plate (C1) leaves through a via2 at its corner, the top plate
-    (C0) on metal4 to an island beside the plate, both down to metal2. Drawn over another item,
-    the top plate's pin joins the upper channel."""
+    (C0) on metal4 to an island beside the plate, both down to metal2, the top plate's pin to the
+    upper channel with upper."""
     w, l = snap(device.w_um * 1000), snap(device.l_um * 1000)
     if device.fingers != 1 or w > mimarray.UNIT_MAX or l > mimarray.UNIT_MAX:
         raise LayoutError(f"cannot place {device.name}: one cap_mim_m3_1 of at most 30 um a side, MF = 1")
@@ -475,9 +459,9 @@ def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int, over: bool = 
     bottom_x = plate.x0 + 400
     bottom_y = plate.y0 + 400
     via2(cell, bottom_x, bottom_y)
-    pins = [Pin(device.terminals["C0"], top_x, middle, "top" if over else "bottom"),
+    pins = [Pin(device.terminals["C0"], top_x, middle, "top" if upper else "bottom"),
             Pin(device.terminals["C1"], bottom_x, bottom_y, "bottom")]
-    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins, solid=True, over=over, metal3=True)
+    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins, solid=True, metal3=True)
 
 
 def via2(cell: Cell, x: int, y: int) -> None:
@@ -640,9 +624,8 @@ class Channels:
         self.floor = []
         y = reach = 0
         for index, row in enumerate(rows):
-            low = min(part.box.y0 for part in row if not (part.over or part.tall))
-            high = max(part.box.y1 for part in row if not (part.over or part.tall))
-            above = max((y + part.box.height for part in row if part.over), default=y)
+            low = min(part.box.y0 for part in row if not part.tall)
+            high = max(part.box.y1 for part in row if not part.tall)
             reach = max([reach] + [y + part.box.height for part in row if part.tall])
             counts = {}
             for side in ("bottom", "top"):
@@ -671,8 +654,7 @@ class Channels:
             for part in row:
                 # a tall MiM's top plate must reach its own upper channel from below the next row
                 if part.tall and max(pin.y - part.box.y0 for pin in part.pins) > y - self.floor[-1] - CHANNEL_GAP:
-                    raise LayoutError(f"the top plate pin of a tall MiM lies above its row's upper channel")
-            y = max(y, above)
+                    raise LayoutError("the top plate pin of a tall MiM lies above its row's upper channel")
         y = max(y, reach)
         self.top = self.stack_top = y
 
@@ -680,8 +662,8 @@ class Channels:
         pins = {}
         boxes = {}
         for index, row in enumerate(rows):
-            low = min(part.box.y0 for part in row if not (part.over or part.tall))
-            high = max(part.box.y1 for part in row if not (part.over or part.tall))
+            low = min(part.box.y0 for part in row if not part.tall)
+            high = max(part.box.y1 for part in row if not part.tall)
             for side in ("bottom", "top"):
                 group = [pin for part in row for pin in part.pins if pin.side == side]
                 if (index, side) == self.joined:
