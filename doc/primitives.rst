@@ -55,9 +55,10 @@ Sweep
      - 6 segments at 0.35 um, solved for 3.2 Mohm (the comparator's first-stage loads)
      - 775
    * - res_boost
-     - 2 segments at 0.35 um, l 120 um (1.77 Mohm, the acquisition boost's delay; added with the
-       boost, and its area is from the sign-off run of the block with the boost, 2026-12-22)
-     - 808
+     - 4 segments at 0.35 um, solved for 1.7698 Mohm (the acquisition boost's delay, first drawn
+       as 2 segments of 120 um; its area is from ``signoff run signoff/primitives.toml``,
+       2026-12-23)
+     - 543
    * - res_short
      - 1 segment at 0.69 um, l 1 um
      - 62

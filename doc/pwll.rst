@@ -385,15 +385,16 @@ comparator output falls. Without it FB lasted 0.83 ns at ss, -40 C, 1.8 V, and c
 lost the DN flip-flop's set near the lock point (N18 in the design review).
 
 The acquisition boost (xschem/boostdly.sch, one for UP and one for DN) follows each flip-flop
-output. While Q is high, a pfet switch charges a node D through res_boost (two res_xhigh_po
-segments of 120 um, 1.77 Mohm typical) into a 25 um by 25 um MiM capacitor (1.27 pF); a
+output. While Q is high, a pfet switch charges a node D through res_boost (four res_xhigh_po
+segments of 60 um, 1.77 Mohm typical) into a 25 um by 25 um MiM capacitor (1.27 pF); a
 long-channel inverter (pMOS W = 1 um, nMOS W = 0.42 um, both L = 4 um, threshold about 0.70 V
 at tt) watches D, and a nor3 of QB, the inverter's output and OVERRIDE gives the boost. The
 boost therefore rises tb after Q, falls with Q within a gate delay, and OVERRIDE holds it low;
-an nfet empties D while Q is low, so every pulse times tb from zero. The resistor has two long
+an nfet empties D while Q is low, so every pulse times tb from zero. The resistor has four long
 segments rather than the ten of res_biasgen because every segment of the kit's res_xhigh_po is
 two behavioural elements in ngspice: with res_biasgen in both delays the pd bench took 8 min
-42 s at tt on one thread, against 2 min 25 s before the boost.
+42 s at tt on one thread, against 2 min 25 s before the boost. It first had two segments of
+120 um, and took four when pd_logic was laid out ("Gate cells and pd_logic").
 
 .. list-table::
    :header-rows: 1
@@ -740,12 +741,11 @@ from a 0.5 us pulse of the same run (11.9 nA) and tb from the same run (1.148 us
 A missing boost would give about 36 fC, a doubled one about 168 fC and a boost of the wrong sense
 about -30 fC.
 
-res_boost, as two long segments, takes 776 um2 by its bounding box (808 um2 by signoff's area
-figure) against 355 um2 for the ten segments of
-res_biasgen, so pd_logic's three resistors take 1,906 um2 of the plan's 2,500 um2 entry for the
-phase detector, its logic and the boost (tests/test_area.py), before any gate is placed. A
-serpentine of more, shorter segments would be smaller but slower to simulate; the layout of
-pd_logic will have to choose.
+res_boost, in four segments of 60 um, takes 543 um2 by signoff's area figure (808 um2 in its
+first two segments of 120 um) against 374 um2 for res_biasgen (``signoff run
+signoff/primitives.toml``, 2026-12-23), so pd_logic's three resistors take 1,460 um2 of the
+plan's 2,500 um2 entry for the phase detector, its logic and the boost (tests/test_area.py),
+before any gate is placed.
 
 tb rests on res_xhigh_po, to which ngspice applies no temperature coefficient. On silicon the
 kit's tc1 lowers the resistor by about a quarter at 125 C, so tb at ff, 125 C with res low would
@@ -1748,7 +1748,7 @@ times to about 10,640, 91 minutes, before the top cell's own DRC, LVS and extrac
   1.7 times. It needs the idle boost branches switched off while the boost is off, and the
   startup and lock rows run again.
 * The resistor of pd_logic's blanking delay as a cell of its own in two segments (res_boost's
-  pattern) when pd_logic is laid out: 6 of the block's 52 bodies and 24 of the pd bench's, about
+  first pattern) when pd_logic is laid out: 6 of the block's 52 bodies and 24 of the pd bench's, about
   5% of each closed-loop period and 13% of the pd bench, some 350 CPU-seconds.
 * Sub-block benches that closed-loop rows already cover at the same corners run fewer cases
   (the plan's fifth lever): the pd bench and its planted case take 923 CPU-seconds, and its
@@ -2319,21 +2319,32 @@ where neither network drives Y (Y read -0.03 V against 1.8 V in the run of the t
 fails the cell, both on a patched copy of the generator in the test and as the signoff fault
 nand2_pfet_gate.
 
-boostdly is one row: the two taps and its three gates, its pfet switch and long-channel pfet in
-an n-tap ring, its discharge nfet and long-channel nfet in a p-tap ring, the 25 um MiM and
-res_boost, turned a quarter so that its 128 um lies along the row. Its ports leave at the top
-edge on metal2 columns right of the row, so that pd_logic can reach them. pd_logic stacks the
-two boost delays and one row that holds its two runs of gates (the detector with both
-flip-flops, then the reset delay and the outputs), the pfet and the nfet of the blanking
-delay's and COMPRST's long-channel inverters in their rings, the 15 um MiM and res_biasgen,
-turned. A net that reaches only the two channels of one row is joined by a column in a gap
-between two items of that row, nearest its pins (design review F1 names this as the first area
-lever), and the other nets by columns right of the rows. In a first arrangement boostdly had two
-rows, its delay node D reached a column right of the 128 um resistor, and D ran beside the long
-inverter's output DB for 107 um: D held 70 fF of wiring, 12 fF of it to DB, and tb read 1.378 us
-at tt against 1.150 us on the schematic. The same extracted netlist without its wiring
-capacitances gave 1.148 us (a single run at tt), so the wiring alone made the difference. With
-the row above, D holds 35 fF and no coupling to DB over 1.5 fF.
+boostdly has two rows. The lower one holds the two taps and its three gates, its pfet switch
+and long-channel pfet in an n-tap ring, its discharge nfet and long-channel nfet in a p-tap ring
+and the 25 um MiM. The upper one holds res_boost (four segments of 60 um), turned a quarter so
+that its 70 um lies along the row. The MiM is drawn tall (``tall`` in terramp/blocks/draw.py):
+it stands from the foot of its row's lower channel, does not set the row's height, and the
+resistor's row runs under its plate, where only poly, li1 and metal1 and metal2 wires lie. Its
+bottom plate (VSS) is wired in the lower channel and its top plate (D) in the upper one. A via2
+under the plate would short it to the wire below, so the drawer refuses a tall MiM over any
+item that holds metal3 or via2, and tests/test_gates.py checks that no via2 lies under a plate
+of boostdly or pd_logic but the plate's own contact. The ports leave at the top edge on metal2
+columns right of the rows, so that pd_logic can reach them. pd_logic stacks the two boost
+delays and three rows: the blanking delay's long-channel pfet and nfet in their rings with
+res_biasgen, turned, and the 15 um MiM, drawn tall over the next row; the detector with both
+flip-flops; and COMPRST's long-channel pfet and nfet in their rings with the reset delay and
+the outputs. Its columns stand beside their pins (``beside``), and they keep clear of edgeff,
+whose metal2 tracks a column across the row would short. In the first run of this arrangement
+such a column joined DNQ to RST and LVS failed.
+
+In a first arrangement boostdly had two rows, its delay node D reached a column right of the
+128 um resistor, and D ran beside the long inverter's output DB for 107 um: D held 70 fF of
+wiring, 12 fF of it to DB, and tb read 1.378 us at tt against 1.150 us on the schematic. The
+same extracted netlist without its wiring capacitances gave 1.148 us (a single run at tt), so
+the wiring alone made the difference. In one row beside that resistor D held 35 fF. In the
+present arrangement D reaches a column right of the 75 um rows and holds 39 fF, of which 0.8 fF
+is to DB, 8.4 fF to the resistor's other end P and 5.6 fF to BOOSTB in the next column (the
+extracted pd_logic of the tt run below).
 
 .. list-table::
    :header-rows: 1
@@ -2343,19 +2354,19 @@ the row above, D holds 35 fF and no coupling to DB over 1.5 fF.
      - Area (um2) against the plan's cell table
      - Ports
    * - boostdly
-     - 200.6 x 39.5
-     - 7,926 (two in pd_logic)
+     - 75.6 x 28.7
+     - 2,167 (two in pd_logic)
      - Q, OVERRIDE, BOOST, BOOSTB, VDD, VSS on metal2 at the top edge
    * - pd_logic
-     - 205.2 x 119.9
-     - 24,612 against 6,000, a listed miss
+     - 79.8 x 110.3
+     - 8,797 against 6,000, a listed miss
      - VDD, VSS, REFCLK, B, OVERRIDE, FB, UPON, UPOFF, DNON, DNOFF, DISCH, CONVRST, COMPRST,
        UPQ, DNQ, BUPON, BUPOFF, BDNON, BDNOFF, metal1 labels on their tracks
 
 .. figure:: layout_pd_logic.png
 
-   pd_logic, drawn by ``make plots``: the two boost delays below, the row of gates, rings, the
-   blanking MiM and res_biasgen above.
+   pd_logic, drawn by ``make plots``: the two boost delays below, then the blanking delay's
+   rings, res_biasgen and MiM, the detector, and the outputs with COMPRST's rings.
 
 .. figure:: layout_boostdly.png
 
@@ -2366,12 +2377,42 @@ the row above, D holds 35 fF and no coupling to DB over 1.5 fF.
    The first 24 um of pd_logic's row of gates with its channel (a tap, five gates, a tap and
    the start of the UP flip-flop), drawn by ``make plots``.
 
-pd_logic is four times its entry. Each boost delay spends a 200 um row on one resistor of
-128 um beside a MiM, three gates and four transistors, and the three MiMs (1,475 um2 of plate)
-sit in rows of their own. The plan's levers are the MiMs over the gate rows (the gates use li1
-to metal2 only), which the drawer cannot place yet, and a res_boost of more and shorter
-segments, which adds bodies to every closed-loop run. tests/test_area.py lists the cell as a
-strict xfail.
+pd_logic is about one and a half times its entry. The two boost delays, each with its 25 um
+MiM and a resistor of 70 um, take about two thirds of its height. The areas below are
+signoff's area figures (``signoff run signoff/pwll.toml --only drc,lvs,pex``, 2026-12-23) for
+the arrangements that were built, and the drawer's bounding boxes (``Block.layout().bbox()``,
+2026-12-23) for those that were only drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - boostdly (um2)
+     - pd_logic (um2)
+   * - As first drawn: res_boost in two segments of 120 um along a 200 um row, the MiMs in
+       rows of their own
+     - 7,926
+     - 24,612
+   * - res_boost in four segments of 60 um with the MiM over it in its row, pd_logic's gates in
+       two rows (LVS failed on pd_logic, see above)
+     - 3,037
+     - 11,512
+   * - The MiM tall over the resistor's row, pd_logic in five rows of about 80 um
+     - 2,167
+     - 8,797
+   * - The same with six segments of 40 um (drawn only)
+     - 2,111
+     - 9,048
+   * - The same with eight segments of 30 um (drawn only)
+     - 2,227
+     - 9,312
+
+More segments make boostdly no smaller once the MiM stands over the resistor, because the MiM
+and the resistor's row then set its height, and they add kit bodies to every closed-loop run,
+so res_boost keeps four. Each boost delay leaves about 10 um of its height empty beside its
+MiM, which pd_logic cannot fill across the subcell's box. A lever not tried is to draw the
+boost delays' parts in pd_logic's own rows, with their MiMs tall over its gates.
+tests/test_area.py lists the cell as a strict xfail.
 
 Every flip-flop net that the startup bench presets carries a label in pd_logic and reaches
 metal2: PHI, PHIB, UFQB and DFQB on their tracks, UPQ and DNQ as ports, and the UP flip-flop's

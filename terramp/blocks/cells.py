@@ -37,11 +37,9 @@ OUTPUTS = ["XT6", "XRD1", "XRD2", "XRD3", "XRD4", "XRD5", "XRS2", "XT7", "XPH", 
 
 
 def boostdly() -> Block:
-    # The gates, the rings and the MiM in one row, the resistor in a row above it under the
-    # MiM's plate, and the columns in the gaps between items, so that the delay node D runs
-    # only from the resistor's end to the MiM and the long-channel inverter. In an earlier
-    # arrangement D reached a column right of all rows, ran beside DB for 107 um and tb grew by
-    # a fifth.
+    # The gates, the rings and the MiM in one row, and the resistor in the row above under the
+    # MiM's plate. The delay node D must stay short and away from DB: beside a 128 um resistor
+    # it once ran beside DB for 107 um and tb grew by a fifth.
     return Block("boostdly", [[Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"),
                                "XCT"], ["XR"]],
                  generators=generators("res_boost"), ports_up=True, orientation={"XR": "90"}, columns_in_gaps=True,
