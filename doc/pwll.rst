@@ -2334,8 +2334,8 @@ delays and three rows: the blanking delay's long-channel pfet and nfet in their 
 res_biasgen, turned, and the 15 um MiM, drawn tall over the next row; the detector with both
 flip-flops; and COMPRST's long-channel pfet and nfet in their rings with the reset delay and
 the outputs. Its columns stand beside their pins (``beside``), and they keep clear of edgeff,
-whose metal2 tracks a column across the row would short. In the first run of this arrangement
-such a column joined DNQ to RST and LVS failed.
+whose metal2 tracks a column across the row would short. In a first run with columns beside
+their pins, such a column joined DNQ to RST and LVS failed on pd_logic.
 
 In a first arrangement boostdly had two rows, its delay node D reached a column right of the
 128 um resistor, and D ran beside the long inverter's output DB for 107 um: D held 70 fF of
@@ -2389,7 +2389,7 @@ the arrangements that were built, and the drawer's bounding boxes (``Block.layou
    * - Arrangement
      - boostdly (um2)
      - pd_logic (um2)
-   * - As first drawn: res_boost in two segments of 120 um along a 200 um row, the MiMs in
+   * - One row of about 200 um in each cell, res_boost in two segments of 120 um, the MiMs in
        rows of their own
      - 7,926
      - 24,612
@@ -2421,8 +2421,8 @@ extraction names these two xfu_arm and xfu_armb, where the schematic has xfu.arm
 closed-loop benches must use those names once they run on the extracted block (design review
 F3). tests/test_gates.py finds every one of them in the extraction.
 
-pd_logic's rows after extraction, from ``signoff sim signoff/pwll.toml pd`` with c parasitics
-(2026-12-23), against the schematic:
+pd_logic's rows after extraction of the present arrangement, from ``signoff sim
+signoff/pwll.toml pd --corner CORNER`` with c parasitics (2026-12-23), against the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -2438,38 +2438,43 @@ pd_logic's rows after extraction, from ``signoff sim signoff/pwll.toml pd`` with
      - 1.150
      - -0.0005
    * - tt
-     - +0.0035
-     - 434.6
-     - 1.251
-     - +0.0031
+     - +0.0029
+     - 397.3
+     - 1.224
+     - +0.0020
    * - ss_cold
-     - +0.0058
-     - 518.6
-     - 1.406
-     - +0.0056
+     - +0.0048
+     - 458.1
+     - 1.341
+     - +0.0037
    * - ff_hot
-     - +0.0108
-     - 409.0
-     - 1.300
+     - +0.0103
+     - 382.2
+     - 1.280
      - +0.0140
    * - sf_hot
-     - +0.0048
-     - 422.7
-     - 1.220
      - +0.0038
+     - 379.1
+     - 1.191
+     - +0.0023
    * - fs_cold
-     - +0.0029
-     - 443.7
-     - 1.298
-     - +0.0025
+     - +0.0024
+     - 414.0
+     - 1.275
+     - -0.0015
 
-Every row is met at the five CI corners, and at the nine crossings (``signoff sim
-signoff/crossings/pwll_cross.toml pd``, 2026-12-23), where tb lies between 0.983 us (ff, 125 C,
-res and cap low) and 1.764 us (ss, -40 C, res and cap high) and the blanking between 339 ns and
-646 ns. In the first arrangement of boostdly (see above) tb read 2.000 us at ss, -40 C with res
-and cap high, past the row's 2 us. The two RC delays (the blanking and tb) are longer than
-on the schematic, by the wiring capacitance on their nodes and on the long-channel inverters'
-outputs. The startup and lock benches hold the block on its schematic until the top cell is
+In the one-row arrangement the same runs gave tb of 1.220 us to 1.406 us and a blanking of
+409.0 ns to 518.6 ns over the five corners, so both delays are shorter in the present one, tb
+by up to 5% and the blanking by up to 12%.
+
+Every row is met at the five CI corners. In the one-row arrangement every row was also met at
+the nine crossings (``signoff sim signoff/crossings/pwll_cross.toml pd``, 2026-12-23), where tb
+lay between 0.983 us (ff, 125 C, res and cap low) and 1.764 us (ss, -40 C, res and cap high)
+and the blanking between 339 ns and 646 ns. The crossings have not been run on the present
+arrangement. In the first two-row arrangement of boostdly (see above) tb read 2.000 us at ss,
+-40 C with res and cap high, past the row's 2 us. The two RC delays (the blanking and tb) are
+longer than on the schematic, by the wiring capacitance on their nodes and on the long-channel
+inverters' outputs. The startup and lock benches hold the block on its schematic until the top cell is
 drawn, so they still see the schematic's tb. On silicon the longer tb helps the corner where
 ngspice's missing temperature coefficient would put it under 0.75 us (see "Acquisition boost").
 
@@ -2478,10 +2483,11 @@ schematic, 189 with c parasitics, and more than 1,800 with rc, where signoff sto
 its 30-minute time-out at all five CI corners (2026-12-23). The rc netlist holds 5,367 lines
 against 785 for c. The rc decks that signoff wrote were then run by ngspice alone, without a
 time-out, one core each on a shared machine: 22 to 79 minutes a corner. Against them the c runs
-agreed within a tenth of every limit at the five CI corners: the largest differences were
-0.0066 us in the UP and DN widths and 0.0060 us in the boost widths (a tenth of their limit is
-0.01 us), 0.48 ns in the blanking (15 ns) and 0.0020 us in tb (0.075 us). pd_logic and boostdly
-are extracted with c.
+of the one-row arrangement agreed within a tenth of every limit at the five CI corners: the
+largest differences were 0.0066 us in the UP and DN widths and 0.0060 us in the boost widths (a
+tenth of their limit is 0.01 us), 0.48 ns in the blanking (15 ns) and 0.0020 us in tb
+(0.075 us). This comparison has not been repeated on the present arrangement. pd_logic and
+boostdly are extracted with c.
 
 Parts not built yet
 -------------------
