@@ -83,6 +83,10 @@ class Placed:
     box: Box
     pins: list[Pin] = field(default_factory=list)
     solid: bool = False
+    tall: bool = False
+    metal3: bool = False
+    # x ranges with metal2 of their own, which a column must not cross
+    keepout: list[tuple[int, int]] = field(default_factory=list)
 
 
 @dataclass
@@ -95,7 +99,10 @@ class Block:
     columns, as tall as they are, on the first row's base and wired in its lower channel, or, with
     their ports on top (orientation "v", upside down), level with the last row's top and wired in
     its upper channel. An instance with orientation "h" is mirrored left to right, its side ports
-    climbing a staircase on its right. The nets in left run their tracks to the cell's left edge."""
+    climbing a staircase on its right. The nets in left run their tracks to the cell's left edge.
+    A MiM in tall stands in its row from the foot of the row's lower channel up, its bottom plate
+    wired in that channel and its top plate in the upper one. It does not set the row's height,
+    and the rows above run under its plate, so none of them may hold metal3 there."""
 
     name: str
     rows: list[list]
@@ -109,6 +116,7 @@ class Block:
     left: tuple[str, ...] = ()
     beside: bool = False
     orientation: dict[str, str] = field(default_factory=dict)
+    tall: tuple[str, ...] = ()
 
     checks = ()
 
@@ -167,6 +175,9 @@ class Block:
         for net in self.left:
             if net not in sheet.ports:
                 raise LayoutError(f"{self.name}: cannot take {net} to the left edge, it is no port")
+        for name in self.tall:
+            if name not in devices or devices[name].kind != "mim" or name in self.edge:
+                raise LayoutError(f"{self.name}: cannot draw {name} tall; only a MiM of a row stands over the rows above")
         return sheet
 
     def items(self) -> list:
@@ -186,7 +197,8 @@ class Block:
 
         labels = []
 
-        def draw_row(cell: Cell, row: list, y: int, x: int = 0, sizes: list[Placed] = ()) -> list[Placed]:
+        def draw_row(cell: Cell, row: list, y: int, x: int = 0, sizes: list[Placed] = (),
+                     floor: int | None = None) -> list[Placed]:
             placed = []
             for index, item in enumerate(row):
                 if isinstance(item, Group):
@@ -196,6 +208,9 @@ class Block:
                     part = draw_group(cell, item, [devices[name] for name in item.members(sheet)], x, y + lift)
                 elif isinstance(item, Gates):
                     part = self.place_gates(cell, [instances[name] for name in item.names], x, y, labels)
+                elif item in devices and item in self.tall:
+                    part = draw_mim(cell, devices[item], x, y if floor is None else floor, upper=True)
+                    part.tall = True
                 elif item in devices:
                     part = draw_mim(cell, devices[item], x, y)
                 else:
@@ -213,8 +228,10 @@ class Block:
                         self.columns_in_gaps)
         cell = Cell(self.name)
         labels.clear()
-        placed = [draw_row(cell, row, plan.base[index], sizes=trial[index]) for index, row in enumerate(self.rows)]
+        placed = [draw_row(cell, row, plan.base[index], sizes=trial[index], floor=plan.floor[index])
+                  for index, row in enumerate(self.rows)]
         side = draw_row(cell, self.edge, plan.edge_y, plan.edge_x) if self.edge else []
+        self.clear_above(placed)
         plan.route(cell, placed, side)
 
         # name the inner nets of gate cells where a channel cannot reach them
@@ -222,10 +239,23 @@ class Block:
             cell.label(text, "metal2", Box(x - 130, y - 130, x + 130, y + 130))
         return cell, Box(cell.bbox().x0, plan.bottom, plan.rows_right, plan.top)
 
+    def clear_above(self, rows: list[list[Placed]]) -> None:
+        """Refuse metal3 of a later row under a tall MiM, which would touch its bottom plate."""
+        for index, row in enumerate(rows):
+            for part in row:
+                if not part.tall:
+                    continue
+                for later in rows[index + 1:]:
+                    for other in later:
+                        box = other.box
+                        if other.metal3 and box.x0 < part.box.x1 and part.box.x0 < box.x1 and box.y0 < part.box.y1:
+                            raise LayoutError(f"{self.name}: a tall MiM at {part.box} would lie on the metal3 of "
+                                              f"an item at {box}")
+
     def place_gates(self, cell: Cell, chosen: list, x: int, y: int, labels: list) -> Placed:
         """Abut the gate and tap cells from x, in the order given."""
         from . import gates
-        cursor, run, pins = x, 0, []
+        cursor, run, pins, keepout = x, 0, [], []
         for instance in chosen:
             maker = gates.TapCell(self.netlist_dir, self.gds_dir) if instance.cell == gates.TAP else \
                 gates.GateCell(instance.cell, self.netlist_dir, self.gds_dir)
@@ -244,8 +274,10 @@ class Block:
                 via(cell, cursor + pin.x, y + pin.y)
                 pins.append(Pin(nets[pin.net], cursor + pin.x, y + pin.y, pin.side))
             labels.extend((f"{instance.name}.{net}", cursor + at[0], y + at[1]) for net, at in sorted(drawn.inner.items()))
+            if any(layer == "m2" for layer, _ in drawn.cell.shapes):
+                keepout.append((cursor, cursor + drawn.width))
             cursor += drawn.width
-        return Placed(Box(x, y, cursor, y + gates.HEIGHT), pins)
+        return Placed(Box(x, y, cursor, y + gates.HEIGHT), pins, keepout=keepout)
 
     def place_instance(self, cell: Cell, instance: schematic.Instance, x: int, y: int) -> Placed:
         generator = self.generators[instance.cell]
@@ -267,7 +299,7 @@ class Block:
         cell.place(instance.cell, str(Path(self.gds_dir, f"{instance.cell}.gds").resolve()), origin_x, origin_y, bbox,
                    turn)
         box = Box(x, y, origin_x + bbox.x1 + (len(right) * COLUMN_PITCH + STUB // 2 if right else 0), origin_y + bbox.y1)
-        part = Placed(box, solid=True)
+        part = Placed(box, solid=True, metal3=any(layer in ("m3", "via2", "mimcap") for layer, _ in sub.shapes))
 
         # ports on the left climb a staircase, the highest nearest the instance
         left.sort(key=lambda port: -port.box.y1)
@@ -402,9 +434,10 @@ def draw_group(cell: Cell, group: Group, devices: list, x: int, y: int) -> Place
     return Placed(outer, pins)
 
 
-def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int) -> Placed:
+def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int, upper: bool = False) -> Placed:
     """One cap_mim_m3_1: the bottom plate (C1) leaves through a via2 at its corner, the top plate
-    (C0) on metal4 to an island beside the plate, both down to metal2."""
+    (C0) on metal4 to an island beside the plate, both down to metal2, the top plate's pin to the
+    upper channel with upper."""
     w, l = snap(device.w_um * 1000), snap(device.l_um * 1000)
     if device.fingers != 1 or w > mimarray.UNIT_MAX or l > mimarray.UNIT_MAX:
         raise LayoutError(f"cannot place {device.name}: one cap_mim_m3_1 of at most 30 um a side, MF = 1")
@@ -426,9 +459,9 @@ def draw_mim(cell: Cell, device: schematic.Device, x: int, y: int) -> Placed:
     bottom_x = plate.x0 + 400
     bottom_y = plate.y0 + 400
     via2(cell, bottom_x, bottom_y)
-    pins = [Pin(device.terminals["C0"], top_x, middle, "bottom"),
+    pins = [Pin(device.terminals["C0"], top_x, middle, "top" if upper else "bottom"),
             Pin(device.terminals["C1"], bottom_x, bottom_y, "bottom")]
-    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins, solid=True)
+    return Placed(Box(x, y, island_x + 1200 + MARGIN, plate.y1 + MARGIN), pins, solid=True, metal3=True)
 
 
 def via2(cell: Cell, x: int, y: int) -> None:
@@ -510,6 +543,7 @@ def place_beside(rows: list[list[Placed]], pins: dict, reached: dict, nets: list
             for part in rows[index]:
                 if part.solid:
                     blocked.append((part.box.x0 - PIN_PITCH, part.box.x1 + PIN_PITCH))
+                blocked += [(start - PIN_PITCH, stop + PIN_PITCH) for start, stop in part.keepout]
                 for pin in part.pins:
                     if pin.net != net:
                         blocked.append((pin.x - PIN_PITCH + 5, pin.x + PIN_PITCH - 5))
@@ -587,10 +621,12 @@ class Channels:
         self.tracks: dict[tuple, int] = {}
         self.spans: dict[tuple, tuple[int, int]] = {}
         self.base = []
-        y = 0
+        self.floor = []
+        y = reach = 0
         for index, row in enumerate(rows):
-            low = min(part.box.y0 for part in row)
-            high = max(part.box.y1 for part in row)
+            low = min(part.box.y0 for part in row if not part.tall)
+            high = max(part.box.y1 for part in row if not part.tall)
+            reach = max([reach] + [y + part.box.height for part in row if part.tall])
             counts = {}
             for side in ("bottom", "top"):
                 spans = {}
@@ -613,15 +649,21 @@ class Channels:
             self.edge_y = self.base[0]
             if joined[1] == "top" and edge:
                 self.edge_y = self.base[-1] + high - max(part.box.y1 for part in edge)
+            self.floor.append(y)
             y = bottom + CHANNEL_GAP + (high - low) + CHANNEL_GAP + counts["top"] * TRACK_PITCH + CHANNEL_GAP
+            for part in row:
+                # a tall MiM's top plate must reach its own upper channel from below the next row
+                if part.tall and max(pin.y - part.box.y0 for pin in part.pins) > y - self.floor[-1] - CHANNEL_GAP:
+                    raise LayoutError("the top plate pin of a tall MiM lies above its row's upper channel")
+        y = max(y, reach)
         self.top = self.stack_top = y
 
     def route(self, cell: Cell, rows: list[list[Placed]], edge: list[Placed] = ()) -> None:
         pins = {}
         boxes = {}
         for index, row in enumerate(rows):
-            low = min(part.box.y0 for part in row)
-            high = max(part.box.y1 for part in row)
+            low = min(part.box.y0 for part in row if not part.tall)
+            high = max(part.box.y1 for part in row if not part.tall)
             for side in ("bottom", "top"):
                 group = [pin for part in row for pin in part.pins if pin.side == side]
                 if (index, side) == self.joined:
