@@ -207,16 +207,18 @@ def top_nets(spice_dir: str | Path) -> dict[str, dict[str, str]]:
 
 
 def arrange(footprints: dict[str, Footprint], maps: dict[str, dict[str, str]]) -> Plan:
-    """Of the plans with pwm_core upside down or turned, both with the mirror row on top, the
-    smaller, and of two as large the one with the shorter ramp wires."""
-    plans = [_arrange(footprints, maps, orientation) for orientation in ("M0", "R180")]
+    """Of the plans with pwm_core upside down or turned, both with the mirror row on top, and
+    mim_cramp as drawn or turned a quarter, the smallest, and of two as large the one with the
+    shorter ramp wires."""
+    plans = [_arrange(footprints, maps, turn, array) for turn in ("M0", "R180") for array in ("R90", "R0")]
     return min(plans, key=lambda plan: (round(plan.area, 3), max(length for _, length in ramp_wires(plan))))
 
 
-def _arrange(footprints: dict[str, Footprint], maps: dict[str, dict[str, str]], turn: str) -> Plan:
+def _arrange(footprints: dict[str, Footprint], maps: dict[str, dict[str, str]], turn: str,
+             array: str = "R90") -> Plan:
     """Two rows. Below: pwm_core with its mirror row on top, and pd_logic. Above, from the left:
-    the comparator, mim_cramp turned so that both ramp nodes leave on its lower edge towards the
-    mirror, and mim_cp over the pump and the bias generator, above pd_logic. The reset switches
+    the comparator, mim_cramp over the mirror row, and mim_cp over the pump and the bias
+    generator, above pd_logic. The reset switches
     and the trim stand under the comparator and under mim_cp, beside the array's lower corners."""
     missing = [cell for cell in CELLS if cell not in footprints]
     if missing:
@@ -224,7 +226,7 @@ def _arrange(footprints: dict[str, Footprint], maps: dict[str, dict[str, str]], 
     core = Placed("XCORE", oriented(footprints["pwm_core"], turn), 0, 0, turn)
     pd = Placed("XPD", footprints["pd_logic"], 0, 0)
     comparator = Placed("XCMP", footprints["comparator"], 0, 0)
-    cramp = Placed("XCRAMP", oriented(footprints["mim_cramp"], "R90"), 0, 0, "R90")
+    cramp = Placed("XCRAMP", oriented(footprints["mim_cramp"], array), 0, 0, array)
     trim = Placed("XTRIM", footprints["ramp_trim"], 0, 0)
     internal, converter = (Placed(name, footprints["ring_ptap_small"], 0, 0) for name in SWITCHES)
     cp = Placed("XCP", footprints["mim_cp"], 0, 0)

@@ -58,18 +58,20 @@ def nets():
 
 
 def by_hand(prints):
-    # lower row: pwm_core and pd_logic; upper row: comparator, the turned Cramp, Cp raised by the
-    # strip of small parts
+    # lower row: pwm_core and pd_logic; upper row: comparator, the Cramp as drawn or turned a
+    # quarter, whichever gives the smaller box, and Cp raised by the strip of small parts
     lower_width = prints["pwm_core"].width + GAP_UM + prints["pd_logic"].width
     lower_height = max(prints["pwm_core"].height, prints["pd_logic"].height)
-    upper_width = (prints["comparator"].width + GAP_UM + prints["mim_cramp"].height + GAP_UM
-                   + prints["mim_cp"].width)
     strip = 4 + GAP_UM
-    upper_height = max(prints["mim_cramp"].width, prints["comparator"].height + strip,
-                       prints["mim_cp"].height + strip)
-    width = max(lower_width, upper_width) + 2 * EDGE_UM
-    height = lower_height + GAP_UM + upper_height + 2 * EDGE_UM
-    return width, height
+    boxes = []
+    for across, up in ((prints["mim_cramp"].height, prints["mim_cramp"].width),
+                       (prints["mim_cramp"].width, prints["mim_cramp"].height)):
+        upper_width = prints["comparator"].width + GAP_UM + across + GAP_UM + prints["mim_cp"].width
+        upper_height = max(up, prints["comparator"].height + strip, prints["mim_cp"].height + strip)
+        width = max(lower_width, upper_width) + 2 * EDGE_UM
+        height = lower_height + GAP_UM + upper_height + 2 * EDGE_UM
+        boxes.append((width, height))
+    return min(boxes, key=lambda box: box[0] * box[1])
 
 
 def test_box_against_hand_calculation():
@@ -103,7 +105,7 @@ def test_cells_do_not_overlap_and_the_pump_and_biasgen_sit_under_cp():
     for name in ("XPUMP", "XBIAS"):
         box = plan.by_instance(name).box
         assert cp[0] <= box[0] and box[2] <= cp[2] and cp[1] <= box[1] and box[3] <= cp[3]
-    assert plan.by_instance("XCRAMP").orientation == "R90"
+    assert plan.by_instance("XCRAMP").orientation in ("R0", "R90")
     core = plan.by_instance("XCORE")
     assert core.orientation in ("M0", "R180")
 
