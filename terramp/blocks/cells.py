@@ -54,16 +54,17 @@ def pd_logic() -> Block:
     return Block("pd_logic", [["XBU"], ["XBD"], [Gates(DETECTOR), Gates(OUTPUTS), Group("ntap", "VDD"),
                                                  Group("ptap", "VSS"), "XCD", "XR"]],
                  generators=generators("res_biasgen") | {"boostdly": boostdly()}, orientation={"XR": "90"},
-                 columns_in_gaps=True)
+                 beside=True)
 
 
 def blocks() -> list[Block]:
     return [
-        Block("biasgen", [[Group("ntap", "VDD")], [Group("ptap", "VSS"), "XR"]], generators=generators("res_biasgen")),
+        Block("biasgen", [[Group("ntap", "VDD")], [Group("ptap", "VSS"), "XR"]], generators=generators("res_biasgen"),
+              beside=True),
         Block("pump", [[Group("ntap", "VDD", devices=PUMP_PFETS), Group("ptap", "VDUM", isolated=True, devices=SWITCHES),
                         Group("ptap", "VSS", devices=PUMP_NFETS)],
                        [Group("ntap", "VDD", devices=FOLLOWER), Group("ptap", "VSS", devices=FOLLOWER_LOAD)]],
-              near=SWITCH_NODES),
+              near=SWITCH_NODES, beside=True),
         Block("comparator", [[Group("ptap", "VSS", devices=COMPARATOR_BIAS)],
                              [Group("ptap", "VSS", devices=COMPARATOR_NFETS)],
                              [Group("ntap", "VDD", devices=COMPARATOR_PFETS)],
@@ -71,6 +72,9 @@ def blocks() -> list[Block]:
                              ["XPAIR", Group("ptap", "VSS", devices=SECOND_STAGE, raised=True)]],
               generators=generators("diffpair_n_comp", "res_cmpload"), edge=["XRA", "XRB"], left=("INP", "INN"),
               beside=True, orientation={"XPAIR": "h", "XRA": "v", "XRB": "v"}),
-        Block("pwm_core", [["XMIR", "XRB", "XCC"], [Group("ntap", "VDD"), "XPAIR", Group("ptap", "VSS")]],
-              generators=generators("mirror_plvt_pwll", "diffpair_plvt_ota", "res_rbias")),
+        # res_rbias is as tall as the mirror and stands beside it: turned into the lower row it
+        # would not fit the mirror's width, and a row of its own costs more than its 12 um.
+        Block("pwm_core", [["XRB", "XMIR"], ["XCC", Group("ptap", "VSS"), "XPAIR", Group("ntap", "VDD")]],
+              generators=generators("mirror_plvt_pwll", "diffpair_plvt_ota", "res_rbias"), beside=True,
+              orientation={"XMIR": "h", "XRB": "v"}),
     ]

@@ -443,6 +443,9 @@ def via2(cell: Cell, x: int, y: int) -> None:
 def pack(spans: dict[str, tuple[int, int]], near: tuple[str, ...] = ()) -> dict[str, int]:
     """Tracks for net spans, packed left-edge first; a track is shared only with a clear gap.
     The nets in near take the tracks nearest the row, and an empty track parts them from the rest."""
+    for net, span in spans.items():
+        if not span or len(span) != 2 or span[1] < span[0]:
+            raise LayoutError(f"cannot give {net} a track: its span {span!r} is no start and stop, left to right")
     tracks = {}
     first = 0
     for chosen in ([net for net in spans if net in near], [net for net in spans if net not in near]):
