@@ -1,9 +1,9 @@
-# Channel track packing of the block drawer
+# Channel tracks and columns of the block drawer
 
 import pytest
 
-from terramp.blocks.draw import TRACK_PITCH, pack
-from terramp.layout.tcl import LayoutError
+from terramp.blocks.draw import PIN_PITCH, TRACK_PITCH, Pin, Placed, pack, place_beside
+from terramp.layout.tcl import Box, LayoutError
 
 
 def packed(spans, near=()):
@@ -47,3 +47,22 @@ def test_near_nets_take_the_lowest_tracks_and_a_spare_one():
 def test_net_without_a_span_is_named(span):
     with pytest.raises(LayoutError, match="cannot give LOST a track"):
         packed({"A": (0, 1000), "LOST": span})
+
+
+def crossing_column(keepout):
+    # one row crossed by A, whose pins stand over the keepout
+    row = [Placed(Box(0, 0, 20000, 4000), keepout=keepout)]
+    pins = {(0, "bottom"): [Pin("A", 8000, 0, "bottom"), Pin("B", 2000, 0, "bottom")],
+            (0, "top"): [Pin("A", 8600, 4000, "top")]}
+    columns = place_beside([row], pins, {"A": [(0, "bottom"), (0, "top")]}, ["A"])
+    print(f"keepout {keepout}: columns {columns}")
+    return columns["A"]
+
+
+def test_column_crosses_a_row_of_plain_gates_at_its_pins():
+    assert crossing_column([]) in (8000, 8600)
+
+
+def test_column_keeps_clear_of_gate_cells_with_metal2():
+    x = crossing_column([(5000, 12000)])
+    assert x <= 5000 - PIN_PITCH or x >= 12000 + PIN_PITCH

@@ -37,12 +37,12 @@ OUTPUTS = ["XT6", "XRD1", "XRD2", "XRD3", "XRD4", "XRD5", "XRS2", "XT7", "XPH", 
 
 
 def boostdly() -> Block:
-    # One row, its columns in the gaps between items, so that the delay node D runs only from
+    # One row, its columns beside their pins, so that the delay node D runs only from
     # the resistor's end to the MiM and the long-channel inverter. In two rows with columns
     # right of them, D ran beside DB for 107 um and tb grew by a fifth.
     return Block("boostdly", [[Gates(["XT1", "XI1", "XN", "XI2", "XT2"]), Group("ntap", "VDD"), Group("ptap", "VSS"),
                                "XCT", "XR"]],
-                 generators=generators("res_boost"), ports_up=True, orientation={"XR": "90"}, columns_in_gaps=True)
+                 generators=generators("res_boost"), ports_up=True, orientation={"XR": "90"}, beside=True)
 
 
 def stages() -> list[list]:

@@ -80,9 +80,13 @@ class Pin:
 
 @dataclass
 class Placed:
+    """A placed item: solid when no column may cross it, and keepout for the x ranges of a row of
+    gates whose cells hold metal2 of their own."""
+
     box: Box
     pins: list[Pin] = field(default_factory=list)
     solid: bool = False
+    keepout: list[tuple[int, int]] = field(default_factory=list)
 
 
 @dataclass
@@ -225,7 +229,7 @@ class Block:
     def place_gates(self, cell: Cell, chosen: list, x: int, y: int, labels: list) -> Placed:
         """Abut the gate and tap cells from x, in the order given."""
         from . import gates
-        cursor, run, pins = x, 0, []
+        cursor, run, pins, keepout = x, 0, [], []
         for instance in chosen:
             maker = gates.TapCell(self.netlist_dir, self.gds_dir) if instance.cell == gates.TAP else \
                 gates.GateCell(instance.cell, self.netlist_dir, self.gds_dir)
@@ -244,8 +248,10 @@ class Block:
                 via(cell, cursor + pin.x, y + pin.y)
                 pins.append(Pin(nets[pin.net], cursor + pin.x, y + pin.y, pin.side))
             labels.extend((f"{instance.name}.{net}", cursor + at[0], y + at[1]) for net, at in sorted(drawn.inner.items()))
+            if any(layer == "m2" for layer, _ in drawn.cell.shapes):
+                keepout.append((cursor, cursor + drawn.width))
             cursor += drawn.width
-        return Placed(Box(x, y, cursor, y + gates.HEIGHT), pins)
+        return Placed(Box(x, y, cursor, y + gates.HEIGHT), pins, keepout=keepout)
 
     def place_instance(self, cell: Cell, instance: schematic.Instance, x: int, y: int) -> Placed:
         generator = self.generators[instance.cell]
@@ -489,8 +495,8 @@ def gap_columns(rows: list[list[Placed]], pins: dict, reached: dict, nets: list[
 
 def place_beside(rows: list[list[Placed]], pins: dict, reached: dict, nets: list[str]) -> dict[str, int]:
     """Columns among the nets' own pins: each at the x that adds least track, clear of every other
-    pin's stub, every instance it would cross and every column beside it; a net with no such x
-    is left out, for a column right of the rows."""
+    pin's stub, every instance or gate cell with metal2 that it would cross and every column
+    beside it; a net with no such x is left out, for a column right of the rows."""
     order = [(index, side) for index in range(len(rows)) for side in ("bottom", "top")]
     right = max(part.box.x1 for row in rows for part in row)
     taken: list[tuple[int, int, int]] = []
@@ -513,6 +519,7 @@ def place_beside(rows: list[list[Placed]], pins: dict, reached: dict, nets: list
             for part in rows[index]:
                 if part.solid:
                     blocked.append((part.box.x0 - PIN_PITCH, part.box.x1 + PIN_PITCH))
+                blocked += [(start - PIN_PITCH, stop + PIN_PITCH) for start, stop in part.keepout]
                 for pin in part.pins:
                     if pin.net != net:
                         blocked.append((pin.x - PIN_PITCH + 5, pin.x + PIN_PITCH - 5))
