@@ -1784,12 +1784,12 @@ splits a device into fingers of at most 10 um, places the primitives (mirror_plv
 diffpair_plvt_ota, res_rbias, res_biasgen, diffpair_n_comp, res_cmpload) from their own GDS and
 draws the OTA's Miller MiM on its own plate. Every row is wired on metal1 tracks in a channel
 above it, which takes the gates, and one below it, which takes sources, drains and bulks, through
-metal2 stubs; a net that reaches more than one channel is joined by a metal2 column right of the
-rows. Every net carries its schematic name on its track, and the ports are metal1 labels there.
+metal2 stubs. A net that reaches more than one channel is joined by a metal2 column, beside its
+own pins where the rows leave room and right of the rows where they do not. Every net carries its schematic name on its track, and the ports are metal1 labels there.
 terramp/blocks/cells.py gives each cell's rows.
 
-The comparator uses five more options of the drawer, which the other three cells leave off, so
-their Tcl and GDS are the same as before (compared before and after the change).
+The cells use these options of the drawer: the comparator all five, pwm_core ``orientation`` and
+``beside``, and the bias generator and the pump ``beside``.
 
 .. list-table::
    :header-rows: 1
@@ -1809,8 +1809,10 @@ their Tcl and GDS are the same as before (compared before and after the change).
      - the tracks of the named ports run to the cell's left edge, where their labels sit
    * - ``beside``
      - a net that reaches several channels is joined by a column among its own pins, at the x that
-       adds the least track and clears every other stub, crossed instance and column, and only
-       falls back to a column right of the rows where no such x exists
+       adds the least track and clears every other stub, crossed instance, crossed gate cell with
+       metal2 of its own (edgeff) and column, and only falls back to a column right of the rows
+       where no such x exists. Rows then need not reach the right edge, and tracks in one
+       channel can share
 
 .. list-table::
    :header-rows: 1
@@ -1821,21 +1823,21 @@ their Tcl and GDS are the same as before (compared before and after the change).
      - Area (um2) against the plan's area table
      - Ports
    * - pwm_core
-     - mirror_plvt_pwll, res_rbias and the Miller MiM; the pfets (OTA current sources,
-       cascodes and their bias), diffpair_plvt_ota and the nfets
-     - 221.1 x 90.4
-     - 19,989 against 11,000, a listed miss (20,589 with Rbias in 14 segments)
+     - res_rbias upside down and mirror_plvt_pwll mirrored left to right; the Miller MiM, the
+       nfets, diffpair_plvt_ota and the pfets (OTA current sources, cascodes and their bias)
+     - 193.9 x 84.0
+     - 16,287 against 15,000, a listed miss (19,989 as first drawn)
      - VDD, VSS, VCONT, IBOTA, OTAOUT, GATE, OVERRIDE, ICONST, PGATE, IRAMP, ICONV
    * - biasgen
      - the pfets; the nfets and res_biasgen
-     - 81.3 x 52.4
-     - 4,261, under Cp with the pump (3,933 with res_biasgen in 10 segments)
+     - 79.0 x 50.0
+     - 3,952, under Cp with the pump (4,261 as first drawn)
      - VDD, VSS, ICN, ICP, IOTA, IFLOOR
    * - pump
      - the pump's pfets, the switches in a p-well on VDUM over deep n-well, the pump's
        nfets; the VDUM follower and its load
-     - 119.3 x 39.4
-     - 4,694, under Cp with the bias generator
+     - 114.0 x 35.2
+     - 4,007, under Cp with the bias generator (4,694 as first drawn)
      - VDD, VSS, VCONT, PGATE, IFLOOR, UPON, UPOFF, DNON, DNOFF, BUPON, BUPOFF, BDNON, BDNOFF
    * - comparator
      - the bias nfets (XMNB, XMT1, XMT2); the third stage's nfet mirror, the push nfet and the
@@ -1865,10 +1867,23 @@ their Tcl and GDS are the same as before (compared before and after the change).
    at the top left.
 
 The areas are signoff's figures (``signoff run signoff/pwll.toml --only drc,lvs,pex``,
-2026-12-23). tests/test_area.py holds the bias generator and the pump, stacked, to Cp's footprint
-(123.9 um x 93.1 um; 82.9 um wide and 86.8 um high together) and lists pwm_core over its entry as
-a strict xfail. The mirror alone is 173 um wide and takes 8,951 um2, and the drawer gives every
-row two channels of one track per net, so pwm_core is almost twice its entry. tests/test_area.py
+2026-12-23), the first-drawn ones from the same command before the cells took columns beside
+their pins. tests/test_area.py holds the bias generator and the pump, stacked, to Cp's footprint
+(123.9 um x 93.1 um; 114.0 um wide and 85.2 um high together) and lists pwm_core over its entry
+as a strict xfail.
+
+pwm_core misses the 15,000 um2 that the plan gives it once its columns stand beside their pins
+(design review F1). The mirror is 51.8 um high and, with the staircase of its side ports,
+176.9 um wide. res_rbias is 51.3 um high, so it stands beside the mirror. Turned a quarter it is
+51.3 um long, and the lower row, with the pfets (85.8 um), diffpair_plvt_ota (58.5 um), the nfets
+(23.8 um) and the Miller MiM (20.6 um), has no room for it within the mirror's width. In a third
+row it costs more height than its 12.4 um of width saves: the best of four such arrangements
+came to 18,205 um2. The MiM is 18.4 um high and sets the lower row's height, so the two rows and
+the gaps of their channels take 75.6 um before any track. The lower row is 194.6 um long, and at
+that width 15,000 um2 leaves 1.4 um, two track pitches, for the four channels, which hold
+fourteen tracks for the thirteen nets that reach two channels. Even at the 189.4 um of the mirror
+and res_rbias it would leave six. The entry needs the MiM drawn over a ring of the lower row,
+which the drawer cannot place yet. tests/test_area.py
 also holds the comparator to its entry of 2,750 um2 outside its two loads. The loads' column is
 23.8 um wide and goes under Cp, and beside it the cell is 28.6 um wide over its full 83.6 um
 height (2,393 um2 by the drawer's box), of which the rows and their channels take 28.6 um x 70.1
@@ -1885,8 +1900,9 @@ tracks nearest the row with an empty track beside them, because the charge that 
 holds goes into Vcont at every pulse. In a first arrangement with the switch nodes routed like
 any other net, XUP held 26.7 fF and XDN 17.8 fF of wiring; the arrangement above holds 6.1 fF
 and 6.0 fF (Magic's extraction of the cell alone, all coupling counted). The 20 ns pulse pair
-reads 7 ns to 17 ns after extraction at the CI corners, against 7.5 ns to 10.8 ns on the
-schematic ("Rows after extraction").
+reads 6.2 ns to 16.6 ns after extraction at the CI corners, against 7.5 ns to 10.8 ns on
+the schematic ("Rows after extraction"). With columns beside their pins XUP and XDN still hold
+6.1 fF and 6.0 fF.
 
 The comparator keeps to li1, metal1 and metal2, with its primitives (tests/test_blocks.py), so
 that its loads can go under Cp. Its inputs INP and INN leave at the left edge, which faces the
@@ -1927,8 +1943,11 @@ Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
 The cells' rows are judged on their extracted netlists with c parasitics (below). Each figure
-is the worst over the bench's points, from ``signoff sim signoff/pwll.toml BENCH --corner C``
-with and without ``--schematic`` (2026-12-23):
+is the worst over the bench's points. The schematic's are from ``signoff sim signoff/pwll.toml
+BENCH --corner C --schematic``, and the extracted ones from ``signoff sim signoff/pwll.toml ota
+pwm bias pump pd``, each row at its own corners, on the cells redrawn with columns beside their
+pins (2026-12-23). pwm_formula and pwm_gain are judged at tt only, and the other corners give
+the figures that the same runs printed.
 
 .. list-table::
    :header-rows: 1
@@ -1940,41 +1959,41 @@ with and without ``--schematic`` (2026-12-23):
      - sf_hot
      - fs_cold
    * - loop_phase_margin (>= 45 deg)
-     - 73.4, 66.4
-     - 73.6, 66.8
-     - 72.4, 65.2
-     - 72.3, 65.1
-     - 73.1, 66.1
+     - 73.4, 69.9
+     - 73.6, 70.2
+     - 72.4, 68.8
+     - 72.3, 68.7
+     - 73.1, 69.6
    * - ota_unity_gain (>= 100 kHz)
-     - 432, 419
-     - 382, 371
-     - 487, 471
-     - 455, 441
-     - 444, 431
+     - 432, 426
+     - 382, 377
+     - 487, 479
+     - 455, 448
+     - 444, 438
    * - pwm_formula (within 5%)
-     - -1.30, 0.17
-     - -1.29, 0.19
-     - -3.79, -2.36
+     - -1.30, 0.15
+     - -1.29, 0.17
+     - -3.79, -2.37
      - -1.55, 0.13
-     - -1.37, 0.10
+     - -1.37, 0.09
    * - follow_error (within 1 mV)
      - -0.156, -0.156
      - -0.165, -0.165
      - -0.150, -0.150
      - -0.151, -0.151
-     - -0.160, -0.161
+     - -0.160, -0.160
    * - pwm_gain (within 10%, tt)
-     - -1.23, 0.23
+     - -1.23, 0.21
      -
      -
      -
      -
    * - bias_start (<= 20 us)
-     - 11.26, 11.78
-     - 14.08, 15.26
-     - 11.34, 11.94
-     - 10.66, 10.74
-     - 11.56, 12.28
+     - 11.26, 11.62
+     - 14.08, 14.84
+     - 11.34, 11.72
+     - 10.66, 12.08
+     - 11.56, 11.96
    * - bias_supply (<= 0.4 uA, tt)
      - 0.263, 0.263
      -
@@ -1982,33 +2001,33 @@ with and without ``--schematic`` (2026-12-23):
      -
      -
    * - pump_pair (within 50 ns)
-     - 8.9, 12.0
-     - 10.1, 17.3
-     - 8.4, 8.3
-     - 7.5, 7.1
-     - 10.8, 16.9
+     - 8.9, 10.9
+     - 10.1, 16.6
+     - 8.4, 7.1
+     - 7.5, 6.2
+     - 10.8, 15.8
    * - pump_mismatch (within 20%)
-     - -5.0, -4.9
+     - -5.0, -5.0
      - 6.3, 6.3
-     - -5.1, -5.0
-     - -5.3, -5.3
+     - -5.1, -5.1
+     - -5.3, -5.4
      - 6.5, 6.5
    * - pump_boost (within 10%)
-     - -0.16, 0.83
-     - -2.86, 2.65
-     - -0.37, 0.64
-     - -0.34, 0.72
-     - -0.17, 0.69
+     - -0.16, -0.23
+     - -2.86, 2.52
+     - -0.37, -0.40
+     - -0.34, -0.41
+     - -0.17, -0.23
    * - pump_vdum (<= 100 mV)
-     - 46.1, 44.6
+     - 46.1, 45.3
      - 40.7, 42.1
-     - 53.9, 50.2
-     - 47.9, 50.4
-     - 45.6, 38.3
+     - 53.9, 51.4
+     - 47.9, 51.1
+     - 45.6, 39.3
    * - pump_leakage (within 10 pA, ff_hot)
      -
      -
-     - -7.63, -7.20
+     - -7.63, -7.57
      -
      -
    * - ota_rbias_headroom, pwm_rbias_headroom (>= 0 V)
@@ -2018,12 +2037,13 @@ with and without ``--schematic`` (2026-12-23):
      - 0.240, 0.240
      - 0.240, 0.240
 
-Every row is met after extraction at the five CI corners. The loop phase margin loses about 7
-degrees to the wiring of the OTA, and the pulse pair gains up to 7 ns from the charge that the
-switch nodes' wiring takes into Vcont. At the nine corner crossings (``signoff sim
-signoff/crossings/pwll_cross.toml BENCH --corner C``, 2026-12-23) every row of the three cells
-is met on the extracted netlists; pwm_gain, which only tt judges, reads -27% to +31% at the res
-and cap crossings as on the schematic. pump_leakage at fs_hot reads 9.44 pA (9.72 pA on the
+Every row is met after extraction at the five CI corners. The loop phase margin loses about 3.5
+degrees to the wiring of the OTA (7 degrees as first drawn), and the pulse pair gains up to
+6.5 ns from the charge that the switch nodes' wiring takes into Vcont. At the nine corner
+crossings (``signoff sim signoff/crossings/pwll_cross.toml BENCH --corner C``, 2026-12-23, on
+the cells as first drawn) every row of the three cells is met on the extracted netlists;
+pwm_gain, which only tt judges, reads -27% to +31% at the res and cap crossings as on the
+schematic. pump_leakage at fs_hot reads 9.44 pA (9.72 pA on the
 schematic), the thinnest margin of the pump.
 
 False operating points. The kit's res_xhigh_po lets ngspice settle with Rbias's top at about
@@ -2322,18 +2342,23 @@ nand2_pfet_gate.
 boostdly is one row: the two taps and its three gates, its pfet switch and long-channel pfet in
 an n-tap ring, its discharge nfet and long-channel nfet in a p-tap ring, the 25 um MiM and
 res_boost, turned a quarter so that its 128 um lies along the row. Its ports leave at the top
-edge on metal2 columns right of the row, so that pd_logic can reach them. pd_logic stacks the
+edge on metal2 columns, so that pd_logic can reach them. pd_logic stacks the
 two boost delays and one row that holds its two runs of gates (the detector with both
 flip-flops, then the reset delay and the outputs), the pfet and the nfet of the blanking
 delay's and COMPRST's long-channel inverters in their rings, the 15 um MiM and res_biasgen,
-turned. A net that reaches only the two channels of one row is joined by a column in a gap
-between two items of that row, nearest its pins (design review F1 names this as the first area
-lever), and the other nets by columns right of the rows. In a first arrangement boostdly had two
+turned. Both cells join a net that reaches several channels by a column beside its own pins
+(design review F1), and only where no such place is free by a column right of the rows. A
+column that crosses a row of gates keeps clear of edgeff, whose inner tracks are metal2. A
+first draw of pd_logic with columns beside their pins passed DNQ's column over the DN
+flip-flop, which shorted DNQ to RST and to the flip-flop's inner nets, and LVS failed the cell.
+In a first arrangement boostdly had two
 rows, its delay node D reached a column right of the 128 um resistor, and D ran beside the long
 inverter's output DB for 107 um: D held 70 fF of wiring, 12 fF of it to DB, and tb read 1.378 us
 at tt against 1.150 us on the schematic. The same extracted netlist without its wiring
 capacitances gave 1.148 us (a single run at tt), so the wiring alone made the difference. With
-the row above, D holds 35 fF and no coupling to DB over 1.5 fF.
+the row above and its columns in the gaps between items, D held 35 fF. With columns beside their
+pins it holds 28.9 fF, and 1.1 fF of it to DB (``signoff extract signoff/pwll.toml pd_logic``,
+2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -2343,12 +2368,12 @@ the row above, D holds 35 fF and no coupling to DB over 1.5 fF.
      - Area (um2) against the plan's cell table
      - Ports
    * - boostdly
-     - 200.6 x 39.5
-     - 7,926 (two in pd_logic)
+     - 196.6 x 37.1
+     - 7,294 (two in pd_logic; 7,926 as first drawn)
      - Q, OVERRIDE, BOOST, BOOSTB, VDD, VSS on metal2 at the top edge
    * - pd_logic
-     - 205.2 x 119.9
-     - 24,612 against 6,000, a listed miss
+     - 202.6 x 115.1
+     - 23,320 against 6,000, a listed miss (24,612 as first drawn)
      - VDD, VSS, REFCLK, B, OVERRIDE, FB, UPON, UPOFF, DNON, DNOFF, DISCH, CONVRST, COMPRST,
        UPQ, DNQ, BUPON, BUPOFF, BDNON, BDNOFF, metal1 labels on their tracks
 
@@ -2366,7 +2391,7 @@ the row above, D holds 35 fF and no coupling to DB over 1.5 fF.
    The first 24 um of pd_logic's row of gates with its channel (a tap, five gates, a tap and
    the start of the UP flip-flop), drawn by ``make plots``.
 
-pd_logic is four times its entry. Each boost delay spends a 200 um row on one resistor of
+pd_logic is four times its entry. Each boost delay spends a 197 um row on one resistor of
 128 um beside a MiM, three gates and four transistors, and the three MiMs (1,475 um2 of plate)
 sit in rows of their own. The plan's levers are the MiMs over the gate rows (the gates use li1
 to metal2 only), which the drawer cannot place yet, and a res_boost of more and shorter
@@ -2380,8 +2405,9 @@ extraction names these two xfu_arm and xfu_armb, where the schematic has xfu.arm
 closed-loop benches must use those names once they run on the extracted block (design review
 F3). tests/test_gates.py finds every one of them in the extraction.
 
-pd_logic's rows after extraction, from ``signoff sim signoff/pwll.toml pd`` with c parasitics
-(2026-12-23), against the schematic:
+pd_logic's rows after extraction, from ``signoff sim signoff/pwll.toml pd`` with c parasitics on
+pd_logic and boostdly drawn with columns beside their pins (2026-12-23), against the schematic.
+tb is the longer of the delays from UP and from DN:
 
 .. list-table::
    :header-rows: 1
@@ -2397,35 +2423,36 @@ pd_logic's rows after extraction, from ``signoff sim signoff/pwll.toml pd`` with
      - 1.150
      - -0.0005
    * - tt
-     - +0.0035
-     - 434.6
-     - 1.251
-     - +0.0031
+     - +0.0041
+     - 440.2
+     - 1.237
+     - +0.0036
    * - ss_cold
-     - +0.0058
-     - 518.6
-     - 1.406
-     - +0.0056
+     - +0.0059
+     - 525.7
+     - 1.379
+     - +0.0059
    * - ff_hot
-     - +0.0108
-     - 409.0
-     - 1.300
+     - +0.0111
+     - 413.7
+     - 1.286
      - +0.0140
    * - sf_hot
-     - +0.0048
-     - 422.7
-     - 1.220
-     - +0.0038
+     - +0.0053
+     - 429.2
+     - 1.204
+     - +0.0037
    * - fs_cold
-     - +0.0029
-     - 443.7
-     - 1.298
-     - +0.0025
+     - +0.0034
+     - 448.3
+     - 1.284
+     - +0.0030
 
-Every row is met at the five CI corners, and at the nine crossings (``signoff sim
-signoff/crossings/pwll_cross.toml pd``, 2026-12-23), where tb lies between 0.983 us (ff, 125 C,
-res and cap low) and 1.764 us (ss, -40 C, res and cap high) and the blanking between 339 ns and
-646 ns. In the first arrangement of boostdly (see above) tb read 2.000 us at ss, -40 C with res
+Every row is met at the five CI corners. As first drawn, tb read 1.251 us at tt and
+1.406 us at ss_cold. On the cells as first drawn every row was also met at the nine crossings
+(``signoff sim signoff/crossings/pwll_cross.toml pd``, 2026-12-23), where tb lay between
+0.983 us (ff, 125 C, res and cap low) and 1.764 us (ss, -40 C, res and cap high) and the
+blanking between 339 ns and 646 ns. In the first arrangement of boostdly (see above) tb read 2.000 us at ss, -40 C with res
 and cap high, past the row's 2 us. The two RC delays (the blanking and tb) are longer than
 on the schematic, by the wiring capacitance on their nodes and on the long-channel inverters'
 outputs. The startup and lock benches hold the block on its schematic until the top cell is
