@@ -2253,13 +2253,16 @@ offset sigma (0.3 mV), 0.001 fC of input charge (0.5 fC, a tenth of its 5 fC hal
 0.12 mV at the reset (10 mV). The comparator is extracted with c parasitics.
 
 Vcont's wiring in the pump. tests/test_blocks.py draws Vcont's tracks, stubs and vias of the
-pump cell alone and extracts them with Magic: 15.21 fF, against 17.56 fF that the test computes
-from their metal1 and metal2 areas and perimeters with the kit's area (25.78 and 17.5 aF/um2) and
-perimeter (40.57 and 37.76 aF/um) capacitances. The computed figure counts the overlaps of stubs
-and tracks twice, so it is high; the test holds the extracted figure within 0.75 to 1.05 of it.
-In the whole cell Vcont holds 40.1 fF, most of it to VDUM (11.0 fF), VSS (7.9 fF), IFLOOR
-(5.3 fF) and VDD (5.0 fF), and 1.5 fF to XUP and 0.7 fF to XDN, the switch nodes that move at
-every pulse.
+pump cell alone and extracts them with Magic, against a figure that the test computes from their
+metal1 and metal2 areas and perimeters with the kit's area (25.78 and 17.5 aF/um2) and perimeter
+(40.57 and 37.76 aF/um) capacitances, and holds the extracted figure within 0.75 to 1.05 of it.
+As first drawn it was 15.21 fF against 17.56 fF. With columns beside their pins Vcont's wiring is
+5.22 fF against 8.25 fF (0.63), and the test is a strict xfail. Most of the net is now four
+metal2 stubs 0.7 um to 1.6 um apart and one column, and Magic takes the stubs' fringe to the
+substrate as shielded by each other: four such stubs joined by a bar, drawn alone, extract at
+0.55 of the computed figure, and one of them alone at 1.00. In the whole cell Vcont holds
+20.2 fF (40.1 fF as first drawn), most of it to VDD (3.8 fF), VDUM (2.9 fF), XUPB (2.4 fF) and
+VSS (2.1 fF), and 1.5 fF to XUP and 0.7 fF to XDN, the switch nodes that move at every pulse.
 
 Planted case. pump_switch_open (tests/faults/pump_switch_open.patch) leaves out the via1
 between the drain of the main UP switch and its wire in the drawer, and two signoff faults apply
