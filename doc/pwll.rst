@@ -2215,8 +2215,13 @@ Every bench ran more than twice as long on rc as on the schematic, so c was trie
 asks. At the five CI corners every figure of the four benches agreed between rc and c within a
 tenth of its limit: the largest differences were 1.9 ns in pump_pair (a tenth of the limit is
 5 ns), 0.03% in pwm_formula and 0.03% in pwm_gain. The pump bench with rc met the false
-operating point above at fs_cold and gave no comparison there. The three cells are extracted with
-c parasitics. The lock and startup benches hold the whole block, whose top cell has no layout,
+operating point above at fs_cold and gave no comparison there. On the cells redrawn with columns
+beside their pins the four benches were run again at the five CI corners with rc (``signoff sim``
+with a copy of signoff/parts/pwll.toml without the three cells' ``parasitics = "c"``,
+2026-12-23), and every figure again agreed with c within a tenth of its limit: the largest
+differences were 1.4 ns in pump_pair, 0.42 pA in pump_leakage, 0.014% in pwm_formula and 0.016%
+in pwm_gain, and this time the pump bench met no false operating point. The three cells are
+extracted with c parasitics. The lock and startup benches hold the whole block, whose top cell has no layout,
 so they run on the schematic and their time does not change (lock at tt: 31.6 s on the
 schematic and 33.7 s in the same run set).
 
@@ -2470,7 +2475,8 @@ time-out, one core each on a shared machine: 22 to 79 minutes a corner. Against 
 agreed within a tenth of every limit at the five CI corners: the largest differences were
 0.0066 us in the UP and DN widths and 0.0060 us in the boost widths (a tenth of their limit is
 0.01 us), 0.48 ns in the blanking (15 ns) and 0.0020 us in tb (0.075 us). pd_logic and boostdly
-are extracted with c.
+are extracted with c. That comparison was made on the cells as first drawn and has not been
+repeated since they took columns beside their pins.
 
 Parts not built yet
 -------------------
