@@ -2040,11 +2040,15 @@ the figures that the same runs printed.
 Every row is met after extraction at the five CI corners. The loop phase margin loses about 3.5
 degrees to the wiring of the OTA (7 degrees as first drawn), and the pulse pair gains up to
 6.5 ns from the charge that the switch nodes' wiring takes into Vcont. At the nine corner
-crossings (``signoff sim signoff/crossings/pwll_cross.toml BENCH --corner C``, 2026-12-23, on
-the cells as first drawn) every row of the three cells is met on the extracted netlists;
-pwm_gain, which only tt judges, reads -27% to +31% at the res and cap crossings as on the
-schematic. pump_leakage at fs_hot reads 9.44 pA (9.72 pA on the
-schematic), the thinnest margin of the pump.
+crossings (``signoff sim signoff/crossings/pwll_cross.toml ota pwm bias pump``, 2026-12-23, on
+the redrawn cells) every row of the three cells is met on the extracted netlists but the OTA
+bench's two at ss_cold_rc_high and ss_cold_rc_high_rdrift. There ngspice reports an overflow of
+``^`` in the body of the kit's res_xhigh_po during the operating point, which voids the run,
+although gmin stepping recovers and the run prints 71.4 degrees and 294 kHz. The cells as
+first drawn (3d96e85) give the same error at ss_cold_rc_high in the same tree. pwm_gain, which
+only tt judges, reads -27% to +31% at the res and cap crossings as on the schematic.
+pump_leakage at fs_hot reads 9.42 pA (9.72 pA on the schematic), the thinnest margin of the
+pump.
 
 False operating points. The kit's res_xhigh_po lets ngspice settle with Rbias's top at about
 100 kV. The OTA and pwm benches print Rbias's top and its headroom inside the supply
