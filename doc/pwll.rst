@@ -2464,7 +2464,9 @@ Every row is met at the five CI corners. As first drawn, tb read 1.251 us at tt 
 1.406 us at ss_cold. On the cells as first drawn every row was also met at the nine crossings
 (``signoff sim signoff/crossings/pwll_cross.toml pd``, 2026-12-23), where tb lay between
 0.983 us (ff, 125 C, res and cap low) and 1.764 us (ss, -40 C, res and cap high) and the
-blanking between 339 ns and 646 ns. In the first arrangement of boostdly (see above) tb read 2.000 us at ss, -40 C with res
+blanking between 339 ns and 646 ns. On the redrawn cells the same command was stopped after
+four crossings (tt, ss_cold_rc_high, ss_cold_rc_low and ff_hot_rc_low, 2026-12-23), where every
+row is met and tb lies between 0.970 us and 1.734 us, the blanking between 344 ns and 654 ns. In the first arrangement of boostdly (see above) tb read 2.000 us at ss, -40 C with res
 and cap high, past the row's 2 us. The two RC delays (the blanking and tb) are longer than
 on the schematic, by the wiring capacitance on their nodes and on the long-channel inverters'
 outputs. The startup and lock benches hold the block on its schematic until the top cell is
