@@ -1822,12 +1822,12 @@ splits a device into fingers of at most 10 um, places the primitives (mirror_plv
 diffpair_plvt_ota, res_rbias, res_biasgen, diffpair_n_comp, res_cmpload) from their own GDS and
 draws the OTA's Miller MiM on its own plate. Every row is wired on metal1 tracks in a channel
 above it, which takes the gates, and one below it, which takes sources, drains and bulks, through
-metal2 stubs; a net that reaches more than one channel is joined by a metal2 column right of the
-rows. Every net carries its schematic name on its track, and the ports are metal1 labels there.
+metal2 stubs. A net that reaches more than one channel is joined by a metal2 column, beside its
+own pins where the rows leave room and right of the rows where they do not. Every net carries its schematic name on its track, and the ports are metal1 labels there.
 terramp/blocks/cells.py gives each cell's rows.
 
-The comparator uses five more options of the drawer, which the other three cells leave off, so
-their Tcl and GDS are the same as before (compared before and after the change).
+The cells use these options of the drawer: the comparator all five, pwm_core ``orientation`` and
+``beside``, and the bias generator and the pump ``beside``.
 
 .. list-table::
    :header-rows: 1
@@ -1847,8 +1847,10 @@ their Tcl and GDS are the same as before (compared before and after the change).
      - the tracks of the named ports run to the cell's left edge, where their labels sit
    * - ``beside``
      - a net that reaches several channels is joined by a column among its own pins, at the x that
-       adds the least track and clears every other stub, crossed instance and column, and only
-       falls back to a column right of the rows where no such x exists
+       adds the least track and clears every other stub, crossed instance, crossed gate cell with
+       metal2 of its own (edgeff) and column, and only falls back to a column right of the rows
+       where no such x exists. Rows then need not reach the right edge, and tracks in one
+       channel can share
 
 .. list-table::
    :header-rows: 1
@@ -1859,21 +1861,21 @@ their Tcl and GDS are the same as before (compared before and after the change).
      - Area (um2) against the plan's area table
      - Ports
    * - pwm_core
-     - mirror_plvt_pwll, res_rbias and the Miller MiM; the pfets (OTA current sources,
-       cascodes and their bias), diffpair_plvt_ota and the nfets
-     - 221.1 x 90.4
-     - 19,989 against 11,000, a listed miss (20,589 with Rbias in 14 segments)
+     - res_rbias upside down and mirror_plvt_pwll mirrored left to right; the Miller MiM, the
+       nfets, diffpair_plvt_ota and the pfets (OTA current sources, cascodes and their bias)
+     - 193.9 x 84.0
+     - 16,287 against 15,000, a listed miss (19,989 as first drawn)
      - VDD, VSS, VCONT, IBOTA, OTAOUT, GATE, OVERRIDE, ICONST, PGATE, IRAMP, ICONV
    * - biasgen
      - the pfets; the nfets and res_biasgen
-     - 81.3 x 52.4
-     - 4,261, under Cp with the pump (3,933 with res_biasgen in 10 segments)
+     - 79.0 x 50.0
+     - 3,952, under Cp with the pump (4,261 as first drawn)
      - VDD, VSS, ICN, ICP, IOTA, IFLOOR
    * - pump
      - the pump's pfets, the switches in a p-well on VDUM over deep n-well, the pump's
        nfets; the VDUM follower and its load
-     - 119.3 x 39.4
-     - 4,694, under Cp with the bias generator
+     - 114.0 x 35.2
+     - 4,007, under Cp with the bias generator (4,694 as first drawn)
      - VDD, VSS, VCONT, PGATE, IFLOOR, UPON, UPOFF, DNON, DNOFF, BUPON, BUPOFF, BDNON, BDNOFF
    * - comparator
      - the bias nfets (XMNB, XMT1, XMT2); the third stage's nfet mirror, the push nfet and the
@@ -1903,10 +1905,23 @@ their Tcl and GDS are the same as before (compared before and after the change).
    at the top left.
 
 The areas are signoff's figures (``signoff run signoff/pwll.toml --only drc,lvs,pex``,
-2026-12-23). tests/test_area.py holds the bias generator and the pump, stacked, to Cp's footprint
-(123.9 um x 93.1 um; 82.9 um wide and 86.8 um high together) and lists pwm_core over its entry as
-a strict xfail. The mirror alone is 173 um wide and takes 8,951 um2, and the drawer gives every
-row two channels of one track per net, so pwm_core is almost twice its entry. tests/test_area.py
+2026-12-23), the first-drawn ones from the same command before the cells took columns beside
+their pins. tests/test_area.py holds the bias generator and the pump, stacked, to Cp's footprint
+(123.9 um x 93.1 um; 114.0 um wide and 85.2 um high together) and lists pwm_core over its entry
+as a strict xfail.
+
+pwm_core misses the 15,000 um2 that the plan gives it once its columns stand beside their pins
+(design review F1). The mirror is 51.8 um high and, with the staircase of its side ports,
+176.9 um wide. res_rbias is 51.3 um high, so it stands beside the mirror. Turned a quarter it is
+51.3 um long, and the lower row, with the pfets (85.8 um), diffpair_plvt_ota (58.5 um), the nfets
+(23.8 um) and the Miller MiM (20.6 um), has no room for it within the mirror's width. In a third
+row it costs more height than its 12.4 um of width saves: the best of four such arrangements
+came to 18,205 um2. The MiM is 18.4 um high and sets the lower row's height, so the two rows and
+the gaps of their channels take 75.6 um before any track. The lower row is 194.6 um long, and at
+that width 15,000 um2 leaves 1.4 um, two track pitches, for the four channels, which hold
+fourteen tracks for the thirteen nets that reach two channels. Even at the 189.4 um of the mirror
+and res_rbias it would leave six. The entry needs the MiM drawn over a ring of the lower row,
+which the drawer cannot place yet. tests/test_area.py
 also holds the comparator to its entry of 2,750 um2 outside its two loads. The loads' column is
 23.8 um wide and goes under Cp, and beside it the cell is 28.6 um wide over its full 83.6 um
 height (2,393 um2 by the drawer's box), of which the rows and their channels take 28.6 um x 70.1
@@ -1923,8 +1938,9 @@ tracks nearest the row with an empty track beside them, because the charge that 
 holds goes into Vcont at every pulse. In a first arrangement with the switch nodes routed like
 any other net, XUP held 26.7 fF and XDN 17.8 fF of wiring; the arrangement above holds 6.1 fF
 and 6.0 fF (Magic's extraction of the cell alone, all coupling counted). The 20 ns pulse pair
-reads 7 ns to 17 ns after extraction at the CI corners, against 7.5 ns to 10.8 ns on the
-schematic ("Rows after extraction").
+reads 6.2 ns to 16.6 ns after extraction at the CI corners, against 7.5 ns to 10.8 ns on
+the schematic ("Rows after extraction"). With columns beside their pins XUP and XDN still hold
+6.1 fF and 6.0 fF.
 
 The comparator keeps to li1, metal1 and metal2, with its primitives (tests/test_blocks.py), so
 that its loads can go under Cp. Its inputs INP and INN leave at the left edge, which faces the
@@ -1965,8 +1981,11 @@ Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
 The cells' rows are judged on their extracted netlists with c parasitics (below). Each figure
-is the worst over the bench's points, from ``signoff sim signoff/pwll.toml BENCH --corner C``
-with and without ``--schematic`` (2026-12-23):
+is the worst over the bench's points. The schematic's are from ``signoff sim signoff/pwll.toml
+BENCH --corner C --schematic``, and the extracted ones from ``signoff sim signoff/pwll.toml ota
+pwm bias pump pd``, each row at its own corners, on the cells redrawn with columns beside their
+pins (2026-12-23). pwm_formula and pwm_gain are judged at tt only, and the other corners give
+the figures that the same runs printed.
 
 .. list-table::
    :header-rows: 1
@@ -1978,41 +1997,41 @@ with and without ``--schematic`` (2026-12-23):
      - sf_hot
      - fs_cold
    * - loop_phase_margin (>= 45 deg)
-     - 73.4, 66.4
-     - 73.6, 66.8
-     - 72.4, 65.2
-     - 72.3, 65.1
-     - 73.1, 66.1
+     - 73.4, 69.9
+     - 73.6, 70.2
+     - 72.4, 68.8
+     - 72.3, 68.7
+     - 73.1, 69.6
    * - ota_unity_gain (>= 100 kHz)
-     - 432, 419
-     - 382, 371
-     - 487, 471
-     - 455, 441
-     - 444, 431
+     - 432, 426
+     - 382, 377
+     - 487, 479
+     - 455, 448
+     - 444, 438
    * - pwm_formula (within 5%)
-     - -1.30, 0.17
-     - -1.29, 0.19
-     - -3.79, -2.36
+     - -1.30, 0.15
+     - -1.29, 0.17
+     - -3.79, -2.37
      - -1.55, 0.13
-     - -1.37, 0.10
+     - -1.37, 0.09
    * - follow_error (within 1 mV)
      - -0.156, -0.156
      - -0.165, -0.165
      - -0.150, -0.150
      - -0.151, -0.151
-     - -0.160, -0.161
+     - -0.160, -0.160
    * - pwm_gain (within 10%, tt)
-     - -1.23, 0.23
+     - -1.23, 0.21
      -
      -
      -
      -
    * - bias_start (<= 20 us)
-     - 11.26, 11.78
-     - 14.08, 15.26
-     - 11.34, 11.94
-     - 10.66, 10.74
-     - 11.56, 12.28
+     - 11.26, 11.62
+     - 14.08, 14.84
+     - 11.34, 11.72
+     - 10.66, 12.08
+     - 11.56, 11.96
    * - bias_supply (<= 0.4 uA, tt)
      - 0.263, 0.263
      -
@@ -2020,33 +2039,33 @@ with and without ``--schematic`` (2026-12-23):
      -
      -
    * - pump_pair (within 50 ns)
-     - 8.9, 12.0
-     - 10.1, 17.3
-     - 8.4, 8.3
-     - 7.5, 7.1
-     - 10.8, 16.9
+     - 8.9, 10.9
+     - 10.1, 16.6
+     - 8.4, 7.1
+     - 7.5, 6.2
+     - 10.8, 15.8
    * - pump_mismatch (within 20%)
-     - -5.0, -4.9
+     - -5.0, -5.0
      - 6.3, 6.3
-     - -5.1, -5.0
-     - -5.3, -5.3
+     - -5.1, -5.1
+     - -5.3, -5.4
      - 6.5, 6.5
    * - pump_boost (within 10%)
-     - -0.16, 0.83
-     - -2.86, 2.65
-     - -0.37, 0.64
-     - -0.34, 0.72
-     - -0.17, 0.69
+     - -0.16, -0.23
+     - -2.86, 2.52
+     - -0.37, -0.40
+     - -0.34, -0.41
+     - -0.17, -0.23
    * - pump_vdum (<= 100 mV)
-     - 46.1, 44.6
+     - 46.1, 45.3
      - 40.7, 42.1
-     - 53.9, 50.2
-     - 47.9, 50.4
-     - 45.6, 38.3
+     - 53.9, 51.4
+     - 47.9, 51.1
+     - 45.6, 39.3
    * - pump_leakage (within 10 pA, ff_hot)
      -
      -
-     - -7.63, -7.20
+     - -7.63, -7.57
      -
      -
    * - ota_rbias_headroom, pwm_rbias_headroom (>= 0 V)
@@ -2056,13 +2075,18 @@ with and without ``--schematic`` (2026-12-23):
      - 0.240, 0.240
      - 0.240, 0.240
 
-Every row is met after extraction at the five CI corners. The loop phase margin loses about 7
-degrees to the wiring of the OTA, and the pulse pair gains up to 7 ns from the charge that the
-switch nodes' wiring takes into Vcont. At the nine corner crossings (``signoff sim
-signoff/crossings/pwll_cross.toml BENCH --corner C``, 2026-12-23) every row of the three cells
-is met on the extracted netlists; pwm_gain, which only tt judges, reads -27% to +31% at the res
-and cap crossings as on the schematic. pump_leakage at fs_hot reads 9.44 pA (9.72 pA on the
-schematic), the thinnest margin of the pump.
+Every row is met after extraction at the five CI corners. The loop phase margin loses about 3.5
+degrees to the wiring of the OTA (7 degrees as first drawn), and the pulse pair gains up to
+6.5 ns from the charge that the switch nodes' wiring takes into Vcont. At the nine corner
+crossings (``signoff sim signoff/crossings/pwll_cross.toml ota pwm bias pump``, 2026-12-23, on
+the redrawn cells) every row of the three cells is met on the extracted netlists but the OTA
+bench's two at ss_cold_rc_high and ss_cold_rc_high_rdrift. There ngspice reports an overflow of
+``^`` in the body of the kit's res_xhigh_po during the operating point, which voids the run,
+although gmin stepping recovers and the run prints 71.4 degrees and 294 kHz. The cells as
+first drawn (3d96e85) give the same error at ss_cold_rc_high in the same tree. pwm_gain, which
+only tt judges, reads -27% to +31% at the res and cap crossings as on the schematic.
+pump_leakage at fs_hot reads 9.42 pA (9.72 pA on the schematic), the thinnest margin of the
+pump.
 
 False operating points. The kit's res_xhigh_po lets ngspice settle with Rbias's top at about
 100 kV. The OTA and pwm benches print Rbias's top and its headroom inside the supply
@@ -2233,8 +2257,13 @@ Every bench ran more than twice as long on rc as on the schematic, so c was trie
 asks. At the five CI corners every figure of the four benches agreed between rc and c within a
 tenth of its limit: the largest differences were 1.9 ns in pump_pair (a tenth of the limit is
 5 ns), 0.03% in pwm_formula and 0.03% in pwm_gain. The pump bench with rc met the false
-operating point above at fs_cold and gave no comparison there. The three cells are extracted with
-c parasitics. The lock and startup benches hold the whole block, whose top cell has no layout,
+operating point above at fs_cold and gave no comparison there. On the cells redrawn with columns
+beside their pins the four benches were run again at the five CI corners with rc (``signoff sim``
+with a copy of signoff/parts/pwll.toml without the three cells' ``parasitics = "c"``,
+2026-12-23), and every figure again agreed with c within a tenth of its limit: the largest
+differences were 1.4 ns in pump_pair, 0.42 pA in pump_leakage, 0.014% in pwm_formula and 0.016%
+in pwm_gain, and this time the pump bench met no false operating point. The three cells are
+extracted with c parasitics. The lock and startup benches hold the whole block, whose top cell has no layout,
 so they run on the schematic and their time does not change (lock at tt: 31.6 s on the
 schematic and 33.7 s in the same run set).
 
@@ -2271,13 +2300,16 @@ offset sigma (0.3 mV), 0.001 fC of input charge (0.5 fC, a tenth of its 5 fC hal
 0.12 mV at the reset (10 mV). The comparator is extracted with c parasitics.
 
 Vcont's wiring in the pump. tests/test_blocks.py draws Vcont's tracks, stubs and vias of the
-pump cell alone and extracts them with Magic: 15.21 fF, against 17.56 fF that the test computes
-from their metal1 and metal2 areas and perimeters with the kit's area (25.78 and 17.5 aF/um2) and
-perimeter (40.57 and 37.76 aF/um) capacitances. The computed figure counts the overlaps of stubs
-and tracks twice, so it is high; the test holds the extracted figure within 0.75 to 1.05 of it.
-In the whole cell Vcont holds 40.1 fF, most of it to VDUM (11.0 fF), VSS (7.9 fF), IFLOOR
-(5.3 fF) and VDD (5.0 fF), and 1.5 fF to XUP and 0.7 fF to XDN, the switch nodes that move at
-every pulse.
+pump cell alone and extracts them with Magic, against a figure that the test computes from their
+metal1 and metal2 areas and perimeters with the kit's area (25.78 and 17.5 aF/um2) and perimeter
+(40.57 and 37.76 aF/um) capacitances, and holds the extracted figure within 0.75 to 1.05 of it.
+As first drawn it was 15.21 fF against 17.56 fF. With columns beside their pins Vcont's wiring is
+5.22 fF against 8.25 fF (0.63), and the test is a strict xfail. Most of the net is now four
+metal2 stubs 0.7 um to 1.6 um apart and one column, and Magic takes the stubs' fringe to the
+substrate as shielded by each other: four such stubs joined by a bar, drawn alone, extract at
+0.55 of the computed figure, and one of them alone at 1.00. In the whole cell Vcont holds
+20.2 fF (40.1 fF as first drawn), most of it to VDD (3.8 fF), VDUM (2.9 fF), XUPB (2.4 fF) and
+VSS (2.1 fF), and 1.5 fF to XUP and 0.7 fF to XDN, the switch nodes that move at every pulse.
 
 Planted case. pump_switch_open (tests/faults/pump_switch_open.patch) leaves out the via1
 between the drain of the main UP switch and its wire in the drawer, and two signoff faults apply

@@ -80,6 +80,9 @@ class Pin:
 
 @dataclass
 class Placed:
+    """A placed item: solid when no column may cross it, and keepout for the x ranges of a row of
+    gates whose cells hold metal2 of their own."""
+
     box: Box
     pins: list[Pin] = field(default_factory=list)
     solid: bool = False
@@ -476,6 +479,9 @@ def via2(cell: Cell, x: int, y: int) -> None:
 def pack(spans: dict[str, tuple[int, int]], near: tuple[str, ...] = ()) -> dict[str, int]:
     """Tracks for net spans, packed left-edge first; a track is shared only with a clear gap.
     The nets in near take the tracks nearest the row, and an empty track parts them from the rest."""
+    for net, span in spans.items():
+        if not span or len(span) != 2 or span[1] < span[0]:
+            raise LayoutError(f"cannot give {net} a track: its span {span!r} is no start and stop, left to right")
     tracks = {}
     first = 0
     for chosen in ([net for net in spans if net in near], [net for net in spans if net not in near]):
@@ -519,8 +525,8 @@ def gap_columns(rows: list[list[Placed]], pins: dict, reached: dict, nets: list[
 
 def place_beside(rows: list[list[Placed]], pins: dict, reached: dict, nets: list[str]) -> dict[str, int]:
     """Columns among the nets' own pins: each at the x that adds least track, clear of every other
-    pin's stub, every instance it would cross and every column beside it; a net with no such x
-    is left out, for a column right of the rows."""
+    pin's stub, every instance or gate cell with metal2 that it would cross and every column
+    beside it; a net with no such x is left out, for a column right of the rows."""
     order = [(index, side) for index in range(len(rows)) for side in ("bottom", "top")]
     right = max(part.box.x1 for row in rows for part in row)
     taken: list[tuple[int, int, int]] = []
