@@ -791,15 +791,29 @@ and the model that test the rest are later parts.
      - High
      - A column beside the net's own pins, with res_rbias and the Miller MiM out of the
        mirror's row, and pwm_core entered at 15,000 um2 until that layout exists.
-     - Not built yet (the denser drawer). pwm_core now measures 19,989 um2 because Rbias is
-       drawn in 6 segments (F4); tests/test_area.py holds it over its entry as a listed miss.
+     - Built: ``beside`` in terramp/blocks/draw.py joins such a net by a column among its
+       own pins, and the Miller MiM has left the mirror's row. pwm_core measures 16,287 um2
+       (193.9 um x 84.0 um, the mirror row setting the width) against 19,989 um2 before, still
+       over its 15,000 um2 entry, and tests/test_area.py holds it as a listed miss; the pump
+       fell from 4,694 um2 to 4,007 um2 and biasgen from 4,261 um2 to 3,952 um2
+       (``signoff run signoff/pwll.toml --only drc,lvs,pex,lef`` clean on the merged tree,
+       2026-12-23). tests/test_tracks.py holds the track packing: spans one pitch apart share
+       a track, spans that overlap by one pitch never do, and a net with no span fails.
    * - F2, a stacked Cramp could not reach 9,500 um2
      - cap_mim_m3_2 has the capacitance per area of cap_mim_m3_1, the upper capacitor's rules
        widen the unit gap, and 25 units a group share no centroid in an even grid.
      - High
      - 20 or 30 units a group of a resized unit, cramp_cut cutting a fifth of them, and Cp
        spread over the comparator's two resistors.
-     - Not built yet (the stacked MiM option).
+     - Built: ``stacked=True`` of terramp/primitives/mimarray.py, with four stacked sweep
+       instances through DRC, LVS and extraction, the centroid check on capm and on capm2
+       (``make geometry``), and the planted case cramp_upper_missing, which leaves the upper
+       capacitor out of one unit of the internal group and fails the check of that group on
+       capm2 (885.9 nm off its centre). mim_cramp holds 30 stacked units of 8.75 um a group
+       and measures 148.1 um x 54.5 um, 8,063 um2 (17,459 um2 before); cramp_cut cuts 6 of the
+       30 internal units. tests/test_mim_stacked.py compares the stacked unit with the kit's
+       values of both layers and with the mim bench. Cp still covers only the pump and the
+       bias generator.
    * - F3, under a layout fault the benches would read nets that no longer exist
      - signoff keeps only the nets labelled in the top cell under a layout fault, and the
        closed-loop benches preset and measure nets inside pd_logic and the PWM core.
@@ -820,7 +834,9 @@ and the model that test the rest are later parts.
        from the typical lock. KLU was measured and rejected.
      - The profile, the levers against the reference and the fresh-clone CI times of doc/pwll.rst,
        "Run time"; tests/test_cputime.py, tests/test_profile.py, tests/test_lock_bench.py (the
-       sample search on a stand-in).
+       sample search on a stand-in). Not met: the fresh-clone CI of 3d96e85 took 5,166 s on
+       two cores of a loaded machine, 9,465 CPU-seconds, of which the pd bench and its planted
+       case pd_forced_fb were 2,449 (N31).
    * - F5, one startup run and the DN companion made a serial chain past the hour
      - The startup bench ran power-up, from below and from above in one run, 53.5 minutes at
        ss_cold on one core of the review machine, and the DN companion ran alone on one core
@@ -916,3 +932,16 @@ and the model that test the rest are later parts.
        it adds in pd_logic's last gate row, so that the layout follows the schematic, with
        build = "make blocks".
      - The faults check of the fresh-clone CI.
+
+   * - N31, the pd bench's four instances shared every time point
+     - benches/pd.sp ran the main cases, the short pulses with OVERRIDE and the two power-up
+       pairings on four instances of pd_logic in one run. Every instance is evaluated at every
+       time point and each brings its own edges, so at tt the run took 142.6 s of CPU where the
+       main instance alone took 25.6 s, and pd_forced_fb ran the whole deck again at each of the
+       five corners.
+     - Medium for run time
+     - The short pulses, OVERRIDE and the power-up pairings run in benches/pd_edge.sp (rows
+       pd_edge_width and pd_edge_boost, the limits of pd_width and pd_boost), 65.6 s at tt,
+       and pd_forced_fb, which pd_width catches, runs pd.sp alone.
+     - The 34 figures of both decks against the one deck at the five CI corners of doc/pwll.rst,
+       "Phase detector and ramp logic" (every figure within a tenth of its row's margin).

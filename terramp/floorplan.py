@@ -171,6 +171,14 @@ def scaled(footprint: Footprint, area_um2: float) -> Footprint:
     return Footprint(footprint.cell, footprint.width * factor, footprint.height * factor, ports, drawn=False)
 
 
+def squared(footprint: Footprint) -> Footprint:
+    """A square stand-in of the same area, its ports moved with its sides."""
+    side = footprint.area ** 0.5
+    ports = {name: (x * side / footprint.width, y * side / footprint.height)
+             for name, (x, y) in footprint.ports.items()}
+    return Footprint(footprint.cell, side, side, ports, drawn=False)
+
+
 def top_nets(spice_dir: str | Path) -> dict[str, dict[str, str]]:
     """Port-to-net maps of the pwll instances that the floorplan places, by instance."""
     spice = Path(spice_dir) / "pwll.spice"
@@ -333,12 +341,19 @@ def with_entries(measured: dict[str, Footprint]) -> dict[str, Footprint]:
 
 
 def levers(measured: dict[str, Footprint], maps: dict[str, dict[str, str]]) -> list[tuple[str, float, float, float]]:
-    """For each cell over its entry: its area, its entry, and the floorplan with it alone at its entry."""
+    """For each cell over its entry: its area, its entry, and the floorplan with it alone at its
+    entry; and the floorplan with mim_cramp square at its own area."""
     rows = []
     for cell, entry in ENTRIES_UM2.items():
         if measured[cell].area > entry:
             alone = dict(measured, **{cell: scaled(measured[cell], entry)})
             rows.append((cell, measured[cell].area, entry, arrange(alone, maps).area))
+    square = dict(measured, mim_cramp=squared(measured["mim_cramp"]))
+    rows.append(("mim_cramp square", measured["mim_cramp"].area, measured["mim_cramp"].area,
+                 arrange(square, maps).area))
+    every = with_entries(square)
+    rows.append(("all of these", sum(measured[cell].area for cell in every if not every[cell].drawn),
+                 sum(every[cell].area for cell in every if not every[cell].drawn), arrange(every, maps).area))
     return rows
 
 
@@ -392,13 +407,12 @@ def report(plan: Plan, entries: Plan, source: str, over: list[tuple[str, float, 
 
     # the saving of each cell brought to its entry
     if over:
-        lines += ["============ ============ ============ ============== ============",
-                  "Cell         Drawn (um2)  Entry (um2)  Plan with it   Saving (um2)",
-                  "                                       alone (um2)",
-                  "============ ============ ============ ============== ============"]
+        rule = "================ ============ ============ ============== ============"
+        lines += [rule, "Lever            Drawn (um2)  Entry (um2)  Plan with it   Saving (um2)",
+                  "                                           alone (um2)", rule]
         for cell, area, entry, alone in over:
-            lines.append(f"{cell:<12} {area:>12,.0f} {entry:>12,.0f} {alone:>14,.0f} {plan.area - alone:>12,.0f}")
-        lines += ["============ ============ ============ ============== ============", ""]
+            lines.append(f"{cell:<16} {area:>12,.0f} {entry:>12,.0f} {alone:>14,.0f} {plan.area - alone:>12,.0f}")
+        lines += [rule, ""]
     return "\n".join(lines)
 
 

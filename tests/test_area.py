@@ -74,7 +74,7 @@ def block_box(name):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="pwm_core takes 19,989 um2 against 15,000 um2 in the plan's area table")
+                   reason="pwm_core takes 16,287 um2 against 15,000 um2 in the plan's area table")
 def test_pwm_core_fits_its_entry():
     box = block_box("pwm_core")
     area = box.width * box.height / 1e6
@@ -93,7 +93,7 @@ def test_bias_generator_and_pump_fit_under_cp():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="pd_logic takes 24,612 um2 against 6,000 um2 in the plan's cell table")
+                   reason="pd_logic takes 8,797 um2 against 6,000 um2 in the plan's cell table")
 def test_pd_logic_fits_its_entry():
     box = block_box("pd_logic")
     area = box.width * box.height / 1e6
@@ -118,8 +118,9 @@ def test_comparator_fits_its_entry():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the floorplan of the cells as drawn takes 114,387 um2 against 54,000 um2; "
-                          "pd_logic, pwm_core and the unstacked Cramp array are over their entries")
+                   reason="the floorplan of the cells as drawn takes 76,070 um2 against 54,000 um2; "
+                          "pd_logic and pwm_core are over their entries and the stacked Cramp array "
+                          "is 2.7 times as wide as it is high")
 def test_floorplan_fits_the_plan():
     from pathlib import Path
 

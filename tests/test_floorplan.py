@@ -241,3 +241,20 @@ def test_built_floorplan_is_drawn():
     plan = floorplan.arrange(measured, floorplan.top_nets(ROOT / "build/spice"))
     print(f"pwll floorplan {plan.width:.1f} x {plan.height:.1f} um, {plan.area:.0f} um2")
     assert plan.area >= sum(part.footprint.area for part in plan.placed if not part.under)
+
+
+def test_squared_keeps_the_area_and_moves_the_ports_with_each_side():
+    footprint = Footprint("cell", 40.0, 10.0, {"A": (40.0, 10.0), "B": (20.0, 0.0)})
+    square = floorplan.squared(footprint)
+    assert (square.width, square.height) == pytest.approx((20.0, 20.0))
+    assert square.ports["A"] == pytest.approx((20.0, 20.0)) and square.ports["B"] == pytest.approx((10.0, 0.0))
+    assert not square.drawn
+
+
+def test_levers_list_each_cell_over_its_entry_and_the_square_array():
+    prints = stand_ins(pd_logic=(100.0, 70.0), pwm_core=(150.0, 80.0))
+    rows = {row[0]: row for row in floorplan.levers(prints, nets())}
+    print(rows)
+    assert set(rows) == {"pd_logic", "mim_cramp square", "all of these"}
+    assert rows["pd_logic"][1:3] == pytest.approx((7000.0, 6000.0))
+    assert rows["all of these"][1:3] == pytest.approx((7000.0 + 11000.0, 6000.0 + 11000.0))
