@@ -2570,8 +2570,8 @@ outer straps. ``make plots`` writes the tables below to doc/floorplan.rst and a 
 doc/floorplan.png, which places each cell's own GDS at its place and outlines every box.
 
 * The lower row holds pwm_core, turned so that its mirror row is on top, and pd_logic.
-* The upper row holds the comparator, mim_cramp and mim_cp. mim_cramp is turned a quarter so
-  that both ramp nodes leave on its lower edge, above the mirror row, and the comparator stands
+* The upper row holds the comparator, mim_cramp and mim_cp. mim_cramp stands over the mirror
+  row, as drawn or turned a quarter, whichever gives the smaller plan, and the comparator stands
   left of the array beside the internal ramp node (T1) and the VREF pin.
 * mim_cp covers the pump and the bias generator and stands above pd_logic, so that the eight
   pump controls run only between pd_logic and the pump, away from the array.
@@ -2586,13 +2586,18 @@ half the perimeter of the box round its ports and pin.
 
 .. include:: floorplan.rst
 
-With the cells as drawn at main the floorplan takes 437.3 um x 261.6 um, 114,387 um2 (``make
-plots``, 2026-12-23, on the build of the fresh-clone CI of 3d96e85), about twice the 54,000 um2
-that the plan's area table aims at and over the 60,000 um2 limit. With every cell that is over
-its entry scaled to it, at its own aspect ratio, the same floorplan takes 59,356 um2, still over
-54,000 um2, because the cells' own aspect ratios leave about 5,000 um2 of empty corners beyond
-the channels. The lever table names the saving of each cell brought to its entry alone. The
-largest is pd_logic (37,018 um2), whose boost delays spend two 200 um rows on their resistors.
+With the cells as drawn the floorplan takes 340.5 um x 223.4 um, 76,070 um2 (``make plots``,
+2026-12-23, on the build of the tree that merged the stacked Cramp, the redrawn pd_logic and
+the columns beside their pins), against 114,387 um2 for the cells as first drawn (the build of
+the fresh-clone CI of 3d96e85). That is over the 60,000 um2 limit and the 54,000 um2 that the
+plan's area table aims at, although the cells' own boxes add up to 49,128 um2: the stacked
+Cramp array is 148.1 um wide and 54.5 um high, and as drawn or turned it leaves one row much
+wider or much taller than the other. The lever table gives the plan with each change alone.
+With mim_cramp square at its own area the plan takes 63,607 um2, and with that and pwm_core and
+pd_logic at their entries 57,630 um2, still over 54,000 um2. The next levers are therefore a
+Cramp array of about equal sides (more rows and fewer columns of the same units, with the groups
+still in whole columns about the centre) and pd_logic at its entry, with the boost delays' parts
+drawn in pd_logic's own rows.
 tests/test_area.py holds the floorplan to 54,000 um2 as a listed miss.
 
 Parts not built yet
