@@ -2595,9 +2595,12 @@ Cramp array is 148.1 um wide and 54.5 um high, and as drawn or turned it leaves 
 wider or much taller than the other. The lever table gives the plan with each change alone.
 With mim_cramp square at its own area the plan takes 63,607 um2, and with that and pwm_core and
 pd_logic at their entries 57,630 um2, still over 54,000 um2. The next levers are therefore a
-Cramp array of about equal sides (more rows and fewer columns of the same units, with the groups
-still in whole columns about the centre) and pd_logic at its entry, with the boost delays' parts
-drawn in pd_logic's own rows.
+Cramp array closer to square and pd_logic at its entry, with the boost delays' parts drawn in
+pd_logic's own rows. With each group in whole columns about the centre and an even number of
+columns a group, 30 units a group fit only in 5 rows (as drawn) or in 15. 20 units a group of a
+larger unit would fit in 10 rows of 4 active columns, about 1.6 times as high as wide by the
+generator's pitches (not drawn), and a checkerboard of stacked units would need a metal4 plate
+and track for each unit.
 tests/test_area.py holds the floorplan to 54,000 um2 as a listed miss.
 
 Parts not built yet
