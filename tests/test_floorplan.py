@@ -83,20 +83,13 @@ def test_box_against_hand_calculation():
     assert plan.area == pytest.approx(width * height)
 
 
-@pytest.mark.parametrize("sizes", [{"pd_logic": (300, 60)}, {"mim_cp": (260, 90)}],
-                         ids=["lower row wider", "upper row wider"])
-def test_the_wider_row_sets_the_width(sizes):
+@pytest.mark.parametrize("sizes", [{"pd_logic": (300, 60)}, {"mim_cp": (260, 90)}, {"pd_logic": (90, 130)},
+                                   {"mim_cramp": (180, 110)}],
+                         ids=["lower row wider", "upper row wider", "pd_logic taller", "Cramp taller"])
+def test_the_wider_row_and_the_taller_cells_set_the_box(sizes):
     prints = stand_ins(**sizes)
     plan = floorplan.arrange(prints, nets())
-    assert plan.width == pytest.approx(by_hand(prints)[0])
-
-
-@pytest.mark.parametrize("sizes", [{"pd_logic": (90, 130)}, {"mim_cramp": (180, 110)}],
-                         ids=["pd_logic taller", "Cramp taller"])
-def test_the_taller_cell_sets_each_row(sizes):
-    prints = stand_ins(**sizes)
-    plan = floorplan.arrange(prints, nets())
-    assert plan.height == pytest.approx(by_hand(prints)[1])
+    assert (plan.width, plan.height) == pytest.approx(by_hand(prints))
 
 
 def test_cells_do_not_overlap_and_the_pump_and_biasgen_sit_under_cp():

@@ -31,15 +31,20 @@ def shift_finger(source, target, index, dx_nm):
     return (gate.left + gate.right) / 2 * layout.dbu
 
 
-def shift_polygon(source, target, layer, index, dx_nm, inside=None):
-    """Move the index-th polygon (ordered by y, then x) of one layer by dx_nm and write the
-    flattened layout to target. With inside, only polygons within that layer count."""
+def _flattened(source, layer):
+    """The flattened top cell of a GDS file and the merged shapes of one of its layers."""
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
     top.flatten(True)
     number = layout.layer(*layer)
-    region = db.Region(top.shapes(number)).merged()
+    return layout, top, number, db.Region(top.shapes(number)).merged()
+
+
+def shift_polygon(source, target, layer, index, dx_nm, inside=None):
+    """Move the index-th polygon (ordered by y, then x) of one layer by dx_nm and write the
+    flattened layout to target. With inside, only polygons within that layer count."""
+    layout, top, number, region = _flattened(source, layer)
     pool = region if inside is None else region & db.Region(top.shapes(layout.layer(*inside)))
     polygons = sorted(pool.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
     chosen = db.Region(polygons[index])
@@ -53,12 +58,7 @@ def shift_polygon(source, target, layer, index, dx_nm, inside=None):
 def remove_polygon(source, target, layer, index, also=()):
     """Delete the index-th polygon (ordered by y, then x) of one layer, and the shapes of the
     layers in also that it holds, and write the flattened layout to target."""
-    layout = db.Layout()
-    layout.read(str(source))
-    top = layout.top_cell()
-    top.flatten(True)
-    number = layout.layer(*layer)
-    region = db.Region(top.shapes(number)).merged()
+    layout, top, number, region = _flattened(source, layer)
     polygons = sorted(region.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
     chosen = db.Region(polygons[index])
     top.shapes(number).clear()
