@@ -115,7 +115,7 @@ The resistor and pnp benches print raw figures, and `python -m terramp post-resi
 
 ### Block cells
 
-`make blocks` (part of `make`) draws pwm_core, biasgen, pump, the comparator, boostdly and pd_logic from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns right of the rows for nets that reach more than one channel. A cell may also place such a column among the net's own pins where the rows leave room, stand subcell instances in an edge column right of the rows (the comparator's loads), mirror an instance left to right or turn it upside down, raise a small ring to the top of a taller row, and run chosen ports' tracks to the left edge. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A row may also be a run of gate cells, an instance may be turned a quarter clockwise (the long resistors of pd_logic and boostdly lie along their rows), and a net that stays in one row may be joined by a column in a gap of that row. A MiM may stand tall (boostdly's and pd_logic's), from the foot of its row over the next row, which must hold no metal3 or via2 under its plate, and a column beside its pins keeps clear of gate cells with metal2 of their own (edgeff). A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. `make plots` draws each cell to doc/layout_CELL.png, the start of pd_logic's first gate row to doc/layout_gaterow.png, and the floorplan of the top cell to doc/floorplan.png with its tables in doc/floorplan.rst (`python -m terramp.floorplan`, which reads every cell's box and port labels from its GDS and the nets between the cells from build/spice/pwll.spice).
+`make blocks` (part of `make`) draws pwm_core, biasgen, pump, the comparator, boostdly and pd_logic from their netlisted schematics with `python -m terramp blocks`. terramp/netlist.py reads build/spice/CELL.spice into its devices (model, W, L, finger count, terminals) and subcell instances, and stops on a missing file, a garbled line or an unknown model with a message that names the line. terramp/blocks/draw.py places the devices of each bulk net in a row inside their own tap ring (the pump's switches in a p-well on VDUM over deep n-well, with an n-well ring on VDD), places primitive instances (mirror, pair, resistor) from their own GDS and draws a MiM device on its own plate. Each row is wired on metal1 tracks in a channel above it (gates) and one below it (sources, drains and bulks), with metal2 stubs from the terminals and metal2 columns for nets that reach more than one channel. With `beside` (pwm_core, biasgen, the pump, the comparator, boostdly and pd_logic) such a column stands among the net's own pins where the rows leave room, and elsewhere right of the rows, so that channel tracks can be shared and rows need not be as wide as the widest. A cell may also stand subcell instances in an edge column right of the rows (the comparator's loads), mirror an instance left to right or turn it upside down, raise a small ring to the top of a taller row, and run chosen ports' tracks to the left edge. Every net is labelled on its track under its schematic name, and the ports are metal1 labels. A row may also be a run of gate cells, an instance may be turned a quarter clockwise (the long resistors of pd_logic and boostdly lie along their rows), and a net that stays in one row may be joined by a column in a gap of that row. A MiM may stand tall (boostdly's and pd_logic's), from the foot of its row over the next row, which must hold no metal3 or via2 under its plate, and a column beside its pins keeps clear of gate cells with metal2 of their own (edgeff). A device that the drawer cannot place stops the build with its name. terramp/blocks/cells.py gives each cell's rows. `make plots` draws each cell to doc/layout_CELL.png, the start of pd_logic's first gate row to doc/layout_gaterow.png, and the floorplan of the top cell to doc/floorplan.png with its tables in doc/floorplan.rst (`python -m terramp.floorplan`, which reads every cell's box and port labels from its GDS and the nets between the cells from build/spice/pwll.spice).
 
 The gate cells inv1, nand2, nor2, nor3 and edgeff and the tap cell tap1 are drawn by terramp/blocks/gates.py from their own schematics, 4.0 um high on a 0.46 um site (terramp_core), with VDD and VSS rails on metal1 that join by abutment, li1 inside the gates and metal1 pads for their pins. edgeff holds its six gates in one cell and joins them on metal2 tracks inside it, and its ports leave from pads above those tracks. The build writes a LEF abstract of each to build/lef/ with the site in build/lef/site.lef. tap1 ties the n-well and the substrate and holds a small decoupling nfet (gate on VDD), because signoff's LVS refuses an analog cell with no device; pd_logic and boostdly place their taps as instances of their schematics, so that the layout and the schematic hold the same decoupling nfets. `python -m terramp.truth CELL ...` simulates each gate cell's truth table at tt from its extracted netlist (build/extracted/, from `signoff extract`), every input vector in Gray order and edgeff's clear, arm and set sequence, and fails on an output off its rail by more than a tenth of VDD, or on a missing or garbled figure.
 
