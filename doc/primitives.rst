@@ -220,8 +220,8 @@ each unit's partner on capm and, separately, on capm2, where a unit's group is t
 under it. Every group must also hold as many units on one layer as on the other. All four
 stacked instances passed with every centroid and partner at 0.0 nm. The planted fault
 cramp_upper_missing leaves the upper capacitor out of one T1 unit of mim_cramp and must fail
-that check with "group T1 on capm2: its centroid lies ...". In a run by hand, T1 on capm2 lay
-885.9 nm off its layer's centre.
+that check with "group T1 on capm2: its centroid lies ...". In ``make geometry`` on a patched
+copy (2026-12-23), T1 on capm2 lay 885.9 nm off its layer's centre.
 
 The mim bench drives each group of every ratioed array alone, and compares the stacked units
 with a unit of the kit's own two devices. Magic counts the metal4 plate against both sheets
