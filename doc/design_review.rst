@@ -62,8 +62,10 @@ runs of the primitives, of ``signoff run signoff/pwll.toml`` and of
      - Built on the schematic. benches/lock.sp finds the equilibrium with a
        secant search and prints loop_factor, 0.930 to 0.952 at the CI corners
        and 0.889 to 0.967 over the crossings. tests/faults/pump_swapped.patch
-       swaps UP and DN and is caught by loop_factor (1.049 to 1.068) in
-       ``signoff run signoff/pwll.toml``, and ``make full`` compares
+       swaps UP and DN, in the main and the boost branches, and is caught by
+       loop_factor (1.070 to 1.078 at four corners, signoff sim on a patched
+       copy of 9ef6636; with the main branches alone the boost held a stable
+       point 3.4% short and loop_factor passed), and ``make full`` compares
        loop_factor with a 20-period settling run (doc/pwll.rst). The
        comparison with the end of a startup run waits for the startup bench
        (T3).

@@ -1204,13 +1204,21 @@ Planted cases
      - The converter output fingers of mirror_plvt_pwll drawn 22 um wide, not 20 um
      - converter_peak, +10.03% to +10.52%
    * - pump_swapped
-     - The pump's UP and DN steering swapped at the top level
-     - loop_factor, 1.049 to 1.068 at every corner
+     - The pump's UP and DN steering swapped at the top level, in the main and the boost
+       branches
+     - loop_factor, 1.070 to 1.078 at tt, ff_hot, sf_hot and fs_cold; at ss_cold the search
+       gave no figure
 
 The cramp_cut and converter_mirror_wide figures are those of the stacked Cramp, from
 ``signoff run --only faults`` of a copy of signoff/pwll.toml that holds only those two faults,
 on the tree of 3922a26 (2026-12-23). Under each patch converter_peak/schematic failed at every
-point, and the same rows without a patch are met in the lock figures above.
+point, and the same rows without a patch are met in the lock figures above. pump_swapped once
+swapped only the main branches. In the fresh-clone CI of 9ef6636 (2026-12-24) the boost, still
+steered the right way, then held the loop at a stable point where its charge after tb balanced
+the swapped pump's: loop_factor read 0.851 to 0.881 and the ramp time -3.30% to -3.65%, so
+loop_factor/schematic did not fail and the faults check failed. The patch now swaps the boost
+branches too, and its figures above are from ``signoff sim signoff/pwll.toml lock --schematic
+--samples 0`` at the five CI corners on a patched copy of 9ef6636.
 
 Settling run
 ~~~~~~~~~~~~

@@ -161,7 +161,7 @@ It pairs every finger, MiM unit or outer emitter with the one of its own device 
 | pump_switch_open | tests/faults/pump_switch_open.patch leaves out the via1 between the drain of the pump's UP switch and its wire in the block drawer | the pump_mismatch row of signoff/pwll.toml, on the extracted pump (fault pump_switch_open), and LVS of the pump cell (fault pump_switch_open_lvs) |
 | cramp_cut | tests/faults/cramp_cut.patch turns a fifth of the internal Cramp group's units into dummies | the converter_peak row of signoff/pwll.toml |
 | converter_mirror_wide | tests/faults/converter_mirror_wide.patch draws the converter output fingers of the mirror 10% wider | the converter_peak row of signoff/pwll.toml |
-| pump_swapped | tests/faults/pump_swapped.patch swaps the pump's UP and DN steering at the top level | the loop_factor row of signoff/pwll.toml |
+| pump_swapped | tests/faults/pump_swapped.patch swaps the pump's UP and DN steering at the top level, in the main and the boost branches | the loop_factor row of signoff/pwll.toml |
 | nand2_pfet_gate | tests/faults/nand2_pfet_gate.patch gates nand2's second pfet from input A in the gate-cell generator | LVS of nand2 (signoff fault nand2_pfet_gate), and its truth table at A high, B low in tests/test_truth.py |
 
 LVS judges every guard ring as the bulk net (B) of the devices inside it, in the guard ring cells as in the mirrors, pairs and resistors. A ring with a gap is still one net, so LVS cannot see the gap, and the ring check of `make geometry` catches it.
