@@ -746,9 +746,9 @@ and the model that test the rest are later parts.
        unset, so UP stayed on for the rest of the half period and Vcont rose by 4 mV. The same
        points locked normally with reltol = 1e-4, so the race was at least partly numerical.
      - Medium
-     - COMPRST follows PHI through a long-channel inverter (W = 0.42 um, L = 4 um), which
-       widens FB to 3.55 ns at that corner, so the DN flip-flop latches with margin. The lock
-       bench runs with reltol = 1e-4.
+     - COMPRST follows PHI through a long-channel inverter (L = 4 um): FB 3.55 ns there. The
+       schematic's DN flip-flop latches with margin, the laid-out one not when FB follows the
+       UP set. The lock bench runs with reltol = 1e-4.
      - The lock bench at every CI corner and over 30 samples, where every search ended, and
        the pd bench, whose rows still hold with the changed pd_logic.
    * - N19, the lock bench could start from a false operating point

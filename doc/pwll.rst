@@ -409,7 +409,8 @@ two behavioural elements in ngspice: with res_biasgen in both delays the pd benc
    * - REFCLK rises
      - UP set, converter ramp reset until the next falling edge
    * - FB rises after CLR, from low
-     - DN set, and DN clears PHI: internal ramp discharged, COMP_RESET asserted
+     - DN set, and DN clears PHI: internal ramp discharged, COMP_RESET asserted (for an FB
+       after the rising edge, see below)
    * - UP and DN both set
      - both cleared; the reset holds until one has latched clear, and five gate delays more
    * - No FB before the next falling edge
@@ -418,6 +419,17 @@ two behavioural elements in ngspice: with res_biasgen in both delays the pd benc
      - BOOST_UP (or BOOST_DN) set, unless OVERRIDE is high
    * - UP (or DN) cleared
      - BOOST_UP (or BOOST_DN) cleared with it
+
+The row "FB rises after CLR" holds when DN sets before UP. When FB rises after the rising
+REFCLK edge has set UP, as near lock, the detector's reset can cut the DN set to a runt: it
+clears the DN flip-flop before DNQ, its heavily loaded output, has risen. On the laid-out
+pd_logic this fails at ss and sf, -40 C, 1.62 V and at ff, -40 C, 1.98 V: DNQ peaks at 53% to
+63% of VDD and PHI stays set, so the internal ramp and the comparator are reset only by the
+next CLR. Both flip-flops are still cleared. At tt, ff_hot, fs_cold, sf_hot and ss, -40 C,
+1.8 V, and on the schematic pd_logic at the three failing corners, PHI cleared (runs of
+2026-12-24 of the extracted comparator and pd_logic with FB about 50 ns after the edge, and at
+ss, -40 C, 1.62 V also 6 ns and 4.0 us after it, described in the commit that added this
+paragraph).
 
 .. list-table::
    :header-rows: 1
@@ -810,10 +822,15 @@ as UPQ and DNQ, so that they are nets of the top level, and benches preset them 
      - Converter ramp, 0 V to VREF, for a load of 35 fF to 65 fF with its wiring
    * - FB
      - output
-     - A pulse of a few nanoseconds (3.6 ns at ss, -40 C, 1.8 V) when the internal ramp reaches VREF
+     - A pulse when the internal ramp reaches VREF: 12.4 ns at ss, -40 C, 1.8 V on the laid-out
+       comparator and pd_logic, 6.7 ns to 18.6 ns over the five CI corners, ss, -40 C, 1.8 V,
+       sf, -40 C, 1.62 V and ff, -40 C, 1.98 V (runs of 2026-12-24, FB 0.3 us to 0.36 us before
+       the rising REFCLK edge); the schematic cells gave 3.8 ns at ss, -40 C, 1.8 V
 
 Note that FB is a pulse, not a level, because the comparator is reset once the DN flip-flop has
-taken FB (see `Phase detector and ramp logic`_).
+taken FB (see `Phase detector and ramp logic`_). When FB rises after the rising REFCLK edge and
+the DN set is cut to a runt, at the corners named there, PHI is not cleared and FB stays high
+until the next falling REFCLK edge.
 
 RAMP trim
 ~~~~~~~~~
